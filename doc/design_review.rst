@@ -1,0 +1,174 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who saw only the requirements and the plan.
+They worked concrete cases through it by hand, with a few short schematic-level ngspice runs on the kit's models, and the plan was changed for each fault they could show (R1 to R12).
+A second set of cases (S1 to S3) came from reading the plan and the specification, with nothing simulated, and was judged by reasoning because none of the parts concerned exists yet.
+
+A test that exists is named as covering its case.
+A test that a later step adds is given with its milestone: 1 for the rest of the first release (rasinel_cml2cmos_1, rasinel_cmlbias, the characterisation of rasinel_sccerrb_1, the routed block and the planted faults), 2 for the remaining cells, 3 for the demonstrator.
+Severity is high where the plan as written gives a wrong product or a false pass, and medium where a check would still stop the fault or where it weakens a proof.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 29 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The diode node of the PMOS mirror load in rasinel_cml2cmos_1 joins devices on both sides of the axis.
+       Routed as its own mirror image, its first step claims the drain of the other pair device, which is a pin of the output net.
+       Rip-up cannot free a pin, so either no layout is written or the two nets are shorted.
+     - high
+     - Every net has a symmetry class (pair, self or free).
+       Free nets are routed after the others and may cross the axis.
+       The stick reader rejects a pair or self net whose pins are not mirror images, and names the net.
+     - Planned for milestone 1 with rasinel_cml2cmos_1.
+       A five-transistor stick with the diode node free must route and pass LVS, and the same node declared self must fail at read.
+       Then signoff drc and lvs on rasinel_cml2cmos_1.
+   * - R2
+     - An open bias (rppd into a diode) sets the swing to (VDD - V_GS) x R_load / R_bias.
+       Schematic runs moved it from 0.314 V at typ to 0.245 V at slow and 0.391 V at fast.
+       That is a ratio of 1.58, where a 0.3 V window of plus or minus 15 % allows 1.35.
+     - high
+     - rasinel_cmlbias is a replica loop that holds the load drop at 0.25 x VDD, set by an rppd divider.
+       Its amplifier is biased from a separate rppd branch, which leaves the loop no zero-current state.
+       The swing limit becomes 22 % to 28 % of VDD, and start-up and phase margin get rows of their own.
+     - Milestone 1 with rasinel_cmlbias: replica swing at every corner and over 30 mismatch samples, start-up from 10 ns and 1 us supply ramps, and the loop bench (see S2).
+       Milestone 2: the swing rows of rasinel_cmlbuf_1 and rasinel_cmos2cml_1.
+   * - R3
+     - At slow, the kit's buf_1 driving 30 fF from an ideal 1.5 GHz input peaks at 91.3 % of VDD at 50 % duty and 85.8 % at 45 %, before extraction.
+       A single mirror-load receiver with a 0.2 V input at slow never toggled its inverter.
+       Its duty spread from 37 % to 52 % over corners, because its balanced level and the inverter's trip point drift apart by up to 94 mV.
+     - high
+     - rasinel_cml2cmos_1 is rated for 30 fF with an output stage no smaller than buf_2, and rasinel_cml2cmos_2 for 60 fF.
+       The receiver's balanced output tracks the trip point of the inverter after it (a self-biased complementary stage, or two mirror-load stages into cross-coupled inverters).
+       The receiver is proved at schematic level at every corner before it is drawn.
+       2.5 GHz stays a stretch row.
+     - Milestone 1 with rasinel_cml2cmos_1: rate and duty benches at 1.5 GHz into 30 fF at every corner, at 0.2 V and 0.4 V swing, sine and square, with NBIAS from rasinel_cmlbias, and a 100 MHz sine case.
+       Milestone 2: the same for rasinel_cml2cmos_2 into 60 fF.
+   * - R4
+     - The platform has Metal1 followpins at a 7.56 um pitch and no macro grid, so the rows alternate VSS and VDD every 3.78 um.
+       A two-row differential cell with VSS at the bottom and VDD at the top shorts the supplies when placed with no halo.
+       With the platform's 40 um halo neither rail is fed.
+     - high
+     - Differential cells are one row high (9 tracks, 3.78 um) with VSS at the bottom and VDD at the top.
+       Blocks place them on rows with no halo, and the neighbouring followpins feed them.
+       NBIAS moves to Metal3 track 2.
+     - Milestone 3: signoff grid and lvs on the routed demonstrator, and a check in its extracted run that the converter output toggles.
+       The row template built now has the same height and rails.
+   * - R5
+     - If the router_no_mirror patch routes INP and INN separately on a symmetric obstacle map, the shortest routes have equal lengths and via counts.
+       Moving one jog by a track changes the capacitance by under 0.04 fF, below the 0.05 fF floor, so the capacitance row still passes and the fault goes uncaught.
+       A pair net missing from the netlist would also compare as 0 against 0.
+     - medium
+     - The fault is caught by geometry. ``rasinel symmetry --geometry`` mirrors each pair net's shapes from the route report and fails on any difference, and the router's mirror test fails too.
+       The capacitance row stays as the proof of symmetry, and its result under the patch is recorded.
+       A missing pair net or an unparsed line fails.
+       Single-ended nets keep one track away from pair nets, or a mirrored dummy is drawn.
+     - Planned for milestone 1 with rasinel_cml2cmos_1: the fault router_no_mirror, the router's mirror test, and unit tests of ``rasinel symmetry``.
+       These are 0.049 fF passing and 0.051 fF failing at the floor, 1.9 % passing and 2.1 % failing above it, unequal values in both orders, and a missing net and a garbled line failing.
+   * - R6
+     - With 7 x 7 delay tables, 4 x 4 constraint tables and bisection from 4 ns down to 1 ps, a flip-flop needs about 1,000 transients per corner.
+       The first release alone takes about 34 minutes on two workers against a 15-minute slot, and milestone 2 over two hours.
+       The CI plan had no margin and did not count the rebuild that a C++ fault needs.
+     - high
+     - Delay tables are 5 x 5 with 30 fF among the loads, and constraint tables 3 x 3.
+       Each search starts from the neighbouring point's result in a 16 ps bracket and stops at 1 ps, and each transient ends three CLK-Q delays after its last edge.
+       ``rasinel char --plan`` caps the count at 300 transients per flip-flop and 80 per differential cell at each corner.
+       CI is planned at 45 minutes on two pinned cores with each step timed, and a fault that patches C++ builds in its own relative folder.
+     - Now: CI prints the time of each step.
+       Milestone 1 with the characterisation of rasinel_sccerrb_1: ``rasinel char --plan`` passing at 300 and failing at 301.
+   * - R7
+     - sg13g2_dfrbp_1 has a 2.80 fF clock pin (4.0 fJ a cycle at 1.2 V) but 31.8 fJ a cycle of internal clock energy, and a 100 uA converter tail adds about 600 fJ a cycle at 200 MHz.
+       A hand sum of C x VDD^2 plus static current sees about 14 % of the total.
+       With the sine at the converter's input, the registers only ever see a square edge.
+     - high
+     - In the sine run a stub replaces the converter and drives the register clock net directly with a 0 to VDD sinusoid.
+       Each clock source has its own supply, and static, clock and total energy are measured apart.
+       The hand sums add each register's internal clock energy (from Liberty in the square run, from its bench in the sine run) and the (pi^2 / 2)(R C / T) C VDD^2 loss of the net.
+       Each clock term must lie within 25 % of its sum.
+     - Milestone 3: the comparison on a small case, which must fail with one clock-pin capacitance doubled and with VDD in place of VDD^2, and the net alone under a sine at two frequencies, which must scale as R C / T.
+   * - R8
+     - The contacted gate pitch from the rule values is 0.13 + 0.16 + 2 x 0.11 = 0.51 um, and the Metal2 pitch is 0.48 um.
+       A 0.21 um Via1 pad must lie within 0.145 um of its strap's centre to keep 0.18 um of Metal1 from the next strap.
+       On a 0.48 um grid, 7 columns in every 17 have no track that close, so the router either breaks M1.b or gives up.
+     - high
+     - The placer hands the router a vertical track on every strap and gate, and Metal2 runs on those tracks (0.20 um width plus 0.21 um space is under 0.51 um).
+       The mirror axis lies on a column centre or half-way between two columns.
+       The block router reaches the Metal1 pins off its grid, as it does the kit's.
+     - Now: a router unit test of 17 contacted columns, each strap on its own pinned net, which must route completely and keep 0.18 um of Metal1 between every via pad and the neighbouring straps, and signoff drc and lvs on rasinel_sccerrb_1.
+       Milestone 1: drc and lvs on rasinel_cml2cmos_1, and the routed block.
+   * - R9
+     - An open bias needs about 6.5 kohm, 25 squares or 12.5 um of rppd at the 0.5 um minimum width, which is longer than the template is tall.
+       The stick had no resistor entry and the placer placed only transistors.
+       signoff LVS does not compare resistor bodies, so a wrong value would pass.
+     - high
+     - The stick gets resistor entries built from one unit bar per cell family (width, length, series and parallel counts), so ratios hold by count.
+       Bars are drawn in a band of their own with the pSD, SalBlock and head geometry of the rule values.
+     - Milestone 1 with rasinel_cmlbias: a placer unit test with odd and even unit counts, and signoff drc and lvs on rasinel_cmlbias.
+       Milestone 2: the rasinel_term bench, with each extracted resistor within 2 % of its stated value at typ, and drc and lvs on rasinel_term.
+   * - R10
+     - The plan characterised only CLK-Q, setup and hold.
+       signoff requires every arc that the function implies and simulates recovery, removal and pulse width, so rasinel_sccerrb_1 would fail liberty and arcs.
+     - medium
+     - The clear arc from RESET_B, its recovery and removal tables and the minimum pulse widths are characterised within the transient cap.
+     - Milestone 1 with the characterisation of rasinel_sccerrb_1: signoff liberty and arcs at all three corners.
+   * - R11
+     - The demonstrator's registers reset only to 0, and a 4-bit LFSR with XOR feedback stays at 0000 from reset.
+       The multiplier then sees no data, and the activity is 0 instead of 0.5.
+     - high
+     - XNOR feedback, for which 0000 is a legal state and 1111 the lock-up state.
+     - Milestone 3: the demonstrator's Verilator bench checks the LFSR sequence from reset, and the energy runs check the measured activity.
+   * - R12
+     - The 3 sigma offset of the input pair is about 25 mV with the kit's mismatch parameters.
+       It moves the crossings of a 0.2 V sine input by about 4 % of the period, most of the 45 % to 55 % duty window.
+     - medium
+     - The duty limit also holds over 30 mismatch samples at typ.
+     - Milestone 1 with rasinel_cml2cmos_1: the duty row with 30 samples.
+   * - S1
+     - The hold search needs a CLK-Q delay, so it only runs cases in which Q switches.
+       In rasinel_sccerrb_1 the capture of a 1 is gated by Q_N, and only that side is conditional (Energy Recovery Flip-Flops and Resonant Clocking of SCCER Flip-Flop in H-Tree Clock Network, section III.4).
+       Take a 120 ps window, 40 ps of evaluation and Q_N rising 100 ps after CLK.
+       With Q at 1 capturing a 0, a D rising at 45 ps is blocked until 100 ps and has 20 ps left, so the search writes about 45 ps.
+       With Q and D both at 0, Q_N is high all through the window, D rising at 45 ps has 75 ps to discharge the node, and Q wrongly becomes 1.
+       The true hold is about 80 ps, and OpenSTA passes a shift register that fails.
+       The figures are consistent and the case holds.
+     - high
+     - Not built yet (characteriser).
+       Hold is searched from both old values of Q.
+       Where Q must not change, a run passes only if Q and the latch keep their state until the next rising clock edge.
+       The larger hold goes into Liberty.
+       Both starting states fit in one transient of two clock cycles, so the transient cap of R6 still holds.
+     - Milestone 1 with the characterisation of rasinel_sccerrb_1: the hold search at one table point against a 1 ps sweep of the data edge from both old values of Q, and the choice of the larger hold tested with unequal values in both orders.
+   * - S2
+     - NBIAS is the loop's dominant pole, so a lighter load raises the crossover and lowers the phase margin, yet the margin is taken only at the largest load.
+       Take 100 kohm at the amplifier output, a loop gain of 50 and a second pole at 2 GHz.
+       300 fF gives a crossover near 263 MHz and 84 degrees, and 20 fF (one converter) gives 2.5 GHz and 41 degrees.
+       The arithmetic holds (the case's 82 degrees leaves out the dominant pole's last degree).
+       With these values the margin reaches 60 degrees only above about 56 fF, and the cell alone, with no converter attached, has less than those 20 fF.
+       The case holds.
+     - high
+     - Not built yet (rasinel_cmlbias).
+       The loop bench runs at the smallest permitted NBIAS load (the cell alone, no external cell) and at the largest stated load, and reports the lower margin against the 60 degree limit.
+       Start-up is shown at both loads from both supply ramps.
+       A miss at the light load is fixed in the circuit, for example with compensation on NBIAS inside the cell.
+     - Milestone 1 with rasinel_cmlbias: the loop and start-up benches at both loads, and the choice of the lower margin tested with unequal values in both orders.
+   * - S3
+     - About 16 registers (4 in the LFSR and about 12 in three pipeline stages) at about 3 fF of clock pin give 48 fF, and roughly 70 fF with wire.
+       rasinel_cml2cmos_1 is rated for 30 fF, 1.9 fF a register.
+       Buffers would square the sine and add energy that the hand sum leaves out, and no buffers would overload the converter.
+       The arithmetic holds, and the pins alone exceed 30 fF even with 12 registers and no wire, so the case holds.
+       The sg13g2_dfrbp_1 build (2.80 fF a clock pin) loads its net the same way.
+       A single unbuffered net of 16 registers also fails signoff's block check, which holds IHP clock nets to a fanout of 8.
+     - medium
+     - Not built yet (demonstrator, and rasinel_cml2cmos_1's rating).
+       Register clock nets carry no buffer and at most 8 registers each.
+       With more than 8 registers, two rasinel_cml2cmos_1 share the CML pair.
+       rasinel_cml2cmos_1 is sized, characterised and tested for the estimated load of one such net (about 35 fF with wire) as well as for 30 fF, and its Liberty load index and capacitance limit cover that load.
+       The demonstrator's extracted clock load then confirms the rating.
+     - Milestone 1 with rasinel_cml2cmos_1: level, duty and rate benches at the estimated clock net load as well as 30 fF.
+       Milestone 3: the extracted clock load of each net against the rating, and signoff timing of the demonstrator with unbuffered clock nets.

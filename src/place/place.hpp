@@ -1,0 +1,100 @@
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "stick/stick.hpp"
+#include "tech/tech.hpp"
+
+namespace rasinel {
+
+struct Shape {
+    std::string layer;  // the kit's layer name, for example "Metal1.drawing"
+    Rect rect;
+    int net = -1;
+};
+
+struct Label {
+    std::string layer;
+    Coord x = 0, y = 0;
+    std::string text;
+};
+
+// row template of a row cell; the vertical positions follow from the rule values
+struct RowTemplate {
+    Coord height = 3780;
+    Coord site = 480;
+    Coord track_pitch = 420;
+    Coord rail_width = 440;
+
+    // derived in derive()
+    Coord tap_half = 0;           // tie Activ half height about a rail
+    Coord tap_implant_half = 0;   // pSD half height over the substrate tie
+    Coord nmos_bottom = 0;        // NMOS Activ bottom edge
+    Coord pmos_top = 0;           // PMOS Activ top edge
+    Coord pmos_implant_top = 0;   // PMOS pSD top edge
+    Coord nmos_contact_track = 0; // gate contacts of NMOS gates
+    Coord pmos_contact_track = 0; // gate contacts of PMOS gates
+    Coord nmos_max_width = 0;
+    Coord pmos_max_width = 0;
+    Coord well_bottom = 0;        // NWell and PMOS pSD bottom edge
+    Coord well_overhang = 0;      // NWell past the cell sides
+    Coord implant_overhang = 0;   // pSD past the cell sides
+    Coord first_strap = 0;        // x of the first source/drain strap
+    std::vector<Coord> tracks;    // horizontal routing tracks, rails included
+
+    void derive(const Tech& tech);
+};
+
+struct Strap {
+    int net = -1;
+    bool pmos = false;
+    Coord x = 0;
+    Coord height = 0;             // diffusion height under the strap
+    bool contacted = false;
+    Rect metal;                   // Metal1 over the contacts
+};
+
+struct PlacedDevice {
+    std::string name;
+    bool pmos = false;
+    int slot = 0;
+    bool flipped = false;         // drain on the left
+    int left_net = -1, right_net = -1, gate_net = -1;
+};
+
+struct Placement {
+    std::string cell;
+    Coord width = 0;
+    Coord height = 0;
+    int slots = 0;
+    RowTemplate row;
+
+    std::vector<std::string> net_names;
+    std::map<std::string, int> net_ids;
+    int power = -1, ground = -1;
+
+    std::vector<Shape> shapes;             // all geometry but routing
+    std::vector<Shape> fixed_metal1;       // Metal1 with its net: rails, straps, gate contacts
+    // per net, the groups of fixed Metal1 that are already joined; the router joins the groups
+    std::map<int, std::vector<std::vector<Rect>>> terminals;
+    std::vector<PlacedDevice> devices;
+    std::vector<Strap> straps;
+
+    std::vector<Coord> xs;                 // vertical routing tracks
+    std::vector<Coord> ys;                 // horizontal routing tracks
+    std::vector<int> route_order;          // nets in the order the router takes them
+
+    int net(const std::string& name) const { return net_ids.at(name); }
+};
+
+class PlaceError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+Placement place(const Stick& stick, const Tech& tech);
+
+}  // namespace rasinel

@@ -1,0 +1,283 @@
+#include "stick.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <tuple>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace rasinel {
+
+namespace {
+
+std::vector<std::string> split(const std::string& line) {
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    std::string word;
+    while (stream >> word) words.push_back(word);
+    return words;
+}
+
+class Reader {
+public:
+    Reader(const std::string& file, Coord grid) : file_(file), grid_(grid) {}
+
+    [[noreturn]] void fail(const std::string& message) const { throw StickError(file_, line_, message); }
+
+    Coord length_value(const std::string& key, const std::string& text) const {
+        double microns = 0;
+        std::size_t used = 0;
+        try {
+            microns = std::stod(text, &used);
+        } catch (const std::exception&) {
+            fail("value of " + key + " is not a number: " + text);
+        }
+        if (used != text.size()) fail("value of " + key + " is not a number: " + text);
+        double nanometres = microns * 1000.0;
+        Coord rounded = static_cast<Coord>(std::llround(nanometres));
+        if (std::fabs(nanometres - static_cast<double>(rounded)) > 1e-6 || rounded % grid_ != 0)
+            fail(key + " = " + text + " is off the " + std::to_string(grid_) + " nm grid");
+        if (rounded <= 0) fail(key + " must be positive");
+        return rounded;
+    }
+
+    void device(Stick& stick, const std::vector<std::string>& words) {
+        if (words.size() < 3) fail("device needs a name and a type");
+        Device device;
+        device.name = words[1];
+        device.line = line_;
+        if (words[2] == "nmos") device.type = DeviceType::nmos;
+        else if (words[2] == "pmos") device.type = DeviceType::pmos;
+        else fail("unknown device type " + words[2]);
+
+        std::map<std::string, std::string> fields;
+        for (std::size_t i = 3; i < words.size(); ++i) {
+            auto equals = words[i].find('=');
+            if (equals == std::string::npos || equals == 0) fail("expected key=value, found " + words[i]);
+            std::string key = words[i].substr(0, equals);
+            if (!std::set<std::string>{"gate", "source", "drain", "w", "l"}.count(key))
+                fail("unknown device field " + key);
+            if (fields.count(key)) fail("field " + key + " given twice");
+            fields[key] = words[i].substr(equals + 1);
+        }
+        for (const char* key : {"gate", "source", "drain", "w", "l"})
+            if (!fields.count(key)) fail("device " + device.name + " has no " + key);
+
+        device.gate = fields["gate"];
+        device.source = fields["source"];
+        device.drain = fields["drain"];
+        device.width = length_value("w", fields["w"]);
+        device.length = length_value("l", fields["l"]);
+        if (stick.devices.count(device.name)) fail("device " + device.name + " defined twice");
+        stick.devices[device.name] = device;
+    }
+
+    void net(Stick& stick, const std::vector<std::string>& words) {
+        if (words.size() < 3) fail("net needs a name and a class");
+        Net net;
+        net.name = words[1];
+        net.line = line_;
+        if (words[2] == "free") net.symmetry = SymmetryClass::free;
+        else if (words[2] == "self") net.symmetry = SymmetryClass::self;
+        else if (words[2] == "pair") net.symmetry = SymmetryClass::pair;
+        else fail("unknown symmetry class " + words[2]);
+        if (net.symmetry == SymmetryClass::pair) {
+            if (words.size() != 4) fail("pair net " + net.name + " needs its partner");
+            net.partner = words[3];
+        } else if (words.size() != 3) {
+            fail("unexpected words after net " + net.name);
+        }
+        if (stick.nets.count(net.name)) fail("net " + net.name + " declared twice");
+        stick.nets[net.name] = net;
+    }
+
+    void column(Stick& stick, const std::vector<std::string>& words) {
+        if (words.size() != 3) fail("column needs a PMOS and an NMOS entry (- for none)");
+        Column column;
+        column.line = line_;
+        if (words[1] != "-") column.pmos = words[1];
+        if (words[2] != "-") column.nmos = words[2];
+        stick.columns.push_back(column);
+    }
+
+    Stick read(const std::string& text) {
+        Stick stick;
+        stick.file = file_;
+        std::istringstream lines(text);
+        std::string line;
+        bool ended = false;
+        std::map<std::string, int> column_lines;
+
+        while (std::getline(lines, line)) {
+            ++line_;
+            auto hash = line.find('#');
+            if (hash != std::string::npos) line.erase(hash);
+            auto words = split(line);
+            if (words.empty()) continue;
+            if (ended) fail("text after end");
+            const std::string& key = words[0];
+
+            if (key == "cell") {
+                if (words.size() != 2) fail("cell needs one name");
+                stick.cell = words[1];
+            } else if (key == "ports") {
+                if (words.size() < 2) fail("ports needs at least one name");
+                stick.ports.assign(words.begin() + 1, words.end());
+            } else if (key == "supply") {
+                if (words.size() != 3) fail("supply needs the power and the ground net");
+                stick.power = words[1];
+                stick.ground = words[2];
+            } else if (key == "pin") {
+                if (words.size() != 4) fail("pin needs a net, a side and a direction");
+                if (!std::set<std::string>{"left", "right"}.count(words[2])) fail("pin side must be left or right");
+                if (!std::set<std::string>{"input", "output"}.count(words[3])) fail("pin direction must be input or output");
+                stick.pin_sides[words[1]] = words[2];
+                stick.pin_directions[words[1]] = words[3];
+            } else if (key == "net") {
+                net(stick, words);
+            } else if (key == "order") {
+                stick.order.insert(stick.order.end(), words.begin() + 1, words.end());
+            } else if (key == "device") {
+                device(stick, words);
+            } else if (key == "column") {
+                column(stick, words);
+            } else if (key == "axis") {
+                if (words.size() != 2) fail("axis needs one value");
+                double value = 0;
+                try {
+                    value = std::stod(words[1]);
+                } catch (const std::exception&) {
+                    fail("axis is not a number");
+                }
+                if (std::fabs(value * 2 - std::round(value * 2)) > 1e-9)
+                    fail("axis must lie on a column or half-way between two");
+                stick.axis = value;
+            } else if (key == "end") {
+                ended = true;
+            } else {
+                fail("unknown keyword " + key);
+            }
+        }
+        if (!ended) {
+            ++line_;
+            fail("missing end (truncated file?)");
+        }
+        check(stick);
+        return stick;
+    }
+
+    void check(Stick& stick) {
+        line_ = 1;
+        if (stick.cell.empty()) fail("no cell name");
+        if (stick.ports.empty()) fail("no ports");
+
+        auto known = [&](const std::string& net) {
+            return stick.nets.count(net) || stick.is_supply(net) ||
+                   std::find(stick.ports.begin(), stick.ports.end(), net) != stick.ports.end();
+        };
+
+        for (const auto& [name, device] : stick.devices) {
+            line_ = device.line;
+            for (const std::string* net : {&device.gate, &device.source, &device.drain})
+                if (!known(*net)) fail("unknown net " + *net + " on device " + name);
+        }
+
+        for (const auto& [name, net] : stick.nets) {
+            line_ = net.line;
+            if (net.symmetry == SymmetryClass::pair) {
+                auto partner = stick.nets.find(net.partner);
+                if (partner == stick.nets.end()) fail("unknown partner net " + net.partner);
+                if (partner->second.symmetry != SymmetryClass::pair || partner->second.partner != name)
+                    fail("pair net " + name + " and " + net.partner + " do not name each other");
+            }
+            if (net.symmetry != SymmetryClass::free && !stick.axis) fail("net " + name + " needs a mirror axis");
+        }
+
+        for (const auto& [name, side] : stick.pin_sides) {
+            if (std::find(stick.ports.begin(), stick.ports.end(), name) == stick.ports.end())
+                fail("pin " + name + " is not a port");
+        }
+
+        for (const auto& port : stick.ports) {
+            if (!stick.is_supply(port) && !stick.pin_directions.count(port)) fail("port " + port + " has no pin line");
+        }
+
+        for (const std::string& name : stick.order) {
+            if (!known(name)) fail("unknown net " + name + " in order");
+        }
+
+        std::set<std::string> placed;
+        for (const Column& column : stick.columns) {
+            line_ = column.line;
+            for (const auto* entry : {&column.pmos, &column.nmos}) {
+                if (!*entry) continue;
+                auto device = stick.devices.find(**entry);
+                if (device == stick.devices.end()) fail("unknown device " + **entry);
+                DeviceType wanted = entry == &column.pmos ? DeviceType::pmos : DeviceType::nmos;
+                if (device->second.type != wanted) fail("device " + **entry + " is in the wrong row");
+                if (!placed.insert(**entry).second) fail("device " + **entry + " placed twice");
+            }
+        }
+        for (const auto& [name, device] : stick.devices) {
+            line_ = device.line;
+            if (!placed.count(name)) fail("device " + name + " is in no column");
+        }
+
+        check_mirror(stick);
+    }
+
+    // the pins of a pair net mirrored about the axis are its partner's pins; a self net's are its own
+    void check_mirror(const Stick& stick) {
+        if (!stick.axis) return;
+        using Pin = std::tuple<double, int, int>;  // column, row, gate or diffusion
+        std::map<std::string, std::multiset<Pin>> pins;
+        for (std::size_t c = 0; c < stick.columns.size(); ++c) {
+            const Column& column = stick.columns[c];
+            for (const auto* entry : {&column.pmos, &column.nmos}) {
+                if (!*entry) continue;
+                const Device& device = stick.device(**entry);
+                int row = device.type == DeviceType::pmos ? 1 : 0;
+                pins[device.gate].insert({double(c), row, 0});
+                pins[device.source].insert({double(c), row, 1});
+                pins[device.drain].insert({double(c), row, 1});
+            }
+        }
+        auto mirrored = [&](const std::multiset<Pin>& set) {
+            std::multiset<Pin> out;
+            for (const auto& [column, row, kind] : set) out.insert({2 * *stick.axis - column, row, kind});
+            return out;
+        };
+        for (const auto& [name, net] : stick.nets) {
+            if (net.symmetry == SymmetryClass::free) continue;
+            line_ = net.line;
+            const std::string& other = net.symmetry == SymmetryClass::pair ? net.partner : name;
+            if (mirrored(pins[name]) != pins[other]) {
+                if (net.symmetry == SymmetryClass::self) fail("self net " + name + " is not its own mirror image");
+                fail("pair net " + name + " is not the mirror image of " + other);
+            }
+        }
+    }
+
+private:
+    std::string file_;
+    Coord grid_;
+    int line_ = 0;
+};
+
+}  // namespace
+
+Stick parse_stick(const std::string& text, const std::string& file, Coord grid) {
+    Reader reader(file, grid);
+    return reader.read(text);
+}
+
+Stick read_stick(const std::string& path, Coord grid) {
+    std::ifstream in(path);
+    if (!in) throw StickError(path, 0, "cannot read the file");
+    std::stringstream text;
+    text << in.rdbuf();
+    return parse_stick(text.str(), path, grid);
+}
+
+}  // namespace rasinel
