@@ -18,7 +18,7 @@ using namespace rasinel;
 namespace {
 
 int usage() {
-    std::cerr << "usage: rasinel layout STICK --gds FILE [--lef FILE] [--report FILE] [--ripups N]\n";
+    std::cerr << "usage: rasinel layout STICK --gds FILE [--lef FILE] [--report FILE] [--shapes FILE] [--ripups N]\n";
     return 2;
 }
 
@@ -44,10 +44,10 @@ int layout(const std::vector<std::string>& args) {
     }
     if ((args.size() - 1) % 2 != 0 || !options.count("gds")) return usage();
     for (const auto& [key, value] : options)
-        if (key != "gds" && key != "lef" && key != "report" && key != "ripups") return usage();
+        if (key != "gds" && key != "lef" && key != "report" && key != "shapes" && key != "ripups") return usage();
 
     // a failed run leaves no layout behind
-    for (const char* key : {"gds", "lef", "report"})
+    for (const char* key : {"gds", "lef", "report", "shapes"})
         if (options.count(key)) std::filesystem::remove(options[key]);
 
     const char* pdk_root = std::getenv("PDK_ROOT");
@@ -64,6 +64,7 @@ int layout(const std::vector<std::string>& args) {
     write_file(options["gds"], gds_stream(cell, tech));
     if (options.count("lef")) write_file(options["lef"], lef_text(cell));
     if (options.count("report")) write_file(options["report"], route_report(cell, routing));
+    if (options.count("shapes")) write_file(options["shapes"], shape_list(cell, tech));
     std::cout << cell.name << ": " << placement.slots << " columns, " << microns(cell.width) << " x "
               << microns(cell.height) << " um, " << routing.ripups << " rip-ups\n";
     return 0;

@@ -221,6 +221,20 @@ std::string lef_text(const CellLayout& cell) {
     return out.str();
 }
 
+std::string shape_list(const CellLayout& cell, const Tech& tech) {
+    std::ostringstream out;
+    for (const Shape& s : cell.shapes) {
+        GdsLayer layer = tech.layer(s.layer);
+        out << "box " << layer.layer << ' ' << layer.datatype << ' ' << s.rect.x0 << ' ' << s.rect.y0 << ' ' << s.rect.x1
+            << ' ' << s.rect.y1 << '\n';
+    }
+    for (const Label& label : cell.labels) {
+        GdsLayer layer = tech.layer(label.layer);
+        out << "text " << layer.layer << ' ' << layer.datatype << ' ' << label.x << ' ' << label.y << ' ' << label.text << '\n';
+    }
+    return out.str();
+}
+
 std::string route_report(const CellLayout& cell, const Routing& routing) {
     std::ostringstream out;
     for (const Shape& s : routing.shapes) {

@@ -29,6 +29,9 @@ std::string gds_stream(const CellLayout& cell, const Tech& tech);
 
 std::string lef_text(const CellLayout& cell);
 
+// every shape and label meant for the stream, one a line, for the read-back test
+std::string shape_list(const CellLayout& cell, const Tech& tech);
+
 // each routed net's shapes, for the geometric symmetry check
 std::string route_report(const CellLayout& cell, const Routing& routing);
 

@@ -1,0 +1,44 @@
+#!/bin/bash
+# command-line behaviour of rasinel: reruns, failures and what they leave behind
+set -u
+tool=$1
+cases=$2
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+failures=0
+
+check() {
+    if eval "$2"; then echo "pass: $1"; else echo "FAIL: $1"; failures=$((failures + 1)); fi
+}
+
+# two runs on one stick
+"$tool" layout "$cases/columns_17.stick" --gds "$work/a.gds" --lef "$work/a.lef" > /dev/null
+"$tool" layout "$cases/columns_17.stick" --gds "$work/b.gds" --lef "$work/b.lef" > /dev/null
+check "reruns give the same GDS" 'cmp -s "$work/a.gds" "$work/b.gds"'
+check "reruns give the same LEF" 'cmp -s "$work/a.lef" "$work/b.lef"'
+
+# rip-up limit reached: a message naming the net and no layout, not even an old one
+echo stale > "$work/c.gds"
+"$tool" layout "$cases/congested.stick" --gds "$work/c.gds" --lef "$work/c.lef" --ripups 5 2> "$work/c.err"
+status=$?
+check "an unroutable stick exits non-zero" '[ $status -ne 0 ]'
+check "the message names the cell and the net" 'grep -q "rasinel_case_congested: net N[0-9]* is unrouted after 5 rip-ups" "$work/c.err"'
+check "no GDS is left behind" '[ ! -e "$work/c.gds" ] && [ ! -e "$work/c.lef" ]'
+
+# garbled sticks
+for name in unknown_net missing_width off_grid truncated unknown_keyword unknown_device; do
+    "$tool" layout "$cases/$name.stick" --gds "$work/g.gds" 2> "$work/g.err"
+    status=$?
+    check "$name fails with its file and line" '[ $status -ne 0 ] && grep -q "$name.stick:[0-9][0-9]*: " "$work/g.err" && [ ! -e "$work/g.gds" ]'
+done
+
+# missing kit
+PDK_ROOT= "$tool" layout "$cases/inverter_pair.stick" --gds "$work/k.gds" 2> "$work/k.err"
+status=$?
+check "no kit, no layout" '[ $status -ne 0 ] && [ ! -e "$work/k.gds" ]'
+PDK_ROOT=$work/nokit "$tool" layout "$cases/inverter_pair.stick" --gds "$work/k.gds" 2> "$work/k.err"
+status=$?
+check "a made-up kit path fails" '[ $status -ne 0 ] && grep -q "cannot read" "$work/k.err"'
+
+echo "$((11 - failures)) passed, $failures failed"
+[ $failures -eq 0 ]
