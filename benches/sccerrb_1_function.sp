@@ -116,6 +116,14 @@ while k < 5
   let k = k + 1
 end
 
+* charge sharing onto X when D rises with Q low and CLK low (before edges 4 and 6)
+meas tran xd1 min v(xdut.X) from=8.3n to=8.95n
+meas tran xd2 min v(xdut.X) from=12.3n to=12.95n
+let x_min_d_rise = xd1
+if xd2 < xd1
+  let x_min_d_rise = xd2
+end
+
 * X must still switch on a capture of 1
 meas tran x_min_set min v(xdut.X) from=0.5n to=2.5n
 
@@ -138,6 +146,7 @@ echo "capture_errors = $&capture_errors"
 echo "reset_errors = $&reset_errors"
 echo "x_min_idle = $&x_min_idle"
 echo "s_excursion_idle = $&s_excursion_idle"
+echo "x_min_d_rise = $&x_min_d_rise"
 echo "x_min_set = $&x_min_set"
 let clk_q_rise_ps = clk_q_rise * 1e12
 echo "clk_q_rise_ps = $&clk_q_rise_ps"

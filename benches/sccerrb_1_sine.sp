@@ -48,12 +48,12 @@ meas tran tpv find v(TP) at=10p
 let vhi = 0.9 * vdd_level
 let vlo = 0.1 * vdd_level
 
-* Q after edge k is sampled at (k + 1.1) periods, before the next window opens
+* Q after edge k is sampled at (k + 1.25) periods, the next VDD/2 crossing, before the next capture can reach Q
 compose expq values 0 1 1 1 0 0 0 1 1 0 1 1 1 0 1 0 1 0 0 0 0 1 0 0 1 0 1 1 0 0 1 1
 let sine_capture_errors = 0
 let k = 0
 while k < 31
-  let ts = (k + 1.1) * tpv
+  let ts = (k + 1.25) * tpv
   meas tran qs find v(Q) at=$&ts
   meas tran qns find v(Q_N) at=$&ts
   let bad = 0

@@ -2,7 +2,7 @@
 .subckt rasinel_sccerrb_1 D CLK RESET_B Q Q_N VDD VSS
 XMN1 CLKB1 CLK n5 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMN2 n5 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMP1 CLKB1 CLK VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1 m=1
+XMP1 CLKB1 CLK VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XMN3 CLKB2 CLKB1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XMP2 CLKB2 CLKB1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 XMN4 CLKBD CLKB2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
@@ -13,8 +13,8 @@ XMN6 R RESET_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMP5 R RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 XMP6 X VSS p2 VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 XMP7 p2 VSS VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-XMN7 X D n3 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-XMN8 n3 SB n2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XMN7 X SB n3 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XMN8 n3 D n2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XMN9 n2 CLKBD n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XMN10 n1 CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XMN11 S DB n2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1

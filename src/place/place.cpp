@@ -1,6 +1,7 @@
 #include "place.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <optional>
 #include <set>
 
@@ -211,6 +212,7 @@ Placement place(const Stick& stick, const Tech& tech) {
 
     // straps keep their Metal1 one spacing clear of the gate contact pads
     Coord nmos_metal_top = row.nmos_contact_track - pad_height / 2 - m1_space;
+    Coord nmos_metal_limit = row.tracks[1] - pad_height / 2 - m1_space;  // keeps the second track free
     Coord pmos_metal_bottom = row.pmos_contact_track + pad_height / 2 + m1_space;
 
     std::map<int, std::vector<Rect>> rail_straps;
@@ -223,6 +225,8 @@ Placement place(const Stick& stick, const Tech& tech) {
         strap.contacted = !merged.count(key) && (supply || reach[strap.net] >= 2);
         if (!strap.contacted) continue;
 
+        // inner straps take one contact at the rail side, which frees a Metal1 track across the devices
+        bool full = std::find(stick.ports.begin(), stick.ports.end(), p.net_names[strap.net]) != stick.ports.end() && !supply;
         std::vector<Coord> contact_bottoms;
         if (!strap.pmos) {
             for (Coord y = bottom + active_enclosure; y + contact <= top - active_enclosure && y + contact + endcap <= nmos_metal_top;
@@ -233,12 +237,23 @@ Placement place(const Stick& stick, const Tech& tech) {
                  y -= contact + contact_space)
                 contact_bottoms.push_back(y);
         }
+        if (!full && contact_bottoms.size() > 1) contact_bottoms.resize(1);
         if (contact_bottoms.empty()) throw PlaceError("internal: no room for a contact at x " + std::to_string(strap.x));
         Coord low = *std::min_element(contact_bottoms.begin(), contact_bottoms.end());
         Coord high = *std::max_element(contact_bottoms.begin(), contact_bottoms.end()) + contact;
         for (Coord y : contact_bottoms) add("Cont.drawing", {strap.x - contact / 2, y, strap.x + contact / 2, y + contact});
 
         Rect metal{strap.x - contact / 2, low - endcap, strap.x + contact / 2, high + endcap};
+        if (contact_bottoms.size() == 1) {
+            // a lone contact gets a pad as wide as the straps' spacing allows, tall enough for the minimum area
+            Coord width = pitch - m1_space;
+            Coord height = round_up(static_cast<Coord>(std::ceil(tech.rule_value("M1_d") * 1e6 / width)), tech.grid());
+            Coord centre = (low + high) / 2;
+            metal = {strap.x - width / 2, centre - height / 2, strap.x + width / 2, centre - height / 2 + height};
+            if (!strap.pmos && metal.y1 > nmos_metal_limit) metal = {metal.x0, nmos_metal_limit - height, metal.x1, nmos_metal_limit};
+            metal.y0 = snap_down(metal.y0, tech.grid());
+            metal.y1 = metal.y0 + height;
+        }
         if (strap.net == p.ground && !strap.pmos) metal.y0 = 0;
         if (strap.net == p.power && strap.pmos) metal.y1 = row.height;
         strap.metal = metal;
@@ -284,7 +299,7 @@ Placement place(const Stick& stick, const Tech& tech) {
         Coord left = x - gate_width / 2, right = x + gate_width / 2;
         if (n && pm && n->gate_net == pm->gate_net) {
             add("GatPoly.drawing", {left, row.nmos_bottom - gate_endcap, right, row.pmos_top + gate_endcap});
-            gate_contact(x, (s % 2 == 0) ? row.nmos_contact_track : row.pmos_contact_track, n->gate_net);
+            gate_contact(x, row.nmos_contact_track, n->gate_net);
             continue;
         }
         if (n) {

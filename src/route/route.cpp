@@ -40,6 +40,7 @@ public:
 
         cells_ = nx_ * ny_;
         occupant_.assign(layers * cells_, free_node);
+        history_.assign(layers * cells_, 0);
         vertical_.assign(layers * cells_, free_node);
         via_.assign(cells_, free_node);
         build_conflicts();
@@ -47,27 +48,37 @@ public:
     }
 
     Routing run() {
+        // pieces that no route will touch get their minimum area first
+        for (const auto& [net, groups] : p_.terminals) {
+            std::set<int> ignored;
+            if (groups.size() < 2 && !fix_min_area(net, ignored)) too_small(net);
+        }
+
         std::vector<int> queue = p_.route_order;
         std::size_t next = 0;
         while (next < queue.size()) {
             int net = queue[next++];
-            if (route_net(net)) continue;
+            std::set<int> blockers;
 
-            // rip up the nets that stand in the way and try again later
-            std::set<int> blockers = find_blockers(net);
-            if (blockers.empty())
-                throw RouteError(p_.cell + ": net " + p_.net_names[net] + " cannot be routed: fixed geometry blocks it");
-            for (int other : blockers) {
-                if (++result_.ripups > options_.ripup_limit)
-                    throw RouteError(p_.cell + ": net " + p_.net_names[net] + " is unrouted after " +
-                                     std::to_string(options_.ripup_limit) + " rip-ups");
-                rip_up(other);
+            // rip up the nets that stand in the way, route again, and queue them once more
+            while (!route_net(net, blockers) || !fix_min_area(net, blockers)) {
+                rip_up(net);
+                if (blockers.empty())
+                    throw RouteError(p_.cell + ": net " + p_.net_names[net] +
+                                     " cannot be routed or grown to the minimum area: fixed geometry blocks it");
+                for (int other : blockers) {
+                    if (++result_.ripups > options_.ripup_limit)
+                        throw RouteError(p_.cell + ": net " + p_.net_names[net] + " is unrouted after " +
+                                         std::to_string(options_.ripup_limit) + " rip-ups");
+                    rip_up(other);
+                    queue.push_back(other);
+                }
             }
-            if (!route_net(net))
-                throw RouteError(p_.cell + ": net " + p_.net_names[net] + " cannot be routed even with its blockers removed");
-            for (int other : blockers) queue.push_back(other);
         }
-        for (const auto& [net, groups] : p_.terminals) fix_min_area(net);
+        for (const auto& [net, groups] : p_.terminals) {
+            std::set<int> ignored;
+            if (!fix_min_area(net, ignored)) too_small(net);
+        }
         draw();
         return result_;
     }
@@ -91,6 +102,12 @@ private:
         Rect rect{std::min(x_of(a), x_of(b)), std::min(y_of(a), y_of(b)), std::max(x_of(a), x_of(b)),
                   std::max(y_of(a), y_of(b))};
         return rect.grown(r.wire / 2);
+    }
+
+    // neighbouring nodes of one net are filled to their pads' height, which leaves no notch beside a pad
+    Rect join(int a, int b) const {
+        Rect pa = pad(a), pb = pad(b);
+        return {std::min(pa.x0, pb.x0), std::min(pa.y0, pb.y0), std::max(pa.x1, pb.x1), std::max(pa.y1, pb.y1)};
     }
 
     // nodes whose pads would be closer than the spacing
@@ -123,6 +140,8 @@ private:
     void build_fixed() {
         near_.assign(layers * cells_, {});
         touch_.assign(layers * cells_, {});
+        bridge_.assign(layers * cells_, {});
+        notch_.assign(layers * cells_, {});
         for (int c = 0; c < cells_; ++c) {
             int n = node(0, c % nx_, c / nx_);
             Rect pn = pad(n);
@@ -132,15 +151,38 @@ private:
                     near_[n].insert(s.net);
                 } else if (too_close(pn, s.rect, rules_[0].space)) {
                     near_[n].insert(s.net);
+                    if (s.rect.x0 <= pn.x0 && pn.x1 <= s.rect.x1) bridge_[n].push_back(s);
+                    else notch_[n].insert(s.net);
                 }
             }
         }
     }
 
+    // a node just short of its own net's strap is joined to it by a short piece of wire
+    bool bridged(int net, int n) const {
+        for (const Shape& s : bridge_[n])
+            if (s.net == net) return true;
+        return false;
+    }
+
+    std::vector<Rect> bridges(int net, int n) const {
+        std::vector<Rect> out;
+        if (layer_of(n) != 0) return out;
+        Rect pn = pad(n);
+        for (const Shape& s : bridge_[n]) {
+            if (s.net != net || pn.touches(s.rect)) continue;
+            Coord low = s.rect.y1 <= pn.y0 ? s.rect.y1 : pn.y1;
+            Coord high = s.rect.y1 <= pn.y0 ? pn.y0 : s.rect.y0;
+            out.push_back({pn.x0, low, pn.x1, high});
+        }
+        return out;
+    }
+
     bool fixed_allows(int net, int n) const {
         for (int other : near_[n])
             if (other != net) return false;
-        return near_[n].empty() || touch_[n].count(net);
+        if (notch_[n].count(net)) return false;
+        return near_[n].empty() || touch_[n].count(net) || bridged(net, n);
     }
 
     bool edge_fixed_allows(int net, int a, int b) const {
@@ -185,34 +227,67 @@ private:
         Coord cost;
     };
 
+    // in the soft search other nets' routing may be crossed at a price, to find the nets to rip up
+    bool other_in_way(int net, int n) const {
+        if (occupant_[n] != free_node && occupant_[n] != net) return true;
+        for (int k : conflicts_[n])
+            if (occupant_[k] != free_node && occupant_[k] != net) return true;
+        return false;
+    }
+
+    bool own_vertical_beside(int net, int low) const {
+        int i = column_of(low);
+        for (int di : {-1, 1}) {
+            int k = i + di;
+            if (k >= 0 && k < nx_ && vertical_[low - i + k] == net) return true;
+        }
+        return false;
+    }
+
+    bool own_via_beside(int net, int cell) const {
+        for (int k : via_conflicts_[cell])
+            if (via_[k] == net) return true;
+        return false;
+    }
+
     std::vector<Step> steps(int net, int n, bool soft, const std::vector<int>& parent) const {
         std::vector<Step> out;
         int layer = layer_of(n);
         int i = column_of(n), j = row_of(n);
-        auto usable = [&](int m) { return soft ? soft_allows(net, m) : node_allows(net, m); };
+        Coord penalty = 20 * pitch_;
+        auto usable = [&](int m) { return soft ? fixed_allows(net, m) : node_allows(net, m); };
+        auto price = [&](int m) { return history_[m] + (soft && other_in_way(net, m) ? penalty : 0); };
 
-        Coord horizontal_factor = layer == 0 ? 1 : 2;
+        Coord horizontal_factor = 1;
         Coord vertical_factor = layer == 0 ? 3 : 1;
         for (int di : {-1, 1}) {
             if (i + di < 0 || i + di >= nx_) continue;
             int m = n + di;
             if (usable(m) && edge_fixed_allows(net, n, m))
-                out.push_back({m, std::abs(x_of(m) - x_of(n)) * horizontal_factor});
+                out.push_back({m, std::abs(x_of(m) - x_of(n)) * horizontal_factor + price(m)});
         }
         for (int dj : {-1, 1}) {
             if (j + dj < 0 || j + dj >= ny_) continue;
             int m = n + dj * nx_;
             int low = std::min(n, m);
-            if (usable(m) && edge_fixed_allows(net, n, m) && (soft || vertical_allows(low)))
-                out.push_back({m, std::abs(y_of(m) - y_of(n)) * vertical_factor});
+            if (!usable(m) || !edge_fixed_allows(net, n, m)) continue;
+            Coord extra = price(m);
+            if (soft) {
+                if (own_vertical_beside(net, low)) continue;
+                if (!vertical_allows(low)) extra += penalty;
+            } else if (!vertical_allows(low)) {
+                continue;
+            }
+            out.push_back({m, std::abs(y_of(m) - y_of(n)) * vertical_factor + extra});
         }
         int other = layer == 0 ? n + cells_ : n - cells_;
         int cell = cell_of(n);
-        if (usable(other) && (soft || via_allows(net, cell)) && !via_in_path(cell, n, parent))
-            out.push_back({other, 2 * pitch_});
-        if (soft) {
-            for (auto& step : out)
-                if (!node_allows(net, step.to)) step.cost += 20 * pitch_;
+        if (usable(other) && !via_in_path(cell, n, parent)) {
+            if (!soft && via_allows(net, cell)) {
+                out.push_back({other, 2 * pitch_});
+            } else if (soft && !own_via_beside(net, cell)) {
+                out.push_back({other, 2 * pitch_ + price(other) + (via_allows(net, cell) ? 0 : penalty)});
+            }
         }
         return out;
     }
@@ -233,16 +308,17 @@ private:
         return false;
     }
 
-    bool soft_allows(int net, int n) const { return fixed_allows(net, n); }
-
     std::vector<int> terminal_nodes(int net, const std::vector<Rect>& group) const {
         std::vector<int> out;
         for (int c = 0; c < cells_; ++c) {
             int n = c;  // Metal1
             Rect pn = pad(n);
             bool on = false;
-            for (const Rect& r : group)
+            for (const Rect& r : group) {
                 if (pn.touches(r)) on = true;
+                for (const Shape& s : bridge_[n])
+                    if (s.net == net && s.rect == r) on = true;
+            }
             if (on && fixed_allows(net, n)) out.push_back(n);
         }
         return out;
@@ -320,9 +396,11 @@ private:
         return out;
     }
 
-    bool route_net(int net) {
-        const auto& groups = p_.terminals.at(net);
-        if (groups.size() < 2) return true;
+    bool route_net(int net, std::set<int>& blockers) {
+        blockers.clear();
+        auto found_groups = p_.terminals.find(net);
+        if (found_groups == p_.terminals.end() || found_groups->second.size() < 2) return true;
+        const auto& groups = found_groups->second;
 
         std::vector<std::set<int>> nodes;
         for (const auto& group : groups) {
@@ -336,7 +414,6 @@ private:
         std::set<int> tree = nodes[0];
         std::vector<bool> joined(groups.size(), false);
         joined[0] = true;
-        std::vector<std::vector<int>> paths;
         for (std::size_t count = 1; count < groups.size(); ++count) {
             std::set<int> targets;
             std::map<int, std::size_t> owner;
@@ -349,49 +426,44 @@ private:
             }
             std::set<int> sources;
             for (int n : tree)
-                if (node_allows(net, n)) sources.insert(n);
+                if (fixed_allows(net, n)) sources.insert(n);
             auto path = search(net, sources, targets, false);
             if (path.empty()) {
-                for (const auto& done : paths) unclaim_path(net, done);
+                auto detour = search(net, sources, targets, true);
+                blockers = blockers_on(net, detour);
+
+                // crowded nodes cost more from now on, so that nets stop taking turns in the same place
+                for (int n : detour)
+                    if (other_in_way(net, n)) history_[n] += pitch_;
+                rip_up(net);
                 return false;
             }
-            joined[owner[path.back()]] = true;
+            std::size_t reached = owner[path.back()];
+            joined[reached] = true;
             claim(net, path);
-            paths.push_back(path);
             for (int n : path) tree.insert(n);
-            for (int n : nodes[owner[path.back()]]) tree.insert(n);
+            for (int n : nodes[reached]) tree.insert(n);
         }
         return true;
     }
 
-    void unclaim_path(int net, const std::vector<int>&) { rip_up(net); }
-
-    std::set<int> find_blockers(int net) const {
-        const auto& groups = p_.terminals.at(net);
+    std::set<int> blockers_on(int net, const std::vector<int>& path) const {
         std::set<int> blockers;
-        std::set<int> sources, targets;
-        auto first = terminal_nodes(net, groups[0]);
-        sources.insert(first.begin(), first.end());
-        for (std::size_t g = 1; g < groups.size(); ++g) {
-            auto found = terminal_nodes(net, groups[g]);
-            targets.insert(found.begin(), found.end());
-        }
-        auto path = search(net, sources, targets, true);
-        for (int n : path) {
-            if (occupant_[n] != free_node && occupant_[n] != net) blockers.insert(occupant_[n]);
-            for (int k : conflicts_[n])
-                if (occupant_[k] != free_node && occupant_[k] != net) blockers.insert(occupant_[k]);
-            int c = cell_of(n);
-            for (int k : via_conflicts_[c])
-                if (via_[k] != free_node && via_[k] != net) blockers.insert(via_[k]);
-            int low = n, high = above(n);
-            if (high >= 0) {
-                for (int di : {-1, 1}) {
-                    int i = column_of(low) + di;
-                    if (i < 0 || i >= nx_) continue;
-                    int k = low - column_of(low) + i;
-                    if (vertical_[k] != free_node && vertical_[k] != net) blockers.insert(vertical_[k]);
-                }
+        auto add = [&](int owner) {
+            if (owner != free_node && owner != net) blockers.insert(owner);
+        };
+        for (std::size_t k = 0; k < path.size(); ++k) {
+            int n = path[k];
+            add(occupant_[n]);
+            for (int c : conflicts_[n]) add(occupant_[c]);
+            if (k == 0) continue;
+            int m = path[k - 1];
+            if (cell_of(m) == cell_of(n)) {
+                for (int c : via_conflicts_[cell_of(n)]) add(via_[c]);
+            } else if (row_of(m) != row_of(n)) {
+                int low = std::min(m, n), i = column_of(low);
+                for (int di : {-1, 1})
+                    if (i + di >= 0 && i + di < nx_) add(vertical_[low + di]);
             }
         }
         return blockers;
@@ -407,24 +479,36 @@ private:
         result_.nets.erase(it);
     }
 
+    // rectangles drawn for one net's routes on one layer
+    std::vector<Rect> routed_rects(int net, int layer) const {
+        std::vector<Rect> out;
+        auto it = result_.nets.find(net);
+        if (it == result_.nets.end()) return out;
+        const NetRoute& route = it->second;
+        for (int n : route.nodes) {
+            if (layer_of(n) != layer) continue;
+            out.push_back(centred(x_of(n), y_of(n), rules_[layer].wire, rules_[layer].wire));
+            // a node that reaches its terminal only with its pad draws the pad
+            if (layer == 0 && (touch_[n].count(net) || bridged(net, n))) out.push_back(pad(n));
+            for (const Rect& r : bridges(net, n)) out.push_back(r);
+        }
+        for (int c : route.vias) out.push_back(pad(layer * cells_ + c));
+        for (const auto& [a, b] : route.edges)
+            if (layer_of(a) == layer) out.push_back(wire(a, b));
+        for (int n : route.nodes) {
+            if (layer_of(n) != layer || column_of(n) + 1 >= nx_) continue;
+            if (route.nodes.count(n + 1)) out.push_back(join(n, n + 1));
+        }
+        return out;
+    }
+
     // rectangles of one net on one layer, fixed Metal1 included
     std::vector<Rect> net_rects(int net, int layer) const {
         std::vector<Rect> out;
         if (layer == 0)
             for (const Shape& s : p_.fixed_metal1)
                 if (s.net == net) out.push_back(s.rect);
-        auto it = result_.nets.find(net);
-        if (it == result_.nets.end()) return out;
-        const NetRoute& route = it->second;
-        for (int n : route.nodes)
-            if (layer_of(n) == layer) out.push_back(centred(x_of(n), y_of(n), rules_[layer].wire, rules_[layer].wire));
-        for (int c : route.vias) out.push_back(pad(layer * cells_ + c));
-        for (const auto& [a, b] : route.edges)
-            if (layer_of(a) == layer) out.push_back(wire(a, b));
-        for (int n : route.nodes) {
-            if (layer_of(n) != layer || column_of(n) + 1 >= nx_) continue;
-            if (route.nodes.count(n + 1)) out.push_back(wire(n, n + 1));
-        }
+        for (const Rect& r : routed_rects(net, layer)) out.push_back(r);
         return out;
     }
 
@@ -434,7 +518,7 @@ private:
         std::function<int(int)> find = [&](int i) { return group[i] == i ? i : group[i] = find(group[i]); };
         for (std::size_t i = 0; i < rects.size(); ++i)
             for (std::size_t k = i + 1; k < rects.size(); ++k)
-                if (rects[i].overlaps(rects[k])) group[find(static_cast<int>(i))] = find(static_cast<int>(k));
+                if (rects[i].touches(rects[k])) group[find(static_cast<int>(i))] = find(static_cast<int>(k));
         std::map<int, std::vector<Rect>> by_root;
         for (std::size_t i = 0; i < rects.size(); ++i) by_root[find(static_cast<int>(i))].push_back(rects[i]);
         std::vector<std::vector<Rect>> out;
@@ -443,24 +527,29 @@ private:
     }
 
     // grow pieces under the minimum area by one free grid step
-    void fix_min_area(int net) {
+    [[noreturn]] void too_small(int net) const {
+        throw RouteError(p_.cell + ": net " + p_.net_names[net] + ": a piece is under the minimum area and cannot grow");
+    }
+
+    // grows the net's pieces under the minimum area; on failure, blockers names the nets in the way
+    bool fix_min_area(int net, std::set<int>& blockers) {
+        blockers.clear();
         for (int layer = 0; layer < layers; ++layer) {
             for (int attempt = 0; attempt < 8; ++attempt) {
                 bool grown = false;
                 for (const auto& piece : pieces(net_rects(net, layer))) {
                     if (static_cast<double>(union_area(piece)) >= rules_[layer].min_area) continue;
-                    if (!grow(net, layer, piece))
-                        throw RouteError(p_.cell + ": net " + p_.net_names[net] + ": a " + rules_[layer].name +
-                                         " piece is under the minimum area and cannot grow");
+                    if (!grow(net, layer, piece, blockers)) return false;
                     grown = true;
                     break;
                 }
                 if (!grown) break;
             }
         }
+        return true;
     }
 
-    bool grow(int net, int layer, const std::vector<Rect>& piece) {
+    bool grow(int net, int layer, const std::vector<Rect>& piece, std::set<int>& blockers) {
         std::vector<int> members;
         auto& route = result_.nets[net];
         for (int c = 0; c < cells_; ++c) {
@@ -477,8 +566,12 @@ private:
             if (below(n) >= 0) candidates.push_back(below(n));
             if (above(n) >= 0) candidates.push_back(above(n));
             for (int m : candidates) {
-                if (occupant_[m] != free_node || !node_allows(net, m) || !edge_fixed_allows(net, n, m)) continue;
-                if (row_of(m) != row_of(n) && !vertical_allows(std::min(n, m))) continue;
+                if (!fixed_allows(net, m) || !edge_fixed_allows(net, n, m)) continue;
+                if (occupant_[m] != free_node || !node_allows(net, m) ||
+                    (row_of(m) != row_of(n) && !vertical_allows(std::min(n, m)))) {
+                    for (int owner : blockers_on(net, {n, m})) blockers.insert(owner);
+                    continue;
+                }
                 claim(net, {n, m});
                 return true;
             }
@@ -486,27 +579,60 @@ private:
         return false;
     }
 
+    // the gap between two pieces of one net closer than the spacing, or an empty rectangle
+    static Rect gap_between(const Rect& a, const Rect& b) {
+        Coord x0 = std::min(a.x1, b.x1), x1 = std::max(a.x0, b.x0);
+        Coord y0 = std::min(a.y1, b.y1), y1 = std::max(a.y0, b.y0);
+        if (x0 > x1) std::swap(x0, x1);
+        if (y0 > y1) std::swap(y0, y1);
+        bool x_overlap = a.x0 < b.x1 && b.x0 < a.x1;
+        bool y_overlap = a.y0 < b.y1 && b.y0 < a.y1;
+        if (x_overlap) return {std::max(a.x0, b.x0), y0, std::min(a.x1, b.x1), y1};
+        if (y_overlap) return {x0, std::max(a.y0, b.y0), x1, std::min(a.y1, b.y1)};
+        return {x0, y0, x1, y1};
+    }
+
     void draw() {
-        for (const auto& [net, route] : result_.nets) {
-            for (int layer = 0; layer < layers; ++layer) {
-                std::vector<Rect> rects;
-                auto it = result_.nets.find(net);
-                (void)it;
-                for (int n : route.nodes)
-                    if (layer_of(n) == layer)
-                        rects.push_back(centred(x_of(n), y_of(n), rules_[layer].wire, rules_[layer].wire));
-                for (int c : route.vias) rects.push_back(pad(layer * cells_ + c));
-                for (const auto& [a, b] : route.edges)
-                    if (layer_of(a) == layer) rects.push_back(wire(a, b));
-                for (int n : route.nodes) {
-                    if (layer_of(n) != layer || column_of(n) + 1 >= nx_) continue;
-                    if (route.nodes.count(n + 1) && !route.edges.count({n, n + 1})) rects.push_back(wire(n, n + 1));
+        std::map<std::pair<int, int>, std::vector<Rect>> drawn;  // net and layer
+        for (const auto& [net, route] : result_.nets)
+            for (int layer = 0; layer < layers; ++layer) drawn[{net, layer}] = routed_rects(net, layer);
+
+        // fill slots between pieces of one net that are narrower than the spacing
+        for (auto& [key, rects] : drawn) {
+            auto [net, layer] = key;
+            Coord space = rules_[layer].space;
+            std::vector<Rect> own = rects;
+            if (layer == 0)
+                for (const Shape& s : p_.fixed_metal1)
+                    if (s.net == net) own.push_back(s.rect);
+            std::vector<Rect> fills;
+            for (std::size_t i = 0; i < own.size(); ++i) {
+                for (std::size_t k = i + 1; k < own.size(); ++k) {
+                    if (!too_close(own[i], own[k], space)) continue;
+                    Rect fill = gap_between(own[i], own[k]);
+                    for (const auto& [other_key, other_rects] : drawn)
+                        if (other_key.second == layer && other_key.first != net)
+                            for (const Rect& r : other_rects)
+                                if (r.touches(fill) || too_close(r, fill, space)) slot_error(net, fill);
+                    if (layer == 0)
+                        for (const Shape& s : p_.fixed_metal1)
+                            if (s.net != net && (s.rect.touches(fill) || too_close(s.rect, fill, space))) slot_error(net, fill);
+                    fills.push_back(fill);
                 }
-                for (const Rect& r : rects) result_.shapes.push_back({rules_[layer].name, r, net});
             }
+            for (const Rect& f : fills) rects.push_back(f);
+        }
+
+        for (const auto& [key, rects] : drawn)
+            for (const Rect& r : rects) result_.shapes.push_back({rules_[key.second].name, r, key.first});
+        for (const auto& [net, route] : result_.nets)
             for (int c : route.vias)
                 result_.shapes.push_back({"Via1.drawing", centred(p_.xs[c % nx_], p_.ys[c / nx_], via_size_, via_size_), net});
-        }
+    }
+
+    [[noreturn]] void slot_error(int net, const Rect& fill) const {
+        throw RouteError(p_.cell + ": net " + p_.net_names[net] + " leaves a slot at (" + std::to_string(fill.x0) + ", " +
+                         std::to_string(fill.y0) + ") nm that cannot be filled");
     }
 
     const Placement& p_;
@@ -515,12 +641,15 @@ private:
     LayerRules rules_[layers];
     Coord via_size_ = 0, via_space_ = 0, pitch_ = 0;
 
+    std::vector<Coord> history_;  // per node, cost of past conflicts
     std::vector<int> occupant_;   // per node
     std::vector<int> vertical_;   // per node, the vertical edge to the node above
     std::vector<int> via_;        // per grid cell
     std::vector<std::vector<int>> conflicts_;
     std::vector<std::vector<int>> via_conflicts_;
     std::vector<std::set<int>> near_, touch_;
+    std::vector<std::vector<Shape>> bridge_;
+    std::vector<std::set<int>> notch_;     // own shapes that a pad here would leave a notch to
     Routing result_;
 };
 

@@ -1,0 +1,38 @@
+CELLS := rasinel_sccerrb_1
+JOBS ?= $(shell nproc)
+TOOL := build/tool/rasinel
+PYTHON_EXE ?= python3
+
+.PHONY: all packages tool layouts views test unit signoff check clean
+
+all: layouts
+
+packages:
+	sh scripts/install-packages.sh
+
+tool: packages
+	cmake -S . -B build/tool -DCMAKE_BUILD_TYPE=Release > /dev/null
+	$(MAKE) -C build/tool -j$(JOBS) --no-print-directory
+
+layouts: tool
+	@for cell in $(CELLS); do \
+	  $(TOOL) layout cells/$$cell/$$cell.stick --gds build/gds/$$cell.gds --lef build/lef/$$cell.lef \
+	    --report build/route/$$cell.txt || exit 1; \
+	done
+
+# copies the rebuilt abstracts over the committed ones
+views: layouts
+	cp build/lef/*.lef lef/
+
+unit: tool
+	cd build/tool && PYTHON_EXE=$(PYTHON_EXE) ctest --output-on-failure -j$(JOBS)
+
+signoff: layouts
+	signoff run signoff/rasinel.toml -j $(JOBS)
+
+test: unit signoff
+
+check: test
+
+clean:
+	rm -rf build

@@ -1,0 +1,117 @@
+rasinel_sccerrb_1
+=================
+
+rasinel_sccerrb_1 is a rising-edge D flip-flop with an active-low asynchronous reset, built as the single-ended conditional-capture energy-recovery flip-flop (SCCER) of Energy Recovery Flip-Flops and Resonant Clocking of SCCER Flip-Flop in H-Tree Clock Network, section III.4. It is a row cell and a drop-in for sg13g2_dfrbp_1. The schematic has 30 sg13_lv devices, every one with L = 0.13 um.
+
+Circuit
+-------
+
+The clock enters two places. It drives the bottom transistor of the evaluation stack directly, and a chain of three inverters makes the delayed inverted clock CLKBD for the transistor above it. The stack conducts only while CLK and CLKBD are both high, which is a short window after each rising CLK edge. Its length is set by the chain delay (about 170 ps at the typical corner). The first inverter has a stacked NMOS pair and the second a minimum PMOS, so the rising CLK edge reaches CLKBD late. The window must be long enough for X to fall and for the latch to turn over, so the chain is sized for delay.
+
+Node X has a weak pull-up of two series PMOS with their gates on VSS. Below it sits the set stack X, SB, D, CLKBD, CLK. The transistor driven by SB (logically Q_N) is placed above the data transistor, as the paper does, because D rising with Q low then shares X's charge with fewer discharged nodes. The clear path takes S to the shared node n2 through a transistor driven by DB, the inverted D.
+
+S holds the true state. It is the output of an AOI21, S = NOT(R + SB * X), where R is RESET_B inverted. Its pull-up is P(R) in series with P(X) and a weak P(SB) in parallel, and its pull-down is N(R) in parallel with the series pair N(SB), N(X). With X high, S and SB = NOT(S) form a static latch.
+
+* Capture of 1 (D = 1, Q = 0): X is discharged in the window, P(X) lifts S, SB falls and turns off the conditional transistor, and X recovers through its pull-up while P(SB) holds S.
+* Capture of 0 (D = 1 to 0, Q = 1): the clear path pulls S low in the window against the weak P(SB). SB rises and N(SB), N(X) hold S low.
+* D equal to Q: with Q = 1 the conditional transistor is off and X stays high. With Q = 0 the clear path discharges a node that is already low. Neither X nor S switches (conditional capture).
+
+Q is an inverter on SB and Q_N an inverter on S, so the outputs load neither latch node directly.
+
+RESET_B low raises R, which turns off P(R) and turns on N(R). S goes low at once whatever the clock does, and it stays low while RESET_B is low because the only pull-up path of S passes through P(R). A window during reset can still discharge X when D = 1, which costs energy but does not change Q.
+
+Ports
+-----
+
+======== ========= ==============================================
+Port     Direction Function
+======== ========= ==============================================
+D        input     data, sampled on the rising CLK edge
+CLK      input     clock
+RESET_B  input     asynchronous clear, active low (Q = 0, Q_N = 1)
+Q        output    true output
+Q_N      output    inverted output
+VDD      supply    1.2 V
+VSS      ground
+======== ========= ==============================================
+
+Devices
+-------
+
+All devices have L = 0.13 um, one finger. NMOS bulks are on VSS and PMOS bulks on VDD.
+
+====== ==== ====== ===================== ============================================
+Name   Type W (um) Drain, gate, source   Role
+====== ==== ====== ===================== ============================================
+XMN1   nmos 0.30   CLKB1, CLK, n5        clock inverter 1, upper of a series pair
+XMN2   nmos 0.30   n5, CLK, VSS          clock inverter 1, lower of a series pair
+XMP1   pmos 1.12   CLKB1, CLK, VDD       clock inverter 1
+XMN3   nmos 0.74   CLKB2, CLKB1, VSS     clock inverter 2
+XMP2   pmos 0.30   CLKB2, CLKB1, VDD     clock inverter 2, slow rise for delay
+XMN4   nmos 0.42   CLKBD, CLKB2, VSS     clock inverter 3
+XMP3   pmos 1.12   CLKBD, CLKB2, VDD     clock inverter 3
+XMN5   nmos 0.30   DB, D, VSS            data inverter
+XMP4   pmos 0.42   DB, D, VDD            data inverter
+XMN6   nmos 0.30   R, RESET_B, VSS       reset inverter
+XMP5   pmos 0.42   R, RESET_B, VDD       reset inverter
+XMP6   pmos 0.30   X, VSS, p2            weak pull-up of X, upper
+XMP7   pmos 0.30   p2, VSS, VDD          weak pull-up of X, lower
+XMN7   nmos 0.74   X, SB, n3             conditional capture transistor
+XMN8   nmos 0.74   n3, D, n2             data transistor
+XMN9   nmos 0.74   n2, CLKBD, n1         window, delayed clock
+XMN10  nmos 0.74   n1, CLK, VSS          window, clock
+XMN11  nmos 0.74   S, DB, n2             clear path
+XMP8   pmos 1.12   p1, R, VDD            AOI21 pull-up, reset
+XMP9   pmos 0.30   S, SB, p1             AOI21 pull-up, weak latch feedback
+XMP10  pmos 1.12   S, X, p1              AOI21 pull-up, set
+XMN12  nmos 0.42   S, R, VSS             AOI21 pull-down, reset
+XMN13  nmos 0.42   S, SB, n4             AOI21 pull-down, latch feedback
+XMN14  nmos 0.42   n4, X, VSS            AOI21 pull-down, latch feedback
+XMN15  nmos 0.74   SB, S, VSS            latch inverter
+XMP11  pmos 0.60   SB, S, VDD            latch inverter
+XMN16  nmos 0.74   Q, SB, VSS            Q buffer
+XMP12  pmos 1.12   Q, SB, VDD            Q buffer
+XMN17  nmos 0.42   Q_N, S, VSS           Q_N buffer
+XMP13  pmos 0.84   Q_N, S, VDD           Q_N buffer
+====== ==== ====== ===================== ============================================
+
+The CLK pin sees 2.46 um of gate (XMN1, XMN2, XMP1, XMN10), against 1.86 um in sg13g2_dfrbp_1. The larger XMP1 lengthens the window by about 5 % and was kept for margin.
+
+Schematic results
+-----------------
+
+The figures below are from the schematic with a 30 fF load on Q and on Q_N, a 2 ns square clock with 50 ps edges, and the kit's MOS corner models. They were produced by::
+
+    benches/run_sccerrb_1_function.sh
+
+which runs benches/sccerrb_1_function.sp at each corner in build/bench/sccerrb_1_function/. Times are between the 50 % crossings.
+
+================================ ============= =============== ===============
+Result                           typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+================================ ============= =============== ===============
+wrong captures (16 edges)        0             0               0
+reset errors                     0             0               0
+CLK to Q rise (ps)               348           547             240
+CLK to Q fall (ps)               299           482             213
+CLK to Q_N rise (ps)             295           474             213
+CLK to Q_N fall (ps)             382           613             269
+RESET_B to Q fall (ps)           268           424             180
+RESET_B to Q_N rise (ps)         245           383             162
+evaluation window (ps)           170           274             115
+X minimum, D equal to Q (V)      1.196         1.076           1.315
+S excursion, D equal to Q (V)    0.019         0.019           0.018
+X minimum, D rising, Q low (V)   0.83          0.76            0.92
+================================ ============= =============== ===============
+
+The bench fails a corner on any wrong capture or reset error, on X below 90 % of VDD or S moving by more than 10 % of VDD in a cycle where D equals Q, on X below 60 % of VDD when D rises with Q low and CLK low, and on X not falling below 50 % of VDD on a capture of 1.
+
+The same script runs benches/sccerrb_1_sine.sp with a 0 to VDD sinusoidal clock over 31 edges of a pseudo-random D. These rows are reported and do not fail the script. With D moving at the clock trough there was no wrong capture at 500 MHz and 1 GHz at any corner. With D moving at the crest before the edge, which leaves a quarter period of hold, the slow corner at 1 GHz had 5 wrong captures, because 250 ps is shorter than the slow window. All other crest runs were clean.
+
+Limits of this version
+----------------------
+
+Capture depends on the window outlasting the evaluation. With the first clock inverter's NMOS pair widened from 0.30 um to 0.50 um (window 101 ps at the fast corner) every corner still passed, but at 0.74 um (window 90 ps) the fast corner failed. The margin is therefore about 15 % of the window at the fast corner, before layout parasitics, and the extracted netlist must be checked against it.
+
+Hold time is at least the window, about 170 ps (typ) and 274 ps (slow) with a square clock, and longer with a sinusoidal clock.
+
+The last clock inverter is not skewed for a fast falling CLKBD. Its NMOS was reduced from 0.74 um to 0.42 um because the window length mattered more than the sharpness of its end. The CLKBD fall time has not been measured.
