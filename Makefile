@@ -30,7 +30,8 @@ unit: tool
 signoff: layouts
 	signoff run signoff/rasinel.toml -j $(JOBS)
 
-test: unit signoff
+test:
+	bash scripts/check.sh
 
 check: test
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# runs the rasinel_sccerrb_1 function benches at the three corners; exit 1 on any failed check or unreadable result
 set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -7,6 +6,16 @@ cell=$root/cells/rasinel_sccerrb_1/rasinel_sccerrb_1.spice
 square_deck=$root/benches/sccerrb_1_function.sp
 sine_deck=$root/benches/sccerrb_1_sine.sp
 out=$root/build/bench/sccerrb_1_function
+sine=0
+
+# options: --sine adds the sinusoidal clock runs, --netlist FILE simulates another netlist of the cell
+while [ $# -gt 0 ]; do
+    case $1 in
+        --sine) sine=1; shift ;;
+        --netlist) cell=$(cd "$(dirname "$2")" && pwd)/$(basename "$2"); out=$root/build/bench/sccerrb_1_function_$(basename "$2" .spice); shift 2 ;;
+        *) echo "usage: $0 [--sine] [--netlist FILE]"; exit 2 ;;
+    esac
+done
 export PDK=ihp-sg13g2
 export OMP_NUM_THREADS=1
 status=0
@@ -98,8 +107,8 @@ check() {
 square_names="vdd capture_errors reset_errors x_min_idle s_excursion_idle x_min_d_rise x_min_set clk_q_rise_ps clk_q_fall_ps clk_qn_rise_ps clk_qn_fall_ps reset_q_fall_ps reset_qn_rise_ps window_ps"
 sine_names="sine_capture_errors sine_x_min_idle sine_clk_q_rise_ps sine_clk_q_fall_ps"
 
-for corner in typ_1p20V_25C:mos_tt:25:1.20 slow_1p08V_125C:mos_ss:125:1.08 fast_1p32V_m40C:mos_ff:-40:1.32; do
-    IFS=: read -r name lib temp vdd <<<"$corner"
+run_corner() {
+    local name=$1 lib=$2 temp=$3 vdd=$4 dir freq shift
 
     # square clock
     dir=$out/$name/square
@@ -119,6 +128,7 @@ for corner in typ_1p20V_25C:mos_tt:25:1.20 slow_1p08V_125C:mos_ss:125:1.08 fast_
     fi
 
     # sinusoidal clock, reported only: D moves at the trough (shift 0) and at the crest (shift 0.5)
+    [ $sine -eq 1 ] || return $status
     for freq in 500e6 1e9; do
         for shift in 0 0.5; do
             dir=$out/$name/sine_${freq}_${shift}
@@ -130,7 +140,22 @@ for corner in typ_1p20V_25C:mos_tt:25:1.20 slow_1p08V_125C:mos_ss:125:1.08 fast_
             fi
         done
     done
+    return $status
+}
+
+# corners in parallel, one ngspice thread each
+mkdir -p "$out"
+for corner in typ_1p20V_25C:mos_tt:25:1.20 slow_1p08V_125C:mos_ss:125:1.08 fast_1p32V_m40C:mos_ff:-40:1.32; do
+    IFS=: read -r name lib temp vdd <<<"$corner"
+    run_corner "$name" "$lib" "$temp" "$vdd" >"$out/$name.txt" 2>&1 &
 done
+for corner in typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C; do
+    wait -n || status=1
+done
+for corner in typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C; do
+    cat "$out/$corner.txt"
+done
+grep -q '^FAIL' "$out"/*.txt && status=1
 
 if [ $status -ne 0 ]; then
     echo "sccerrb_1 function: FAILED"

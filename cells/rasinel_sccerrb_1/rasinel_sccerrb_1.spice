@@ -10,7 +10,7 @@ XMP3 CLKBD CLKB2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XMN5 DB D VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMP4 DB D VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 XMN6 R RESET_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMP5 R RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+XMP5 R RESET_B VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
 XMP6 X VSS p2 VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 XMP7 p2 VSS VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 XMN7 X SB n3 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1

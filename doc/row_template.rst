@@ -1,0 +1,85 @@
+Row template
+============
+
+Row cells are drawn on one template so that they abut each other and the kit's sg13g2_stdcell cells on both sides, in both orientations, and in flipped rows that share rails. The height and site follow the kit's technology LEF. Every other position is derived by ``rasinel`` at run time from the rule values of the kit's KLayout rule deck, so the figures below are the ones that the current rule deck gives.
+
+Frame
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 25 40
+
+   * - Property
+     - Value
+     - Derivation
+   * - Height
+     - 3.78 um
+     - 9 horizontal tracks of 0.42 um
+   * - Site
+     - CoreSite, 0.48 um
+     - The width is rounded up to whole sites.
+   * - Rails
+     - Metal1, 0.44 um wide
+     - VSS centred on y = 0, VDD centred on y = 3.78, across the full width
+   * - Substrate tie
+     - Activ y -0.15 to 0.15, pSD y -0.18 to 0.18
+     - Cnt.a with Cnt.c, and Cnt.g2 for the pSD
+   * - Well tie
+     - Activ y 3.63 to 3.93 in NWell
+     - as the substrate tie, without pSD
+   * - Tie contacts
+     - one in the middle of every site
+     - under both rails
+   * - NWell
+     - y 1.71 to 4.17, 0.24 um past both sides
+     - NW.e around the well tie; the bottom edge lies half-way between the widest NMOS and PMOS
+   * - PMOS pSD
+     - y 1.71 to 3.60, 0.075 um past both sides
+     - pSD.d1 below the well tie; pSD.c around the first diffusion
+   * - Boundary
+     - prBoundary from (0, 0) to (width, 3.78)
+     -
+
+Devices
+-------
+
+Gates stand on x = 0.51 (k + 1) um and source and drain straps on x = 0.51 k + 0.255 um, so that the first diffusion lies half the Activ spacing (0.105 um) inside the cell side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 25 40
+
+   * - Property
+     - Value
+     - Derivation
+   * - NMOS diffusion
+     - from y = 0.48 um, width 0.30 to 0.77 um
+     - pSD.j above the substrate tie's pSD
+   * - PMOS diffusion
+     - up to y = 3.30 um, width 0.30 to 1.13 um
+     - pSD.i below the PMOS pSD edge
+   * - NMOS gate contacts
+     - y = 1.47 um
+     - the fourth template track; Cnt.e above the widest NMOS
+   * - PMOS gate contacts
+     - y = 1.95 um
+     - a poly pad (Cnt.a + 2 x Cnt.d) and Gat.b above the NMOS contacts
+   * - Gate contact
+     - poly 0.30 x 0.30 um, Metal1 0.29 x 0.21 um
+     - the Metal1 pad of Via1_XX
+   * - Strap Metal1
+     - 0.16 um wide over two or more contacts, 0.33 x 0.275 um over one
+     - M1.c1 at the contact ends; M1.d for a single contact
+
+A column whose PMOS and NMOS share a gate net has one poly stripe and one contact at the NMOS contact height. Straps of internal nets take one contact at the rail side, which leaves the Metal1 track above the NMOS and the track below the PMOS free for routing. Straps of ports take as many contacts as fit, and supply straps run into their rail.
+
+Routing grid
+------------
+
+The router works on the cell's own vertical tracks, one on every strap and every gate (0.255 um apart), because the kit's 0.48 um Metal2 pitch does not meet the 0.51 um columns. Horizontal tracks lie at y = 0.63, 1.05, 1.47, 1.95, 2.37, 2.79 and 3.21 um. Via1 pads are those of the kit's Via1_XX (Metal1 0.29 x 0.21 um, Metal2 0.29 x 0.20 um). Two nets never take neighbouring vertical tracks on one layer, and two vias never stand on neighbouring tracks, because their pads would be closer than M1.b, M2.b or V1.b.
+
+Pins and abstracts
+------------------
+
+Signal pins are the Metal1 of their nets, drawn on Metal1 pin purpose and labelled on Metal1 text purpose in the top cell. VDD and VSS are labelled on their rails. The LEF is written from the same geometry: the size and CoreSite, each pin with all Metal1 of its net, and an obstruction over all other Metal1 and over all Metal2. Inner Metal1 stays at least 0.11 um and Metal2 at least 0.11 um inside the cell sides, so that cells abut their own mirror images.
