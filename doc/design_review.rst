@@ -4,6 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who saw only the requirements and the plan.
 They worked concrete cases through it by hand, with a few short schematic-level ngspice runs on the kit's models, and the plan was changed for each fault they could show (R1 to R12).
 A second set of cases (S1 to S3) came from reading the plan and the specification, with nothing simulated, and was judged by reasoning because none of the parts concerned exists yet.
+Cases B1 and B2 were found while the first cell was built and signed off.
 
 A test that exists is named as covering its case.
 A test that a later step adds is given with its milestone: 1 for the rest of the first release (rasinel_cml2cmos_1, rasinel_cmlbias, the characterisation of rasinel_sccerrb_1, the routed block and the planted faults), 2 for the remaining cells, 3 for the demonstrator.
@@ -163,7 +164,7 @@ Severity is high where the plan as written gives a wrong product or a false pass
        Buffers would square the sine and add energy that the hand sum leaves out, and no buffers would overload the converter.
        The arithmetic holds, and the pins alone exceed 30 fF even with 12 registers and no wire, so the case holds.
        The sg13g2_dfrbp_1 build (2.80 fF a clock pin) loads its net the same way.
-       A single unbuffered net of 16 registers also fails signoff's block check, which holds IHP clock nets to a fanout of 8.
+       The kit's Liberty limits its cells to a fanout of 8, and signoff's electrical check holds every net to its driver's limits, so the converter's own Liberty must state a fanout limit that the net meets.
      - medium
      - Not built yet (demonstrator, and rasinel_cml2cmos_1's rating).
        Register clock nets carry no buffer and at most 8 registers each.
@@ -172,3 +173,18 @@ Severity is high where the plan as written gives a wrong product or a false pass
        The demonstrator's extracted clock load then confirms the rating.
      - Milestone 1 with rasinel_cml2cmos_1: level, duty and rate benches at the estimated clock net load as well as 30 fF.
        Milestone 3: the extracted clock load of each net against the rating, and signoff timing of the demonstrator with unbuffered clock nets.
+   * - B1
+     - signoff's spec row sccerrb_1_area takes rasinel_sccerrb_1.area_um2 as the bounding box of every layer, 56.89 um2, because the rails and the NWell reach past the cell boundary as in the kit's cells.
+       signoff's lvs check reports the same figure from the boundary as 47.17 um2.
+       Measured as a bounding box, the kit's own sg13g2_dfrbp_1 gives 63.22 um2 against the 52.62 um2 limit taken from it.
+     - medium
+     - No change to the design: the overhangs are what lets the cell abut the kit's cells.
+       The row stays open with a reason that starts with 'tool:', and the test command checks the area from the LEF size against the limit instead.
+     - The cell area step of the test command, and the unit tests of its area check (the limit itself passing, 5 nm past it failing, a missing or garbled LEF failing).
+   * - B2
+     - After extraction, RESET_B low at the slow corner left Q above 10 % of VDD 0.7 ns later, because the reset inverter's 0.42 um PMOS drove the 1.54 um of gate on R.
+       The schematic had passed.
+     - medium
+     - The reset inverter's PMOS XMP5 was widened to 0.84 um.
+       RESET_B to Q fall after extraction is now 505 ps at the slow corner.
+     - The extracted function benches of the test command at all three corners.

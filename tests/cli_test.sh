@@ -3,19 +3,25 @@
 set -u
 tool=$1
 cases=$2
+cells=$3
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 failures=0
+checks=0
 
 check() {
+    checks=$((checks + 1))
     if eval "$2"; then echo "pass: $1"; else echo "FAIL: $1"; failures=$((failures + 1)); fi
 }
 
 # two runs on one stick
-"$tool" layout "$cases/columns_17.stick" --gds "$work/a.gds" --lef "$work/a.lef" > /dev/null
-"$tool" layout "$cases/columns_17.stick" --gds "$work/b.gds" --lef "$work/b.lef" > /dev/null
-check "reruns give the same GDS" 'cmp -s "$work/a.gds" "$work/b.gds"'
-check "reruns give the same LEF" 'cmp -s "$work/a.lef" "$work/b.lef"'
+for stick in "$cases/columns_17.stick" "$cells/rasinel_sccerrb_1/rasinel_sccerrb_1.stick"; do
+    name=$(basename "$stick" .stick)
+    "$tool" layout "$stick" --gds "$work/a.gds" --lef "$work/a.lef" > /dev/null
+    "$tool" layout "$stick" --gds "$work/b.gds" --lef "$work/b.lef" > /dev/null
+    check "reruns of $name give the same GDS" '[ -s "$work/a.gds" ] && cmp -s "$work/a.gds" "$work/b.gds"'
+    check "reruns of $name give the same LEF" '[ -s "$work/a.lef" ] && cmp -s "$work/a.lef" "$work/b.lef"'
+done
 
 # rip-up limit reached: a message naming the net and no layout, not even an old one
 echo stale > "$work/c.gds"
@@ -40,5 +46,5 @@ PDK_ROOT=$work/nokit "$tool" layout "$cases/inverter_pair.stick" --gds "$work/k.
 status=$?
 check "a made-up kit path fails" '[ $status -ne 0 ] && grep -q "cannot read" "$work/k.err"'
 
-echo "$((11 - failures)) passed, $failures failed"
+echo "$((checks - failures)) passed, $failures failed"
 [ $failures -eq 0 ]

@@ -82,6 +82,11 @@ Placement place(const Stick& stick, const Tech& tech) {
     p.power = p.net(stick.power);
     p.ground = p.net(stick.ground);
 
+    // the router takes every net as free, so a pair or self net would lose its symmetry without notice
+    for (const auto& [name, net] : stick.nets)
+        if (net.symmetry != SymmetryClass::free)
+            throw PlaceError(stick.file + ": net " + name + " is a pair or self net, and mirrored routing is not built yet");
+
     Coord pitch = tech.gate_pitch();
     Coord half = pitch / 2;
     Coord contact = tech.rule("Cnt_a");

@@ -51,3 +51,14 @@ TEST_CASE("a device wider than its row fails") {
                        "device MN1 nmos gate=A source=VSS drain=Y w=0.77 l=0.13\ncolumn - MN1\nend\n";
     CHECK_NOTHROW(place(parse_stick(fits, "fits.stick", 5), kit_tech()));
 }
+
+TEST_CASE("a pair net is refused until mirrored routing exists") {
+    std::string text =
+        "cell c\nports INP INN OUTP OUTN VDD VSS\npin INP left input\npin INN right input\npin OUTP left output\n"
+        "pin OUTN right output\nnet TAIL free\nnet OUTP pair OUTN\nnet OUTN pair OUTP\naxis 0.5\n"
+        "device MN1 nmos gate=INP source=TAIL drain=OUTN w=0.50 l=0.13\n"
+        "device MN2 nmos gate=INN source=TAIL drain=OUTP w=0.50 l=0.13\n"
+        "column - MN1\ncolumn - MN2\nend\n";
+    Stick stick = parse_stick(text, "pair.stick", 5);
+    CHECK_THROWS_WITH(place(stick, kit_tech()), "pair.stick: net OUTN is a pair or self net, and mirrored routing is not built yet");
+}
