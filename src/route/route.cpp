@@ -389,13 +389,6 @@ private:
         }
     }
 
-    std::set<int> tree_nodes(int net) const {
-        std::set<int> out;
-        auto it = result_.nets.find(net);
-        if (it != result_.nets.end()) out = it->second.nodes;
-        return out;
-    }
-
     bool route_net(int net, std::set<int>& blockers) {
         blockers.clear();
         auto found_groups = p_.terminals.find(net);
