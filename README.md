@@ -8,7 +8,7 @@ Rasinel is a small high-speed cell library for IHP SG13G2 at 1.2 V. It holds ene
 |---|---|---|---|
 | rasinel_sccerrb_1 | SCCER flip-flop, rising edge, active-low asynchronous reset | 12.48 x 3.78 um, 26 sites | sg13g2_dfrbp_1, 13.92 x 3.78 um, 29 sites |
 
-The reference manual is in doc/: the cell pages in doc/cells, the stick format, the row template and the design review.
+The areas are those of the LEF abstracts, the cell's as `make layouts` writes it. The reference manual is in doc/: the cell pages in doc/cells, the stick format, the row template and the design review.
 
 ## Build
 
