@@ -1,7 +1,6 @@
 CELLS := rasinel_sccerrb_1
 JOBS ?= $(shell nproc)
 TOOL := build/tool/rasinel
-PYTHON_EXE ?= python3
 
 .PHONY: all packages tool layouts views test unit signoff check clean
 
@@ -25,7 +24,7 @@ views: layouts
 	cp build/lef/*.lef lef/
 
 unit: tool
-	cd build/tool && PYTHON_EXE=$(PYTHON_EXE) ctest --output-on-failure -j$(JOBS)
+	cd build/tool && ctest --output-on-failure -j$(JOBS)
 
 signoff: layouts
 	signoff run signoff/rasinel.toml -j $(JOBS)

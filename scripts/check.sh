@@ -19,7 +19,6 @@ step() {
     fi
 }
 
-
 # the area row's stand-in while signoff measures the bounding box (see signoff/pending)
 area_row() {
     python3 scripts/cell_area.py build/lef/rasinel_sccerrb_1.lef rasinel_sccerrb_1 signoff/rasinel.limits.toml sccerrb_1_area
@@ -31,12 +30,12 @@ extracted_function() {
 }
 
 step "build" make --no-print-directory tool JOBS="$jobs"
-step "unit tests" bash -c "cd build/tool && ctest --output-on-failure -j $jobs"
+step "unit tests" make --no-print-directory unit JOBS="$jobs"
 step "layouts" make --no-print-directory layouts JOBS="$jobs"
 step "cell area" area_row
 step "schematic benches" bash benches/run_sccerrb_1_function.sh
 step "extracted benches" extracted_function
-step "signoff" signoff run signoff/rasinel.toml -j "$jobs"
+step "signoff" make --no-print-directory signoff JOBS="$jobs"
 
 echo "== signoff/pending"
 cat signoff/pending

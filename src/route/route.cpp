@@ -48,13 +48,10 @@ public:
     }
 
     Routing run() {
-        // pieces that no route will touch get their minimum area first
-        for (const auto& [net, groups] : p_.terminals) {
-            std::set<int> ignored;
-            if (groups.size() < 2 && !fix_min_area(net, ignored)) too_small(net);
-        }
-
+        // nets with a single terminal follow the routed ones, to reach their minimum area
         std::vector<int> queue = p_.route_order;
+        for (const auto& [net, groups] : p_.terminals)
+            if (std::find(queue.begin(), queue.end(), net) == queue.end()) queue.push_back(net);
         std::size_t next = 0;
         while (next < queue.size()) {
             int net = queue[next++];
@@ -74,10 +71,6 @@ public:
                     queue.push_back(other);
                 }
             }
-        }
-        for (const auto& [net, groups] : p_.terminals) {
-            std::set<int> ignored;
-            if (!fix_min_area(net, ignored)) too_small(net);
         }
         draw();
         return result_;
@@ -519,12 +512,7 @@ private:
         return out;
     }
 
-    // grow pieces under the minimum area by one free grid step
-    [[noreturn]] void too_small(int net) const {
-        throw RouteError(p_.cell + ": net " + p_.net_names[net] + ": a piece is under the minimum area and cannot grow");
-    }
-
-    // grows the net's pieces under the minimum area; on failure, blockers names the nets in the way
+    // grows the net's pieces under the minimum area by free grid steps; on failure, blockers names the nets in the way
     bool fix_min_area(int net, std::set<int>& blockers) {
         blockers.clear();
         for (int layer = 0; layer < layers; ++layer) {
@@ -572,7 +560,7 @@ private:
         return false;
     }
 
-    // the gap between two pieces of one net closer than the spacing, or an empty rectangle
+    // the gap between two pieces of one net that lie closer than the spacing
     static Rect gap_between(const Rect& a, const Rect& b) {
         Coord x0 = std::min(a.x1, b.x1), x1 = std::max(a.x0, b.x0);
         Coord y0 = std::min(a.y1, b.y1), y1 = std::max(a.y0, b.y0);
