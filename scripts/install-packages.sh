@@ -2,7 +2,7 @@
 # Debian packages the layout tool builds with; installed only where missing
 set -e
 needed=""
-for package in cmake g++ make nlohmann-json3-dev doctest-dev; do
+for package in cmake g++ make nlohmann-json3-dev libboost-dev doctest-dev; do
     dpkg -s "$package" > /dev/null 2>&1 || needed="$needed $package"
 done
 [ -z "$needed" ] && exit 0

@@ -1,4 +1,5 @@
-"""Reads a GDS written by rasinel back with KLayout and compares it with the shape list the tool meant to write."""
+"""Reads a GDS written by rasinel back with KLayout, compares it with the polygons the tool meant to write and checks
+that it covers the shapes as drawn, layer by layer."""
 
 import collections
 import subprocess
@@ -8,18 +9,28 @@ import tempfile
 import klayout.db as db
 
 
+def polygon_key(layer, datatype, polygon):
+    return (layer, datatype, str(polygon))
+
+
 def expected_shapes(path):
-    boxes, texts = collections.Counter(), collections.Counter()
+    polygons, texts = collections.Counter(), collections.Counter()
+    unmerged = collections.defaultdict(db.Region)
     with open(path) as listing:
         for number, line in enumerate(listing, 1):
             words = line.split()
-            if words and words[0] == "box" and len(words) == 7:
-                boxes[tuple(int(w) for w in words[1:])] += 1
+            if words and words[0] == "polygon" and len(words) >= 11 and len(words) % 2 == 1:
+                values = [int(w) for w in words[1:]]
+                points = [db.Point(x, y) for x, y in zip(values[2::2], values[3::2])]
+                polygons[polygon_key(values[0], values[1], db.Polygon(points))] += 1
             elif words and words[0] == "text" and len(words) == 6:
                 texts[(int(words[1]), int(words[2]), int(words[3]), int(words[4]), words[5])] += 1
+            elif words and words[0] == "unmerged" and len(words) == 7:
+                layer, datatype, x0, y0, x1, y1 = (int(w) for w in words[1:])
+                unmerged[(layer, datatype)].insert(db.Box(x0, y0, x1, y1))
             else:
                 raise SystemExit(f"{path}:{number}: unparsed line")
-    return boxes, texts
+    return polygons, texts, unmerged
 
 
 def stream_shapes(path):
@@ -30,22 +41,23 @@ def stream_shapes(path):
     tops = list(layout.top_cells())
     if len(tops) != 1:
         raise SystemExit(f"{path}: {len(tops)} top cells")
-    boxes, texts = collections.Counter(), collections.Counter()
+    polygons, texts = collections.Counter(), collections.Counter()
+    regions = collections.defaultdict(db.Region)
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         for shape in tops[0].shapes(index).each():
             if shape.is_text():
                 t = shape.text
                 texts[(info.layer, info.datatype, t.x, t.y, t.string)] += 1
-            elif shape.is_box():
-                b = shape.box
-                boxes[(info.layer, info.datatype, b.left, b.bottom, b.right, b.top)] += 1
-            elif shape.is_polygon() and shape.polygon.is_box():
-                b = shape.polygon.bbox()
-                boxes[(info.layer, info.datatype, b.left, b.bottom, b.right, b.top)] += 1
+            elif shape.is_box() or shape.is_polygon():
+                polygon = shape.polygon
+                if polygon.holes():
+                    raise SystemExit(f"{path}: polygon with holes {polygon}")
+                polygons[polygon_key(info.layer, info.datatype, polygon)] += 1
+                regions[(info.layer, info.datatype)].insert(polygon)
             else:
                 raise SystemExit(f"{path}: unexpected shape {shape}")
-    return tops[0].name, boxes, texts
+    return tops[0].name, polygons, texts, regions
 
 
 def main():
@@ -53,25 +65,35 @@ def main():
     with tempfile.TemporaryDirectory() as folder:
         gds, listing = f"{folder}/cell.gds", f"{folder}/shapes.txt"
         subprocess.run([tool, "layout", stick, "--gds", gds, "--shapes", listing], check=True)
-        meant_boxes, meant_texts = expected_shapes(listing)
-        name, boxes, texts = stream_shapes(gds)
+        meant_polygons, meant_texts, unmerged = expected_shapes(listing)
+        name, polygons, texts, regions = stream_shapes(gds)
 
     failures = []
     if name != cell:
         failures.append(f"top cell {name}, expected {cell}")
-    if not meant_boxes:
+    if not meant_polygons or not unmerged:
         failures.append("the tool listed no shapes")
-    for missing in meant_boxes - boxes:
-        failures.append(f"missing box {missing}")
-    for extra in boxes - meant_boxes:
-        failures.append(f"unexpected box {extra}")
+    for missing in meant_polygons - polygons:
+        failures.append(f"missing polygon {missing}")
+    for extra in polygons - meant_polygons:
+        failures.append(f"unexpected polygon {extra}")
     for missing in meant_texts - texts:
         failures.append(f"missing label {missing}")
     for extra in texts - meant_texts:
         failures.append(f"unexpected label {extra}")
+
+    # the merged stream covers what was drawn, layer by layer
+    for layer in sorted(set(unmerged) | set(regions)):
+        difference = unmerged[layer] ^ regions[layer]
+        if not difference.is_empty():
+            failures.append(f"layer {layer[0]}/{layer[1]}: area {difference.area()} differs from the drawn shapes")
+
     for line in failures[:20]:
         print(line)
-    print(f"{sum(meant_boxes.values())} boxes and {sum(meant_texts.values())} labels compared, {len(failures)} differences")
+    print(
+        f"{sum(meant_polygons.values())} polygons, {sum(meant_texts.values())} labels and "
+        f"{len(unmerged)} layers of drawn shapes compared, {len(failures)} differences"
+    )
     sys.exit(1 if failures else 0)
 
 

@@ -63,7 +63,7 @@ int layout(const std::vector<std::string>& args) {
 
     write_file(options["gds"], gds_stream(cell, tech));
     if (options.count("lef")) write_file(options["lef"], lef_text(cell));
-    if (options.count("report")) write_file(options["report"], route_report(cell, routing));
+    if (options.count("report")) write_file(options["report"], route_report(cell, routing, tech));
     if (options.count("shapes")) write_file(options["shapes"], shape_list(cell, tech));
     std::cout << cell.name << ": " << placement.slots << " columns, " << microns(cell.width) << " x "
               << microns(cell.height) << " um, " << routing.ripups << " rip-ups\n";

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <numeric>
 #include <optional>
 #include <set>
 
@@ -18,6 +19,24 @@ Coord snap_down(Coord value, Coord grid) {
 Coord round_up(Coord value, Coord step) { return (value + step - 1) / step * step; }
 
 }  // namespace
+
+std::vector<bool> via_offsets(const Rect& region, Coord pad_width, Coord pad_height, Coord track_pitch, Coord site) {
+    Coord step = std::gcd(track_pitch, site);
+    std::vector<bool> fits(static_cast<std::size_t>(track_pitch / step), false);
+    if (region.height() < pad_height) return fits;
+
+    // via centres allowed in [low, high]; the tracks of offset j lie at j * step + m * track_pitch
+    Coord low = region.x0 + pad_width / 2;
+    Coord high = region.x1 - (pad_width - pad_width / 2);
+    for (std::size_t j = 0; j < fits.size(); ++j) {
+        Coord offset = step * static_cast<Coord>(j);
+        Coord above = low - offset;
+        Coord m = above >= 0 ? (above + track_pitch - 1) / track_pitch : -(-above / track_pitch);
+        fits[j] = offset + m * track_pitch <= high;
+    }
+    return fits;
+}
+
 
 void RowTemplate::derive(const Tech& tech) {
     Coord contact = tech.rule("Cnt_a");
@@ -81,6 +100,8 @@ Placement place(const Stick& stick, const Tech& tech) {
     for (const auto& [name, net] : stick.nets) add_net(name);
     p.power = p.net(stick.power);
     p.ground = p.net(stick.ground);
+    for (const auto& port : stick.ports)
+        if (!stick.is_supply(port)) p.pins.push_back(p.net(port));
 
     // the router takes every net as free, so a pair or self net would lose its symmetry without notice
     for (const auto& [name, net] : stick.nets)

@@ -28,6 +28,7 @@ struct RowTemplate {
     Coord site = 480;
     Coord track_pitch = 420;
     Coord rail_width = 440;
+    Coord block_track_pitch = 420;   // Metal2 tracks of the ORFS platform, from x = 0 of the block
 
     // derived in derive()
     Coord tap_half = 0;           // tie Activ half height about a rail
@@ -75,6 +76,7 @@ struct Placement {
     std::vector<std::string> net_names;
     std::map<std::string, int> net_ids;
     int power = -1, ground = -1;
+    std::vector<int> pins;                 // signal ports
 
     std::vector<Shape> shapes;             // all geometry but routing
     std::vector<Shape> fixed_metal1;       // Metal1 with its net: rails, straps, gate contacts
@@ -96,5 +98,9 @@ public:
 };
 
 Placement place(const Stick& stick, const Tech& tech);
+
+// for each offset of the block's Metal2 tracks against a cell on whole sites, whether a Via1 pad of the
+// given size centred on a track fits inside the region
+std::vector<bool> via_offsets(const Rect& region, Coord pad_width, Coord pad_height, Coord track_pitch, Coord site);
 
 }  // namespace rasinel

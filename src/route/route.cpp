@@ -4,6 +4,7 @@
 #include <cmath>
 #include <functional>
 #include <limits>
+#include <optional>
 #include <queue>
 #include <tuple>
 
@@ -13,6 +14,10 @@ namespace {
 
 constexpr int free_node = -1;
 constexpr int layers = 2;  // Metal1, Metal2
+constexpr Coord metal2_vertical = 4;    // times the cost of Metal1 along a row
+constexpr Coord metal2_horizontal = 16;
+constexpr Coord via_columns = 4;
+constexpr Coord present_growth = 130;  // percent a pass
 
 struct LayerRules {
     std::string name;
@@ -39,38 +44,47 @@ public:
         pitch_ = tech.gate_pitch();
 
         cells_ = nx_ * ny_;
-        occupant_.assign(layers * cells_, free_node);
+        occupants_.assign(layers * cells_, {});
+        verticals_.assign(layers * cells_, {});
+        vias_.assign(cells_, {});
+        reservations_.assign(layers * cells_, {});
         history_.assign(layers * cells_, 0);
-        vertical_.assign(layers * cells_, free_node);
-        via_.assign(cells_, free_node);
         build_conflicts();
         build_fixed();
+        build_candidates(tech);
     }
 
+    // Negotiated routing: every net takes its cheapest tree, sharing grid nodes with other nets at a
+    // price that rises with each pass, and nodes that stay shared grow dearer for good. Only nets
+    // still in conflict are routed again, each at most ripup_limit times.
     Routing run() {
-        // nets with a single terminal follow the routed ones, to reach their minimum area
         std::vector<int> queue = p_.route_order;
         for (const auto& [net, groups] : p_.terminals)
             if (std::find(queue.begin(), queue.end(), net) == queue.end()) queue.push_back(net);
-        std::size_t next = 0;
-        while (next < queue.size()) {
-            int net = queue[next++];
-            std::set<int> blockers;
+        for (int pin : p_.pins)
+            if (std::find(queue.begin(), queue.end(), pin) == queue.end())
+                throw RouteError(p_.cell + ": pin " + p_.net_names[pin] + " reaches no device");
 
-            // rip up the nets that stand in the way, route again, and queue them once more
-            while (!route_net(net, blockers) || !fix_min_area(net, blockers)) {
-                rip_up(net);
-                if (blockers.empty())
-                    throw RouteError(p_.cell + ": net " + p_.net_names[net] +
-                                     " cannot be routed or grown to the minimum area: fixed geometry blocks it");
-                for (int other : blockers) {
-                    if (++result_.ripups > options_.ripup_limit)
+        std::map<int, int>& reroutes = result_.reroutes;
+        std::vector<int> pending = queue;
+        while (!pending.empty()) {
+            for (int net : pending) {
+                if (result_.nets.count(net)) {
+                    if (++reroutes[net] > options_.ripup_limit)
                         throw RouteError(p_.cell + ": net " + p_.net_names[net] + " is unrouted after " +
                                          std::to_string(options_.ripup_limit) + " rip-ups");
-                    rip_up(other);
-                    queue.push_back(other);
+                    ++result_.ripups;
+                    rip_up(net);
                 }
+                route_net(net);
+                grow_min_area(net);
             }
+
+            std::set<int> conflicted = conflicts();
+            pending.clear();
+            for (int net : queue)
+                if (conflicted.count(net)) pending.push_back(net);
+            present_ = std::min<Coord>(present_ * present_growth / 100 + 1, 1000000);
         }
         draw();
         return result_;
@@ -103,28 +117,26 @@ private:
         return {std::min(pa.x0, pb.x0), std::min(pa.y0, pb.y0), std::max(pa.x1, pb.x1), std::max(pa.y1, pb.y1)};
     }
 
-    // nodes whose pads would be closer than the spacing
+    // nodes and vias closer than the spacing, looked for among near neighbours only
     void build_conflicts() {
         conflicts_.assign(layers * cells_, {});
         via_conflicts_.assign(cells_, {});
         for (int layer = 0; layer < layers; ++layer) {
             for (int c = 0; c < cells_; ++c) {
                 int a = layer * cells_ + c;
-                for (int d = 0; d < cells_; ++d) {
-                    if (c == d) continue;
-                    int b = layer * cells_ + d;
-                    if (std::abs(column_of(a) - column_of(b)) > 3 || std::abs(row_of(a) - row_of(b)) > 1) continue;
-                    Rect pa = pad(a), pb = pad(b);
-                    if (pa.overlaps(pb) || too_close(pa, pb, rules_[layer].space)) conflicts_[a].push_back(b);
+                for (int dj = -1; dj <= 1; ++dj) {
+                    for (int di = -3; di <= 3; ++di) {
+                        int i = column_of(a) + di, j = row_of(a) + dj;
+                        if ((di == 0 && dj == 0) || i < 0 || i >= nx_ || j < 0 || j >= ny_) continue;
+                        int b = node(layer, i, j);
+                        Rect pa = pad(a), pb = pad(b);
+                        if (pa.overlaps(pb) || too_close(pa, pb, rules_[layer].space)) conflicts_[a].push_back(b);
+                        if (layer != 0) continue;
+                        Rect va = centred(x_of(a), y_of(a), via_size_, via_size_);
+                        Rect vb = centred(x_of(b), y_of(b), via_size_, via_size_);
+                        if (va.overlaps(vb) || too_close(va, vb, via_space_)) via_conflicts_[c].push_back(b);
+                    }
                 }
-            }
-        }
-        for (int c = 0; c < cells_; ++c) {
-            for (int d = 0; d < cells_; ++d) {
-                if (c == d) continue;
-                Rect va = centred(x_of(c), y_of(c), via_size_, via_size_);
-                Rect vb = centred(x_of(d), y_of(d), via_size_, via_size_);
-                if (va.overlaps(vb) || too_close(va, vb, via_space_)) via_conflicts_[c].push_back(d);
             }
         }
     }
@@ -151,6 +163,32 @@ private:
         }
     }
 
+    // three Metal1 nodes of one track for each signal pin, whose bar takes a block's Via1 at every
+    // track offset, and the Metal2 nodes that its keep-out covers
+    void build_candidates(const Tech& tech) {
+        Coord m2_space = tech.rule("Mn_b");
+        for (int net : p_.pins) {
+            auto& list = candidates_[net];
+            for (int j = 0; j < ny_; ++j) {
+                for (int i = 0; i + 2 < nx_; ++i) {
+                    int a = node(0, i, j);
+                    if (!fixed_allows(net, a) || !fixed_allows(net, a + 1) || !fixed_allows(net, a + 2)) continue;
+                    if (!edge_fixed_allows(net, a, a + 1) || !edge_fixed_allows(net, a + 1, a + 2)) continue;
+                    Rect metal = join(a, a + 2);
+                    auto fits = via_offsets(metal, rules_[0].pad_width, rules_[0].pad_height, p_.row.block_track_pitch,
+                                            p_.row.site);
+                    if (std::find(fits.begin(), fits.end(), false) != fits.end()) continue;
+
+                    Candidate candidate{a, {net, metal, metal.grown(m2_space)}, {}};
+                    for (int c = 0; c < cells_; ++c)
+                        if (!metal2_allowed(pad(cells_ + c), -1, {candidate.region})) candidate.reserve.push_back(cells_ + c);
+                    list.push_back(candidate);
+                }
+            }
+            if (list.empty()) throw RouteError(p_.cell + ": pin " + p_.net_names[net] + " has no room for its access region");
+        }
+    }
+
     // a node just short of its own net's strap is joined to it by a short piece of wire
     bool bridged(int net, int n) const {
         for (const Shape& s : bridge_[n])
@@ -172,6 +210,7 @@ private:
     }
 
     bool fixed_allows(int net, int n) const {
+        if (layer_of(n) == 1) return true;
         for (int other : near_[n])
             if (other != net) return false;
         if (notch_[n].count(net)) return false;
@@ -179,40 +218,61 @@ private:
     }
 
     bool edge_fixed_allows(int net, int a, int b) const {
-        if (layer_of(a) != 0) return true;
+        if (layer_of(a) == 1) return true;
         Rect w = wire(a, b);
         for (const Shape& s : p_.fixed_metal1)
             if (s.net != net && (w.touches(s.rect) || too_close(w, s.rect, rules_[0].space))) return false;
         return true;
     }
 
-    bool node_allows(int net, int n) const {
-        if (!fixed_allows(net, n)) return false;
-        if (occupant_[n] != free_node && occupant_[n] != net) return false;
-        for (int k : conflicts_[n])
-            if (occupant_[k] != free_node && occupant_[k] != net) return false;
-        return true;
+    static int others(const std::vector<int>& users, int net) {
+        int count = 0;
+        for (int user : users)
+            if (user != net) ++count;
+        return count;
     }
 
-    int below(int n) const { return row_of(n) > 0 ? n - nx_ : -1; }
-    int above(int n) const { return row_of(n) + 1 < ny_ ? n + nx_ : -1; }
+    static bool has(const std::vector<int>& users, int net) {
+        return std::find(users.begin(), users.end(), net) != users.end();
+    }
 
-    // a vertical edge beside another vertical edge would leave a slot narrower than the spacing
-    bool vertical_allows(int low) const {
+    // other nets on a node or within spacing of it
+    int crowd(int net, int n) const {
+        int count = others(occupants_[n], net) + others(reservations_[n], net);
+        for (int k : conflicts_[n]) count += others(occupants_[k], net);
+        return count;
+    }
+
+    // other nets' vertical edges on the neighbouring columns, whose slot would be narrower than the spacing
+    int vertical_crowd(int net, int low) const {
+        int count = 0, i = column_of(low);
+        for (int di : {-1, 1})
+            if (i + di >= 0 && i + di < nx_) count += others(verticals_[low + di], net);
+        return count;
+    }
+
+    bool own_vertical_beside(int net, int low) const {
         int i = column_of(low);
-        for (int di : {-1, 1}) {
-            int k = i + di;
-            if (k < 0 || k >= nx_) continue;
-            if (vertical_[low - i + k] != free_node) return false;
-        }
-        return true;
+        for (int di : {-1, 1})
+            if (i + di >= 0 && i + di < nx_ && has(verticals_[low + di], net)) return true;
+        return false;
     }
 
-    bool via_allows(int net, int cell) const {
-        if (via_[cell] != free_node && via_[cell] != net) return false;
+    int via_crowd(int net, int cell) const {
+        int count = others(vias_[cell], net);
+        for (int k : via_conflicts_[cell]) count += others(vias_[k], net);
+        return count;
+    }
+
+    bool own_via_beside(int net, int cell) const {
         for (int k : via_conflicts_[cell])
-            if (via_[k] != free_node) return false;
-        return true;
+            if (has(vias_[k], net)) return true;
+        return false;
+    }
+
+    // a step's base cost with the node's history, scaled by the other nets it would share with
+    Coord charge(Coord base, int n, int sharing) const {
+        return (base + history_[n]) * (100 + present_ * sharing) / 100;
     }
 
     struct Step {
@@ -220,68 +280,32 @@ private:
         Coord cost;
     };
 
-    // in the soft search other nets' routing may be crossed at a price, to find the nets to rip up
-    bool other_in_way(int net, int n) const {
-        if (occupant_[n] != free_node && occupant_[n] != net) return true;
-        for (int k : conflicts_[n])
-            if (occupant_[k] != free_node && occupant_[k] != net) return true;
-        return false;
-    }
-
-    bool own_vertical_beside(int net, int low) const {
-        int i = column_of(low);
-        for (int di : {-1, 1}) {
-            int k = i + di;
-            if (k >= 0 && k < nx_ && vertical_[low - i + k] == net) return true;
-        }
-        return false;
-    }
-
-    bool own_via_beside(int net, int cell) const {
-        for (int k : via_conflicts_[cell])
-            if (via_[k] == net) return true;
-        return false;
-    }
-
-    std::vector<Step> steps(int net, int n, bool soft, const std::vector<int>& parent) const {
+    std::vector<Step> steps(int net, int n, const std::vector<int>& parent) const {
         std::vector<Step> out;
         int layer = layer_of(n);
         int i = column_of(n), j = row_of(n);
-        Coord penalty = 20 * pitch_;
-        auto usable = [&](int m) { return soft ? fixed_allows(net, m) : node_allows(net, m); };
-        auto price = [&](int m) { return history_[m] + (soft && other_in_way(net, m) ? penalty : 0); };
 
-        Coord horizontal_factor = 1;
-        Coord vertical_factor = layer == 0 ? 3 : 1;
+        // Metal2 is a second choice, and a run along the cell closes every block track it passes
+        Coord horizontal_factor = layer == 0 ? 1 : metal2_horizontal;
+        Coord vertical_factor = layer == 0 ? 3 : metal2_vertical;
         for (int di : {-1, 1}) {
             if (i + di < 0 || i + di >= nx_) continue;
             int m = n + di;
-            if (usable(m) && edge_fixed_allows(net, n, m))
-                out.push_back({m, std::abs(x_of(m) - x_of(n)) * horizontal_factor + price(m)});
+            if (fixed_allows(net, m) && edge_fixed_allows(net, n, m))
+                out.push_back({m, charge(std::abs(x_of(m) - x_of(n)) * horizontal_factor, m, crowd(net, m))});
         }
         for (int dj : {-1, 1}) {
             if (j + dj < 0 || j + dj >= ny_) continue;
             int m = n + dj * nx_;
             int low = std::min(n, m);
-            if (!usable(m) || !edge_fixed_allows(net, n, m)) continue;
-            Coord extra = price(m);
-            if (soft) {
-                if (own_vertical_beside(net, low)) continue;
-                if (!vertical_allows(low)) extra += penalty;
-            } else if (!vertical_allows(low)) {
-                continue;
-            }
-            out.push_back({m, std::abs(y_of(m) - y_of(n)) * vertical_factor + extra});
+            if (!fixed_allows(net, m) || !edge_fixed_allows(net, n, m) || own_vertical_beside(net, low)) continue;
+            Coord base = std::abs(y_of(m) - y_of(n)) * vertical_factor;
+            out.push_back({m, charge(base, m, crowd(net, m) + vertical_crowd(net, low))});
         }
         int other = layer == 0 ? n + cells_ : n - cells_;
         int cell = cell_of(n);
-        if (usable(other) && !via_in_path(cell, n, parent)) {
-            if (!soft && via_allows(net, cell)) {
-                out.push_back({other, 2 * pitch_});
-            } else if (soft && !own_via_beside(net, cell)) {
-                out.push_back({other, 2 * pitch_ + price(other) + (via_allows(net, cell) ? 0 : penalty)});
-            }
-        }
+        if (fixed_allows(net, other) && !own_via_beside(net, cell) && !via_in_path(cell, n, parent))
+            out.push_back({other, charge(via_columns * pitch_, other, crowd(net, other) + via_crowd(net, cell))});
         return out;
     }
 
@@ -317,8 +341,9 @@ private:
         return out;
     }
 
-    // A* from every source node to the nearest target node
-    std::vector<int> search(int net, const std::set<int>& sources, const std::set<int>& targets, bool soft) const {
+    // A* from every source node to the cheapest target, where reaching a target may cost extra
+    std::vector<int> search(int net, const std::set<int>& sources, const std::set<int>& targets,
+                            const std::map<int, Coord>& extra = {}) const {
         if (sources.empty() || targets.empty()) return {};
         Rect box{std::numeric_limits<Coord>::max(), std::numeric_limits<Coord>::max(), std::numeric_limits<Coord>::min(),
                  std::numeric_limits<Coord>::min()};
@@ -336,28 +361,33 @@ private:
 
         std::vector<Coord> cost(layers * cells_, std::numeric_limits<Coord>::max());
         std::vector<int> parent(layers * cells_, -1);
-        using Entry = std::tuple<Coord, Coord, int>;
+        using Entry = std::tuple<Coord, Coord, int, bool>;  // estimate, cost, node, target reached
         std::priority_queue<Entry, std::vector<Entry>, std::greater<Entry>> open;
         for (int s : sources) {
             cost[s] = 0;
-            open.push({estimate(s), 0, s});
+            open.push({estimate(s), 0, s, false});
         }
         while (!open.empty()) {
-            auto [f, g, n] = open.top();
+            auto [f, g, n, reached] = open.top();
             open.pop();
-            if (g != cost[n]) continue;
-            if (targets.count(n)) {
+            if (reached) {
                 std::vector<int> path;
                 for (int k = n; k >= 0; k = parent[k]) path.push_back(k);
                 std::reverse(path.begin(), path.end());
                 return path;
             }
-            for (const Step& step : steps(net, n, soft, parent)) {
+            if (g != cost[n]) continue;
+            if (targets.count(n)) {
+                auto it = extra.find(n);
+                Coord total = g + (it == extra.end() ? 0 : it->second);
+                open.push({total, total, n, true});
+            }
+            for (const Step& step : steps(net, n, parent)) {
                 Coord next = g + step.cost;
                 if (next < cost[step.to]) {
                     cost[step.to] = next;
                     parent[step.to] = n;
-                    open.push({next + estimate(step.to), next, step.to});
+                    open.push({next + estimate(step.to), next, step.to, false});
                 }
             }
         }
@@ -368,101 +398,134 @@ private:
         NetRoute& route = result_.nets[net];
         for (std::size_t k = 0; k < path.size(); ++k) {
             int n = path[k];
-            occupant_[n] = net;
-            route.nodes.insert(n);
+            if (route.nodes.insert(n).second) occupants_[n].push_back(net);
             if (k == 0) continue;
             int m = path[k - 1];
             if (cell_of(m) == cell_of(n)) {
-                via_[cell_of(n)] = net;
-                route.vias.insert(cell_of(n));
-            } else {
-                route.edges.insert({std::min(m, n), std::max(m, n)});
-                if (row_of(m) != row_of(n)) vertical_[std::min(m, n)] = net;
+                if (route.vias.insert(cell_of(n)).second) vias_[cell_of(n)].push_back(net);
+            } else if (route.edges.insert({std::min(m, n), std::max(m, n)}).second && row_of(m) != row_of(n)) {
+                verticals_[std::min(m, n)].push_back(net);
             }
         }
     }
 
-    bool route_net(int net, std::set<int>& blockers) {
-        blockers.clear();
-        auto found_groups = p_.terminals.find(net);
-        if (found_groups == p_.terminals.end() || found_groups->second.size() < 2) return true;
-        const auto& groups = found_groups->second;
+    static void remove(std::vector<int>& users, int net) { users.erase(std::remove(users.begin(), users.end(), net), users.end()); }
 
+    void rip_up(int net) {
+        auto it = result_.nets.find(net);
+        if (it == result_.nets.end()) return;
+        for (int n : it->second.nodes) remove(occupants_[n], net);
+        for (int n : it->second.reserved) remove(reservations_[n], net);
+        for (int c : it->second.vias) remove(vias_[c], net);
+        for (const auto& [a, b] : it->second.edges)
+            if (row_of(a) != row_of(b)) remove(verticals_[a], net);
+        result_.nets.erase(it);
+    }
+
+    void route_net(int net) {
+        result_.nets[net];
         std::vector<std::set<int>> nodes;
-        for (const auto& group : groups) {
-            auto found = terminal_nodes(net, group);
-            if (found.empty())
-                throw RouteError(p_.cell + ": net " + p_.net_names[net] + " has a terminal that no routing node reaches");
-            nodes.push_back(std::set<int>(found.begin(), found.end()));
+        auto found_groups = p_.terminals.find(net);
+        bool pin = candidates_.count(net) > 0;
+        if (found_groups != p_.terminals.end() && (pin || found_groups->second.size() > 1)) {
+            for (const auto& group : found_groups->second) {
+                auto found = terminal_nodes(net, group);
+                if (found.empty())
+                    throw RouteError(p_.cell + ": net " + p_.net_names[net] + " has a terminal that no routing node reaches");
+                nodes.push_back(std::set<int>(found.begin(), found.end()));
+            }
         }
+        if (nodes.empty()) return;
 
         // grow one tree from the first group, nearest group first
         std::set<int> tree = nodes[0];
-        std::vector<bool> joined(groups.size(), false);
+        std::vector<bool> joined(nodes.size(), false);
         joined[0] = true;
-        for (std::size_t count = 1; count < groups.size(); ++count) {
+        for (std::size_t count = 1; count < nodes.size(); ++count) {
             std::set<int> targets;
             std::map<int, std::size_t> owner;
-            for (std::size_t g = 0; g < groups.size(); ++g) {
+            for (std::size_t g = 0; g < nodes.size(); ++g) {
                 if (joined[g]) continue;
                 for (int n : nodes[g]) {
                     targets.insert(n);
                     owner[n] = g;
                 }
             }
-            std::set<int> sources;
-            for (int n : tree)
-                if (fixed_allows(net, n)) sources.insert(n);
-            auto path = search(net, sources, targets, false);
-            if (path.empty()) {
-                auto detour = search(net, sources, targets, true);
-                blockers = blockers_on(net, detour);
-
-                // crowded nodes cost more from now on, so that nets stop taking turns in the same place
-                for (int n : detour)
-                    if (other_in_way(net, n)) history_[n] += pitch_;
-                rip_up(net);
-                return false;
-            }
+            auto path = search(net, tree, targets);
+            if (path.empty())
+                throw RouteError(p_.cell + ": net " + p_.net_names[net] + " cannot be routed: fixed geometry blocks it");
             std::size_t reached = owner[path.back()];
             joined[reached] = true;
             claim(net, path);
             for (int n : path) tree.insert(n);
             for (int n : nodes[reached]) tree.insert(n);
         }
-        return true;
+        if (pin) reach_access(net, tree);
     }
 
-    std::set<int> blockers_on(int net, const std::vector<int>& path) const {
-        std::set<int> blockers;
-        auto add = [&](int owner) {
-            if (owner != free_node && owner != net) blockers.insert(owner);
-        };
-        for (std::size_t k = 0; k < path.size(); ++k) {
-            int n = path[k];
-            add(occupant_[n]);
-            for (int c : conflicts_[n]) add(occupant_[c]);
-            if (k == 0) continue;
-            int m = path[k - 1];
-            if (cell_of(m) == cell_of(n)) {
-                for (int c : via_conflicts_[cell_of(n)]) add(via_[c]);
-            } else if (row_of(m) != row_of(n)) {
-                int low = std::min(m, n), i = column_of(low);
-                for (int di : {-1, 1})
-                    if (i + di >= 0 && i + di < nx_) add(vertical_[low + di]);
+    // joins a signal pin's tree to its cheapest access region, the bar's nodes and keep-out priced in
+    void reach_access(int net, const std::set<int>& tree) {
+        const auto& list = candidates_.at(net);
+        std::set<int> targets;
+        std::map<int, Coord> extra;
+        std::map<int, std::size_t> owner;
+        for (std::size_t k = 0; k < list.size(); ++k) {
+            const Candidate& candidate = list[k];
+            Coord cost = 0;
+            for (int n = candidate.first; n < candidate.first + 3; ++n) cost += charge(pitch_ / 2, n, crowd(net, n));
+            for (int m : candidate.reserve) cost += charge(pitch_ / 2, m, others(occupants_[m], net)) - pitch_ / 2;
+            for (int n = candidate.first; n < candidate.first + 3; ++n) {
+                auto it = extra.find(n);
+                if (it != extra.end() && it->second <= cost) continue;
+                targets.insert(n);
+                extra[n] = cost;
+                owner[n] = k;
             }
         }
-        return blockers;
+        auto path = search(net, tree, targets, extra);
+        if (path.empty())
+            throw RouteError(p_.cell + ": pin " + p_.net_names[net] + " cannot reach an access region: fixed geometry blocks it");
+        claim(net, path);
+
+        std::size_t k = owner.at(path.back());
+        const Candidate& candidate = list[k];
+        claim(net, {candidate.first, candidate.first + 1, candidate.first + 2});
+        NetRoute& route = result_.nets[net];
+        for (int m : candidate.reserve)
+            if (route.reserved.insert(m).second) reservations_[m].push_back(net);
+        chosen_[net] = k;
     }
 
-    void rip_up(int net) {
-        auto it = result_.nets.find(net);
-        if (it == result_.nets.end()) return;
-        for (int n : it->second.nodes) occupant_[n] = free_node;
-        for (int c : it->second.vias) via_[c] = free_node;
-        for (const auto& [a, b] : it->second.edges)
-            if (row_of(a) != row_of(b)) vertical_[a] = free_node;
-        result_.nets.erase(it);
+    // nets that share a node, a spacing, a vertical slot, a via spacing or a pin's keep-out with another net
+    std::set<int> conflicts() {
+        std::set<int> found;
+        for (const auto& [net, route] : result_.nets) {
+            bool hit = false;
+            for (int n : route.nodes) {
+                if (crowd(net, n) == 0) continue;
+                hit = true;
+                history_[n] += history_step;
+            }
+            for (int n : route.reserved) {
+                if (others(occupants_[n], net) == 0) continue;
+                hit = true;
+                history_[n] += history_step;
+            }
+            for (const auto& [a, b] : route.edges) {
+                if (row_of(a) == row_of(b) || vertical_crowd(net, a) == 0) continue;
+                hit = true;
+                history_[a] += history_step;
+                history_[b] += history_step;
+            }
+            for (int c : route.vias) {
+                if (via_crowd(net, c) == 0) continue;
+                hit = true;
+                history_[c] += history_step;
+                history_[c + cells_] += history_step;
+            }
+            if (hit) found.insert(net);
+        }
+        return found;
     }
 
     // rectangles drawn for one net's routes on one layer
@@ -512,52 +575,53 @@ private:
         return out;
     }
 
-    // grows the net's pieces under the minimum area by free grid steps; on failure, blockers names the nets in the way
-    bool fix_min_area(int net, std::set<int>& blockers) {
-        blockers.clear();
+    // grows the net's pieces under the minimum area by its cheapest free grid steps
+    void grow_min_area(int net) {
         for (int layer = 0; layer < layers; ++layer) {
             for (int attempt = 0; attempt < 8; ++attempt) {
                 bool grown = false;
                 for (const auto& piece : pieces(net_rects(net, layer))) {
                     if (static_cast<double>(union_area(piece)) >= rules_[layer].min_area) continue;
-                    if (!grow(net, layer, piece, blockers)) return false;
+                    if (!grow(net, layer, piece))
+                        throw RouteError(p_.cell + ": net " + p_.net_names[net] +
+                                         " cannot be grown to the minimum area: fixed geometry blocks it");
                     grown = true;
                     break;
                 }
                 if (!grown) break;
             }
         }
-        return true;
     }
 
-    bool grow(int net, int layer, const std::vector<Rect>& piece, std::set<int>& blockers) {
-        std::vector<int> members;
-        auto& route = result_.nets[net];
+    bool grow(int net, int layer, const std::vector<Rect>& piece) {
+        const NetRoute& route = result_.nets[net];
+        std::optional<std::pair<Coord, std::pair<int, int>>> best;
         for (int c = 0; c < cells_; ++c) {
             int n = layer * cells_ + c;
             bool inside = false;
             for (const Rect& r : piece)
                 if (r.overlaps(centred(x_of(n), y_of(n), 2, 2))) inside = true;
-            if (inside && (route.nodes.count(n) || (layer == 0 && touch_[n].count(net)))) members.push_back(n);
-        }
-        for (int n : members) {
+            if (!inside || !(route.nodes.count(n) || (layer == 0 && touch_[n].count(net)))) continue;
+
             std::vector<int> candidates;
             if (column_of(n) > 0) candidates.push_back(n - 1);
             if (column_of(n) + 1 < nx_) candidates.push_back(n + 1);
-            if (below(n) >= 0) candidates.push_back(below(n));
-            if (above(n) >= 0) candidates.push_back(above(n));
+            if (row_of(n) > 0) candidates.push_back(n - nx_);
+            if (row_of(n) + 1 < ny_) candidates.push_back(n + nx_);
             for (int m : candidates) {
-                if (!fixed_allows(net, m) || !edge_fixed_allows(net, n, m)) continue;
-                if (occupant_[m] != free_node || !node_allows(net, m) ||
-                    (row_of(m) != row_of(n) && !vertical_allows(std::min(n, m)))) {
-                    for (int owner : blockers_on(net, {n, m})) blockers.insert(owner);
-                    continue;
+                if (route.nodes.count(m) || !fixed_allows(net, m) || !edge_fixed_allows(net, n, m)) continue;
+                int sharing = crowd(net, m);
+                if (row_of(m) != row_of(n)) {
+                    if (own_vertical_beside(net, std::min(n, m))) continue;
+                    sharing += vertical_crowd(net, std::min(n, m));
                 }
-                claim(net, {n, m});
-                return true;
+                Coord cost = charge(pitch_, m, sharing);
+                if (!best || cost < best->first) best = {{cost, {n, m}}};
             }
         }
-        return false;
+        if (!best) return false;
+        claim(net, {best->second.first, best->second.second});
+        return true;
     }
 
     // the gap between two pieces of one net that lie closer than the spacing
@@ -578,7 +642,15 @@ private:
         for (const auto& [net, route] : result_.nets)
             for (int layer = 0; layer < layers; ++layer) drawn[{net, layer}] = routed_rects(net, layer);
 
-        // fill slots between pieces of one net that are narrower than the spacing
+        // the keep-outs were priced during negotiation; here they are a hard rule
+        for (const auto& [net, k] : chosen_) result_.access.push_back(candidates_.at(net)[k].region);
+        for (const auto& [key, rects] : drawn)
+            for (const Rect& r : rects)
+                if (key.second == 1 && !metal2_allowed(r, key.first, result_.access))
+                    throw RouteError(p_.cell + ": net " + p_.net_names[key.first] + " has Metal2 in the keep-out of a pin");
+
+        // fill slots between pieces of one net that are narrower than the spacing; a fill can leave a
+        // new slot against a third piece, so fills are compared with everything until none is added
         for (auto& [key, rects] : drawn) {
             auto [net, layer] = key;
             Coord space = rules_[layer].space;
@@ -586,22 +658,29 @@ private:
             if (layer == 0)
                 for (const Shape& s : p_.fixed_metal1)
                     if (s.net == net) own.push_back(s.rect);
-            std::vector<Rect> fills;
-            for (std::size_t i = 0; i < own.size(); ++i) {
-                for (std::size_t k = i + 1; k < own.size(); ++k) {
-                    if (!too_close(own[i], own[k], space)) continue;
-                    Rect fill = gap_between(own[i], own[k]);
-                    for (const auto& [other_key, other_rects] : drawn)
-                        if (other_key.second == layer && other_key.first != net)
-                            for (const Rect& r : other_rects)
-                                if (r.touches(fill) || too_close(r, fill, space)) slot_error(net, fill);
-                    if (layer == 0)
-                        for (const Shape& s : p_.fixed_metal1)
-                            if (s.net != net && (s.rect.touches(fill) || too_close(s.rect, fill, space))) slot_error(net, fill);
-                    fills.push_back(fill);
+            std::set<Rect> fills;
+            for (bool added = true; added;) {
+                added = false;
+                for (std::size_t i = 0; i < own.size() && !added; ++i) {
+                    for (std::size_t k = i + 1; k < own.size() && !added; ++k) {
+                        if (!too_close(own[i], own[k], space)) continue;
+                        Rect fill = gap_between(own[i], own[k]);
+                        if (fills.count(fill)) continue;
+                        for (const auto& [other_key, other_rects] : drawn)
+                            if (other_key.second == layer && other_key.first != net)
+                                for (const Rect& r : other_rects)
+                                    if (r.touches(fill) || too_close(r, fill, space)) slot_error(net, fill);
+                        if (layer == 0)
+                            for (const Shape& s : p_.fixed_metal1)
+                                if (s.net != net && (s.rect.touches(fill) || too_close(s.rect, fill, space)))
+                                    slot_error(net, fill);
+                        fills.insert(fill);
+                        own.push_back(fill);
+                        rects.push_back(fill);
+                        added = true;
+                    }
                 }
             }
-            for (const Rect& f : fills) rects.push_back(f);
         }
 
         for (const auto& [key, rects] : drawn)
@@ -621,11 +700,22 @@ private:
     int nx_, ny_, cells_ = 0;
     LayerRules rules_[layers];
     Coord via_size_ = 0, via_space_ = 0, pitch_ = 0;
+    Coord present_ = 1;                    // percent added to a step for each net it shares with
+    const Coord history_step = 255;        // added to a node for each pass that it stays shared
 
-    std::vector<Coord> history_;  // per node, cost of past conflicts
-    std::vector<int> occupant_;   // per node
-    std::vector<int> vertical_;   // per node, the vertical edge to the node above
-    std::vector<int> via_;        // per grid cell
+    struct Candidate {
+        int first;                         // Metal1 node at the left end
+        AccessRegion region;
+        std::vector<int> reserve;
+    };
+    std::map<int, std::vector<Candidate>> candidates_;  // per signal pin
+    std::map<int, std::size_t> chosen_;
+    std::vector<std::vector<int>> reservations_;        // per Metal2 node, the pins that keep it
+
+    std::vector<Coord> history_;           // per node, cost of past conflicts
+    std::vector<std::vector<int>> occupants_;  // per node, the nets on it
+    std::vector<std::vector<int>> verticals_;  // per node, nets with a vertical edge to the node above
+    std::vector<std::vector<int>> vias_;       // per grid cell
     std::vector<std::vector<int>> conflicts_;
     std::vector<std::vector<int>> via_conflicts_;
     std::vector<std::set<int>> near_, touch_;
@@ -635,6 +725,12 @@ private:
 };
 
 }  // namespace
+
+bool metal2_allowed(const Rect& metal, int net, const std::vector<AccessRegion>& access) {
+    for (const AccessRegion& region : access)
+        if (region.net != net && region.keepout.overlaps(metal)) return false;
+    return true;
+}
 
 Routing route(const Placement& placement, const Tech& tech, const RouteOptions& options) {
     if (placement.xs.empty() || placement.ys.empty()) throw RouteError(placement.cell + ": no routing grid");

@@ -2,7 +2,25 @@
 
 #include <set>
 
+#include <boost/polygon/polygon.hpp>
+
 namespace rasinel {
+
+namespace gtl = boost::polygon;
+
+namespace {
+
+// Boost.Polygon has coordinate traits for long long but not for long
+using SetCoord = long long;
+
+gtl::polygon_90_set_data<SetCoord> polygon_set(const std::vector<Rect>& rects) {
+    gtl::polygon_90_set_data<SetCoord> set;
+    for (const Rect& r : rects)
+        if (!r.empty()) set.insert(gtl::rectangle_data<SetCoord>(r.x0, r.y0, r.x1, r.y1));
+    return set;
+}
+
+}  // namespace
 
 Coord union_area(const std::vector<Rect>& rects) {
     std::set<Coord> xs_set, ys_set;
@@ -27,6 +45,32 @@ Coord union_area(const std::vector<Rect>& rects) {
         }
     }
     return total;
+}
+
+std::vector<Polygon> merged_polygons(const std::vector<Rect>& rects) {
+    // polygon_90_data cannot hold holes, so get() cuts each hole open to the outside
+    std::vector<gtl::polygon_90_data<SetCoord>> outlines;
+    polygon_set(rects).get(outlines);
+
+    std::vector<Polygon> polygons;
+    for (const auto& outline : outlines) {
+        Polygon polygon;
+        for (auto point = outline.begin(); point != outline.end(); ++point)
+            polygon.push_back({gtl::x(*point), gtl::y(*point)});
+        polygons.push_back(std::move(polygon));
+    }
+    std::sort(polygons.begin(), polygons.end());
+    return polygons;
+}
+
+std::vector<Rect> horizontal_slabs(const std::vector<Rect>& rects) {
+    std::vector<gtl::rectangle_data<SetCoord>> pieces;
+    polygon_set(rects).get_rectangles(pieces, gtl::orientation_2d(gtl::HORIZONTAL));
+
+    std::vector<Rect> slabs;
+    for (const auto& piece : pieces) slabs.push_back({gtl::xl(piece), gtl::yl(piece), gtl::xh(piece), gtl::yh(piece)});
+    std::sort(slabs.begin(), slabs.end());
+    return slabs;
 }
 
 }  // namespace rasinel

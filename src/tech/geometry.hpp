@@ -37,6 +37,16 @@ struct Rect {
     }
 };
 
+struct Point {
+    Coord x = 0, y = 0;
+
+    bool operator==(const Point& o) const { return x == o.x && y == o.y; }
+    bool operator<(const Point& o) const { return x != o.x ? x < o.x : y < o.y; }
+};
+
+// a Manhattan outline without holes, which reaches a hole through a cut of zero width from the outside
+using Polygon = std::vector<Point>;
+
 inline Rect centred(Coord x, Coord y, Coord width, Coord height) {
     return {x - width / 2, y - height / 2, x - width / 2 + width, y - height / 2 + height};
 }
@@ -56,5 +66,12 @@ inline bool too_close(const Rect& a, const Rect& b, Coord space) {
 
 // area of the union of rectangles by coordinate compression
 Coord union_area(const std::vector<Rect>& rects);
+
+// the union of rectangles as outlines, sorted
+std::vector<Polygon> merged_polygons(const std::vector<Rect>& rects);
+
+// the union of rectangles as horizontal slabs, sorted. Each slab spans a whole horizontal run of the
+// shape, so a shape mirrored about a vertical axis gives the mirrored slabs.
+std::vector<Rect> horizontal_slabs(const std::vector<Rect>& rects);
 
 }  // namespace rasinel

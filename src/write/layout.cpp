@@ -3,8 +3,14 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdint>
+#include <iomanip>
+#include <map>
+#include <numeric>
+#include <optional>
 #include <set>
 #include <sstream>
+#include <stdexcept>
+#include <utility>
 
 namespace rasinel {
 
@@ -24,11 +30,25 @@ std::string microns(Coord nanometres) {
     return out.str();
 }
 
+std::vector<MergedShape> merge_shapes(const std::vector<Shape>& shapes) {
+    std::map<std::pair<std::string, int>, std::vector<Rect>> groups;
+    for (const Shape& s : shapes) groups[{s.layer, s.net}].push_back(s.rect);
+
+    std::vector<MergedShape> merged;
+    for (const auto& [key, rects] : groups) {
+        MergedShape shape{key.first, key.second, merged_polygons(rects), horizontal_slabs(rects)};
+        if (!shape.polygons.empty()) merged.push_back(std::move(shape));
+    }
+    return merged;
+}
+
 CellLayout assemble(const Stick& stick, const Placement& placement, const Routing& routing) {
     CellLayout cell;
     cell.name = placement.cell;
     cell.width = placement.width;
     cell.height = placement.height;
+    cell.site = placement.row.site;
+    cell.block_track_pitch = placement.row.block_track_pitch;
     cell.ports = stick.ports;
     cell.directions = stick.pin_directions;
     cell.power = stick.power;
@@ -71,8 +91,11 @@ CellLayout assemble(const Stick& stick, const Placement& placement, const Routin
         return a.net < b.net;
     });
     cell.shapes.erase(std::unique(cell.shapes.begin(), cell.shapes.end(),
-                                  [](const Shape& a, const Shape& b) { return a.layer == b.layer && a.rect == b.rect; }),
+                                  [](const Shape& a, const Shape& b) {
+                                      return a.layer == b.layer && a.rect == b.rect && a.net == b.net;
+                                  }),
                       cell.shapes.end());
+    cell.merged = merge_shapes(cell.shapes);
     return cell;
 }
 
@@ -151,14 +174,26 @@ std::string gds_stream(const CellLayout& cell, const Tech& tech) {
     s.record(0x05, 0x02, Stream::int2(stamp));
     s.record(0x06, 0x06, Stream::text(cell.name));
 
-    for (const Shape& shape : cell.shapes) {
+    for (const MergedShape& shape : cell.merged) {
         GdsLayer layer = tech.layer(shape.layer);
-        const Rect& r = shape.rect;
-        s.record(0x08, 0x00);
-        s.record(0x0D, 0x02, Stream::int2({layer.layer}));
-        s.record(0x0E, 0x02, Stream::int2({layer.datatype}));
-        s.record(0x10, 0x03, Stream::int4({r.x0, r.y0, r.x1, r.y0, r.x1, r.y1, r.x0, r.y1, r.x0, r.y0}));
-        s.record(0x11, 0x00);
+        for (const Polygon& polygon : shape.polygons) {
+            // a record's length field has 16 bits, which leaves room for 8191 points with the closing one
+            if (polygon.size() >= 8191)
+                throw std::runtime_error(cell.name + ": a " + shape.layer + " polygon of " +
+                                         std::to_string(polygon.size()) + " points does not fit one GDS boundary");
+            std::vector<Coord> xy;
+            for (const Point& p : polygon) {
+                xy.push_back(p.x);
+                xy.push_back(p.y);
+            }
+            xy.push_back(polygon.front().x);
+            xy.push_back(polygon.front().y);
+            s.record(0x08, 0x00);
+            s.record(0x0D, 0x02, Stream::int2({layer.layer}));
+            s.record(0x0E, 0x02, Stream::int2({layer.datatype}));
+            s.record(0x10, 0x03, Stream::int4(xy));
+            s.record(0x11, 0x00);
+        }
     }
     for (const Label& label : cell.labels) {
         GdsLayer layer = tech.layer(label.layer);
@@ -176,10 +211,6 @@ std::string gds_stream(const CellLayout& cell, const Tech& tech) {
 
 std::string lef_text(const CellLayout& cell) {
     std::ostringstream out;
-    auto rect = [&](const Rect& r) {
-        out << "        RECT " << microns(r.x0) << ' ' << microns(r.y0) << ' ' << microns(r.x1) << ' ' << microns(r.y1)
-            << " ;\n";
-    };
     std::map<std::string, int> ids;
     for (std::size_t i = 0; i < cell.net_names.size(); ++i) ids[cell.net_names[i]] = static_cast<int>(i);
 
@@ -191,9 +222,24 @@ std::string lef_text(const CellLayout& cell) {
     out << "  SYMMETRY X Y ;\n  SITE CoreSite ;\n";
 
     std::set<int> pin_nets;
+    for (const std::string& port : cell.ports) pin_nets.insert(ids.at(port));
+
+    auto slabs = [&](const std::string& layer, auto&& chosen) {
+        std::vector<Rect> rects;
+        for (const MergedShape& shape : cell.merged)
+            if (shape.layer == layer + ".drawing" && chosen(shape.net))
+                rects.insert(rects.end(), shape.slabs.begin(), shape.slabs.end());
+        return rects;
+    };
+    auto layer = [&](const std::string& indent, const std::string& name, const std::vector<Rect>& rects) {
+        out << indent << "LAYER " << name << " ;\n";
+        for (const Rect& r : rects)
+            out << "        RECT " << microns(r.x0) << ' ' << microns(r.y0) << ' ' << microns(r.x1) << ' '
+                << microns(r.y1) << " ;\n";
+    };
+
     for (const std::string& port : cell.ports) {
         int net = ids.at(port);
-        pin_nets.insert(net);
         bool supply = port == cell.power || port == cell.ground;
         out << "  PIN " << port << "\n";
         if (supply) {
@@ -205,41 +251,91 @@ std::string lef_text(const CellLayout& cell) {
             out << "    DIRECTION " << (direction == "output" ? "OUTPUT" : "INPUT") << " ;\n";
             out << "    USE SIGNAL ;\n";
         }
-        out << "    PORT\n      LAYER Metal1 ;\n";
-        for (const Shape& s : cell.shapes)
-            if (s.layer == "Metal1.drawing" && s.net == net) rect(s.rect);
+        auto own = [&](int n) { return n == net; };
+        std::vector<Rect> metal2 = slabs("Metal2", own);
+        out << "    PORT\n";
+        layer("      ", "Metal1", slabs("Metal1", own));
+        if (!metal2.empty()) layer("      ", "Metal2", metal2);
         out << "    END\n  END " << port << "\n";
     }
 
-    out << "  OBS\n    LAYER Metal1 ;\n";
-    for (const Shape& s : cell.shapes)
-        if (s.layer == "Metal1.drawing" && !pin_nets.count(s.net)) rect(s.rect);
-    out << "    LAYER Metal2 ;\n";
-    for (const Shape& s : cell.shapes)
-        if (s.layer == "Metal2.drawing") rect(s.rect);
-    out << "  END\nEND " << cell.name << "\n\nEND LIBRARY\n";
+    auto other = [&](int n) { return !pin_nets.count(n); };
+    std::vector<Rect> metal1 = slabs("Metal1", other), metal2 = slabs("Metal2", other);
+    if (!metal1.empty() || !metal2.empty()) {
+        out << "  OBS\n";
+        if (!metal1.empty()) layer("    ", "Metal1", metal1);
+        if (!metal2.empty()) layer("    ", "Metal2", metal2);
+        out << "  END\n";
+    }
+    out << "END " << cell.name << "\n\nEND LIBRARY\n";
     return out.str();
 }
 
 std::string shape_list(const CellLayout& cell, const Tech& tech) {
     std::ostringstream out;
-    for (const Shape& s : cell.shapes) {
-        GdsLayer layer = tech.layer(s.layer);
-        out << "box " << layer.layer << ' ' << layer.datatype << ' ' << s.rect.x0 << ' ' << s.rect.y0 << ' ' << s.rect.x1
-            << ' ' << s.rect.y1 << '\n';
+    for (const MergedShape& shape : cell.merged) {
+        GdsLayer layer = tech.layer(shape.layer);
+        for (const Polygon& polygon : shape.polygons) {
+            out << "polygon " << layer.layer << ' ' << layer.datatype;
+            for (const Point& p : polygon) out << ' ' << p.x << ' ' << p.y;
+            out << '\n';
+        }
     }
     for (const Label& label : cell.labels) {
         GdsLayer layer = tech.layer(label.layer);
         out << "text " << layer.layer << ' ' << layer.datatype << ' ' << label.x << ' ' << label.y << ' ' << label.text << '\n';
     }
+    for (const Shape& s : cell.shapes) {
+        GdsLayer layer = tech.layer(s.layer);
+        out << "unmerged " << layer.layer << ' ' << layer.datatype << ' ' << s.rect.x0 << ' ' << s.rect.y0 << ' '
+            << s.rect.x1 << ' ' << s.rect.y1 << '\n';
+    }
     return out.str();
 }
 
-std::string route_report(const CellLayout& cell, const Routing& routing) {
+BlockTracks free_block_tracks(const std::vector<Rect>& metal2, Coord width, Coord track_pitch, Coord site, Coord wire,
+                              Coord space) {
+    Coord step = std::gcd(track_pitch, site);
+    std::optional<BlockTracks> worst;
+    for (Coord offset = 0; offset < track_pitch; offset += step) {
+        BlockTracks count;
+        for (Coord x = offset; x < width; x += track_pitch) {
+            ++count.total;
+            Coord low = x - wire / 2 - space, high = x + wire / 2 + space;
+            bool blocked = std::any_of(metal2.begin(), metal2.end(), [&](const Rect& r) { return r.x0 < high && r.x1 > low; });
+            if (!blocked) ++count.free;
+        }
+        if (!worst || count.free < worst->free) worst = count;
+    }
+    return *worst;
+}
+
+std::string route_report(const CellLayout& cell, const Routing& routing, const Tech& tech) {
+    std::vector<MergedShape> merged = merge_shapes(routing.shapes);
+    std::stable_sort(merged.begin(), merged.end(), [&](const MergedShape& a, const MergedShape& b) {
+        return cell.net_names.at(a.net) < cell.net_names.at(b.net);
+    });
+
     std::ostringstream out;
-    for (const Shape& s : routing.shapes) {
-        out << cell.net_names.at(s.net) << ' ' << s.layer << ' ' << microns(s.rect.x0) << ' ' << microns(s.rect.y0) << ' '
-            << microns(s.rect.x1) << ' ' << microns(s.rect.y1) << '\n';
+
+    // the cell's Metal2 against a block's Metal2 tracks
+    std::vector<Rect> metal2;
+    for (const Shape& s : cell.shapes)
+        if (s.layer == "Metal2.drawing") metal2.push_back(s.rect);
+    double area = static_cast<double>(union_area(metal2)) / 1e6;
+    BlockTracks tracks = free_block_tracks(metal2, cell.width, cell.block_track_pitch, cell.site, tech.rule("Mn_a"),
+                                           tech.rule("Mn_b"));
+    out << "metal2_area_um2 " << std::fixed << std::setprecision(3) << area << std::defaultfloat << '\n';
+    out << "free_metal2_tracks " << tracks.free << " of " << tracks.total << '\n';
+    for (const AccessRegion& region : routing.access)
+        out << "access " << cell.net_names.at(region.net) << ' ' << microns(region.metal.x0) << ' '
+            << microns(region.metal.y0) << ' ' << microns(region.metal.x1) << ' ' << microns(region.metal.y1) << '\n';
+
+    for (const MergedShape& shape : merged) {
+        const std::string& net = cell.net_names.at(shape.net);
+        for (const Rect& r : shape.slabs)
+            out << net << ' ' << shape.layer << ' ' << microns(r.x0) << ' ' << microns(r.y0) << ' ' << microns(r.x1)
+                << ' ' << microns(r.y1) << '\n';
     }
     return out.str();
 }

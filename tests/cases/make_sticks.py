@@ -1,4 +1,5 @@
-"""Writes the generated test sticks: columns_17.stick and congested.stick."""
+"""Writes the generated test sticks: columns_17.stick, columns_17_straps.stick, congested.stick and
+two_flip_flops.stick."""
 
 import os
 
@@ -7,7 +8,7 @@ here = os.path.dirname(os.path.abspath(__file__))
 
 def stick(name, columns, ports, pins, nets, devices, order=()):
     lines = ["# made by python3 tests/cases/make_sticks.py", f"cell rasinel_case_{name}"]
-    lines.append("ports " + " ".join(ports) + " VDD VSS")
+    lines.append("ports " + " ".join(list(ports) + ["VDD", "VSS"]))
     lines += pins
     lines += [f"net {n} free" for n in nets]
     if order:
@@ -28,6 +29,13 @@ stick("columns_17", 17, gates + straps,
           f"device MP{k} pmos gate=G{k} source=S{k} drain=S{k + 1} w=0.74 l=0.13",
           f"device MN{k} nmos gate=G{k} source=S{k} drain=S{k + 1} w=0.50 l=0.13")])
 
+# the same columns with every net internal, since 35 pins cannot all hold access regions in 17 columns;
+# each strap net still joins its PMOS and NMOS straps across the gate contacts
+stick("columns_17_straps", 17, [], [], gates + straps,
+      [line for k in range(17) for line in (
+          f"device MP{k} pmos gate=G{k} source=S{k} drain=S{k + 1} w=0.74 l=0.13",
+          f"device MN{k} nmos gate=G{k} source=S{k} drain=S{k + 1} w=0.50 l=0.13")])
+
 # every NMOS drain joins the PMOS drain at the mirrored column
 gates = [f"G{k}" for k in range(8)]
 nets = [f"N{k}" for k in range(8)]
@@ -36,3 +44,58 @@ stick("congested", 8, gates, [f"pin {g} left input" for g in gates], nets,
           f"device MP{k} pmos gate=G{k} source=VDD drain=N{7 - k} w=0.74 l=0.13",
           f"device MN{k} nmos gate=G{k} source=VSS drain=N{k} w=0.50 l=0.13")],
       order=nets)
+
+
+# two copies of the first flip-flop sharing CLK and RESET_B, every other net and device suffixed
+def two_copies(source, shared, name):
+    keep = set(shared) | {"VDD", "VSS"}
+    words = {}
+    copies = []
+    with open(source) as text:
+        lines = [line.split("#")[0].split() for line in text]
+    lines = [words for words in lines if words]
+    nets = {w for line in lines if line[0] in ("ports", "order") for w in line[1:]}
+    nets |= {line[1] for line in lines if line[0] in ("net", "pin")}
+    devices = [line[1] for line in lines if line[0] == "device"]
+
+    def rename(word, copy):
+        if word in keep:
+            return word
+        if word in nets or word in devices:
+            return f"{word}_{copy}"
+        return word
+
+    head = [f"# made by python3 tests/cases/make_sticks.py from {os.path.relpath(source, here)}",
+            f"cell rasinel_case_{name}"]
+    ports = [line for line in lines if line[0] == "ports"][0][1:]
+    signal = [p for p in ports if p not in ("VDD", "VSS")]
+    names = [p for p in signal if p in keep] + [f"{p}_{c}" for c in (1, 2) for p in signal if p not in keep]
+    head.append("ports " + " ".join(names) + " VDD VSS")
+    head.append("supply VDD VSS")
+    body = {"pin": [], "net": [], "order": [], "device": [], "column": []}
+    for copy in (1, 2):
+        for line in lines:
+            kind = line[0]
+            if kind in ("cell", "ports", "supply", "end"):
+                continue
+            if kind == "pin" and line[1] in keep and copy == 2:
+                continue
+            if kind == "device":
+                fields = [line[0], rename(line[1], copy), line[2]]
+                for field in line[3:]:
+                    key, _, value = field.partition("=")
+                    fields.append(f"{key}={rename(value, copy)}" if key in ("gate", "source", "drain") else field)
+                body["device"].append(" ".join(fields))
+            elif kind == "order":
+                body["order"] += [rename(w, copy) for w in line[1:] if copy == 1 or w not in keep]
+            elif kind == "column":
+                body["column"].append(" ".join([kind] + [rename(w, copy) for w in line[1:]]))
+            else:
+                body[kind].append(" ".join([kind, rename(line[1], copy)] + line[2:]))
+    text = head + body["pin"] + body["net"] + ["order " + " ".join(body["order"])] + body["device"] + body["column"] + ["end"]
+    with open(os.path.join(here, f"{name}.stick"), "w") as out:
+        out.write("\n".join(text) + "\n")
+
+
+two_copies(os.path.join(here, "..", "..", "cells", "rasinel_sccerrb_1", "rasinel_sccerrb_1.stick"),
+           ["CLK", "RESET_B"], "two_flip_flops")

@@ -1,5 +1,6 @@
 #include <doctest/doctest.h>
 
+#include <algorithm>
 #include <functional>
 #include <set>
 
@@ -22,9 +23,15 @@ bool connected(const Placement& placement, const Routing& routing, int net) {
     std::vector<int> group(rects.size());
     for (std::size_t i = 0; i < group.size(); ++i) group[i] = static_cast<int>(i);
     std::function<int(int)> find = [&](int i) { return group[i] == i ? i : group[i] = find(group[i]); };
-    auto joins = [](const std::pair<std::string, Rect>& a, const std::pair<std::string, Rect>& b) {
+    // shapes of one layer that share an edge form one polygon; a via joins what it overlaps
+    auto abut = [](const Rect& a, const Rect& b) {
+        bool x_run = std::min(a.x1, b.x1) > std::max(a.x0, b.x0);
+        bool y_run = std::min(a.y1, b.y1) > std::max(a.y0, b.y0);
+        return ((a.x1 == b.x0 || b.x1 == a.x0) && y_run) || ((a.y1 == b.y0 || b.y1 == a.y0) && x_run);
+    };
+    auto joins = [&](const std::pair<std::string, Rect>& a, const std::pair<std::string, Rect>& b) {
+        if (a.first == b.first) return a.second.overlaps(b.second) || abut(a.second, b.second);
         if (!a.second.overlaps(b.second)) return false;
-        if (a.first == b.first) return true;
         return a.first == "Via1.drawing" || b.first == "Via1.drawing";
     };
     for (std::size_t i = 0; i < rects.size(); ++i)
@@ -40,27 +47,41 @@ bool connected(const Placement& placement, const Routing& routing, int net) {
     return roots.size() == 1;
 }
 
+struct Routed {
+    Stick stick;
+    Placement placement;
+    Routing routing;
+};
+
+Routed routed(const std::string& path, const RouteOptions& options = {}) {
+    Routed r;
+    r.stick = read_stick(path, kit_tech().grid());
+    r.placement = place(r.stick, kit_tech());
+    r.routing = route(r.placement, kit_tech(), options);
+    return r;
+}
+
+std::string flip_flop() { return std::string(CELLS_DIR) + "/rasinel_sccerrb_1/rasinel_sccerrb_1.stick"; }
+
 }  // namespace
 
 TEST_CASE("seventeen contacted columns route with the Metal1 spacing kept") {
-    Stick stick = read_stick(case_path("columns_17.stick"), kit_tech().grid());
-    Placement placement = place(stick, kit_tech());
-    REQUIRE(placement.slots == 17);
-    Routing routing = route(placement, kit_tech());
+    Routed r = routed(case_path("columns_17_straps.stick"));
+    REQUIRE(r.placement.slots == 17);
 
-    for (int net = 0; net < static_cast<int>(placement.net_names.size()); ++net) {
-        if (!placement.terminals.count(net) || placement.terminals.at(net).size() < 2) continue;
-        CHECK_MESSAGE(connected(placement, routing, net), placement.net_names[net]);
+    for (int net = 0; net < static_cast<int>(r.placement.net_names.size()); ++net) {
+        if (!r.placement.terminals.count(net) || r.placement.terminals.at(net).size() < 2) continue;
+        CHECK_MESSAGE(connected(r.placement, r.routing, net), r.placement.net_names[net]);
     }
 
     // Metal1 of every via against the straps of other nets
     std::size_t vias = 0;
-    for (const Shape& via : routing.shapes) {
+    for (const Shape& via : r.routing.shapes) {
         if (via.layer != "Via1.drawing") continue;
         ++vias;
         Coord x = (via.rect.x0 + via.rect.x1) / 2, y = (via.rect.y0 + via.rect.y1) / 2;
         Rect pad = centred(x, y, 290, 210);
-        for (const Strap& strap : placement.straps) {
+        for (const Strap& strap : r.placement.straps) {
             if (!strap.contacted || strap.net == via.net) continue;
             CHECK(distance_squared(pad, strap.metal) >= 180 * 180);
         }
@@ -83,10 +104,100 @@ TEST_CASE("a rip-up limit of zero stops a congested cell naming the net") {
     }
 }
 
+TEST_CASE("the rip-up limit holds for each net, not for the cell") {
+    Routed first = routed(flip_flop());
+    auto most = std::max_element(first.routing.reroutes.begin(), first.routing.reroutes.end(),
+                                 [](const auto& a, const auto& b) { return a.second < b.second; });
+    REQUIRE(most != first.routing.reroutes.end());
+    int limit = most->second;
+    REQUIRE(limit > 1);
+
+    // the whole cell rips up more often than its busiest net
+    CHECK(first.routing.ripups > limit);
+    RouteOptions options;
+    options.ripup_limit = limit;
+    CHECK_NOTHROW(routed(flip_flop(), options));
+
+    options.ripup_limit = limit - 1;
+    try {
+        routed(flip_flop(), options);
+        FAIL("routing should stop");
+    } catch (const RouteError& error) {
+        std::string text = error.what();
+        std::string name = text.substr(text.find(": net ") + 6);
+        name = name.substr(0, name.find(' '));
+        int net = first.placement.net(name);
+        CHECK_MESSAGE(first.routing.reroutes.at(net) == limit, text);
+        CHECK(text.find("is unrouted after " + std::to_string(limit - 1) + " rip-ups") != std::string::npos);
+    }
+}
+
 TEST_CASE("two routes of one placement are the same") {
-    Stick stick = read_stick(case_path("columns_17.stick"), kit_tech().grid());
-    Placement placement = place(stick, kit_tech());
-    Routing first = route(placement, kit_tech());
-    Routing second = route(placement, kit_tech());
-    CHECK(route_report(assemble(stick, placement, first), first) == route_report(assemble(stick, placement, second), second));
+    Routed first = routed(case_path("columns_17_straps.stick"));
+    Routed second = routed(case_path("columns_17_straps.stick"));
+    CHECK(route_report(assemble(first.stick, first.placement, first.routing), first.routing, kit_tech()) ==
+          route_report(assemble(second.stick, second.placement, second.routing), second.routing, kit_tech()));
+}
+
+TEST_CASE("the access region takes a via at every block track offset, and 5 nm less does not") {
+    // via centres from 300 to 660 nm hold exactly one track of each of the seven offsets
+    Rect shortest{300 - 145, 0, 660 + 145, 210};
+    auto fits = via_offsets(shortest, 290, 210, 420, 480);
+    REQUIRE(fits.size() == 7);
+    CHECK(std::count(fits.begin(), fits.end(), true) == 7);
+
+    Rect shorter = shortest;
+    shorter.x1 -= 5;
+    fits = via_offsets(shorter, 290, 210, 420, 480);
+    CHECK(std::count(fits.begin(), fits.end(), false) == 1);
+
+    Rect shifted = shorter;
+    shifted.x0 += 5;
+    shifted.x1 += 5;
+    fits = via_offsets(shifted, 290, 210, 420, 480);
+    CHECK(std::count(fits.begin(), fits.end(), false) == 1);
+
+    Rect flat = shortest;
+    flat.y1 -= 5;
+    fits = via_offsets(flat, 290, 210, 420, 480);
+    CHECK(std::count(fits.begin(), fits.end(), true) == 0);
+}
+
+TEST_CASE("Metal2 of another net 5 nm inside the spacing of an access region is refused") {
+    AccessRegion region{7, {1000, 1000, 1800, 1210}, Rect{1000, 1000, 1800, 1210}.grown(210)};
+    std::vector<AccessRegion> access{region};
+
+    CHECK(metal2_allowed({2010, 900, 2210, 1300}, 3, access));
+    CHECK_FALSE(metal2_allowed({2005, 900, 2205, 1300}, 3, access));
+    CHECK(metal2_allowed({1200, 1420, 1400, 1620}, 3, access));
+    CHECK_FALSE(metal2_allowed({1200, 1415, 1400, 1615}, 3, access));
+    CHECK(metal2_allowed({1200, 1100, 1400, 1300}, 7, access));
+}
+
+TEST_CASE("every pin of the flip-flop has an access region clear of other nets' Metal2") {
+    Routed r = routed(flip_flop());
+    for (int pin : r.placement.pins) {
+        auto regions = std::count_if(r.routing.access.begin(), r.routing.access.end(),
+                                     [&](const AccessRegion& a) { return a.net == pin; });
+        CHECK_MESSAGE(regions == 1, r.placement.net_names[pin]);
+    }
+    for (const AccessRegion& region : r.routing.access) {
+        auto fits = via_offsets(region.metal, 290, 210, 420, 480);
+        CHECK(std::count(fits.begin(), fits.end(), true) == 7);
+
+        // the bar is Metal1 of its own net
+        std::vector<Rect> own;
+        for (const Shape& s : r.routing.shapes)
+            if (s.net == region.net && s.layer == "Metal1.drawing") own.push_back(s.rect);
+        own.push_back(region.metal);
+        Coord with = union_area(own);
+        own.pop_back();
+        CHECK(union_area(own) == with);
+    }
+    for (const Shape& s : r.routing.shapes)
+        if (s.layer == "Metal2.drawing") CHECK(metal2_allowed(s.rect, s.net, r.routing.access));
+}
+
+TEST_CASE("a cell too narrow for its pins' access regions is refused") {
+    CHECK_THROWS_AS(routed(case_path("inverter_pair.stick")), RouteError);
 }

@@ -1,5 +1,8 @@
 #include <doctest/doctest.h>
 
+#include <set>
+#include <sstream>
+
 #include "support.hpp"
 #include "write/layout.hpp"
 
@@ -14,22 +17,77 @@ TEST_CASE("lengths print in microns without trailing zeros") {
 }
 
 TEST_CASE("the LEF abstract carries size, site and pins") {
-    Stick stick = read_stick(case_path("inverter_pair.stick"), kit_tech().grid());
+    Stick stick = read_stick(case_path("buffer.stick"), kit_tech().grid());
     Placement placement = place(stick, kit_tech());
     Routing routing = route(placement, kit_tech());
     std::string lef = lef_text(assemble(stick, placement, routing));
-    CHECK(lef.find("SIZE 1.92 BY 3.78 ;") != std::string::npos);
+    CHECK(lef.find("SIZE 2.4 BY 3.78 ;") != std::string::npos);
     CHECK(lef.find("SITE CoreSite ;") != std::string::npos);
     CHECK(lef.find("PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;") != std::string::npos);
     CHECK(lef.find("PIN Y\n    DIRECTION OUTPUT ;") != std::string::npos);
 }
 
 TEST_CASE("the stream starts with the GDSII header and ends with ENDLIB") {
-    Stick stick = read_stick(case_path("inverter_pair.stick"), kit_tech().grid());
+    Stick stick = read_stick(case_path("buffer.stick"), kit_tech().grid());
     Placement placement = place(stick, kit_tech());
     Routing routing = route(placement, kit_tech());
     std::string gds = gds_stream(assemble(stick, placement, routing), kit_tech());
     REQUIRE(gds.size() > 8);
     CHECK(gds.substr(0, 6) == std::string("\x00\x06\x00\x02\x02\x58", 6));
     CHECK(gds.substr(gds.size() - 4) == std::string("\x00\x04\x04\x00", 4));
+}
+
+TEST_CASE("each merged slab of Metal1 and Metal2 is written once, a pin's Metal2 in its own PORT") {
+    Stick stick = read_stick(case_path("buffer.stick"), kit_tech().grid());
+    Placement placement = place(stick, kit_tech());
+    Routing routing = route(placement, kit_tech());
+    CellLayout cell = assemble(stick, placement, routing);
+    std::string lef = lef_text(cell);
+
+    std::size_t pin = lef.find("  PIN Y\n"), end = lef.find("  END Y\n");
+    REQUIRE(pin != std::string::npos);
+    REQUIRE(end != std::string::npos);
+    CHECK(lef.substr(pin, end - pin).find("LAYER Metal2 ;") != std::string::npos);
+
+    std::size_t slabs = 0;
+    for (const MergedShape& shape : cell.merged)
+        if (shape.layer == "Metal1.drawing" || shape.layer == "Metal2.drawing") slabs += shape.slabs.size();
+
+    std::istringstream lines(lef);
+    std::set<std::string> seen;
+    std::string line, layer;
+    std::size_t rects = 0;
+    while (std::getline(lines, line)) {
+        if (line.find("LAYER ") != std::string::npos) layer = line;
+        if (line.find("RECT ") == std::string::npos) continue;
+        ++rects;
+        CHECK(seen.insert(layer + line).second);
+    }
+    CHECK(rects > 0);
+    CHECK(rects == slabs);
+}
+
+TEST_CASE("free block tracks are counted at the offset with the fewest") {
+    // 1,000 nm holds three tracks at offsets 0 to 2 and two at offsets 3 to 6
+    CHECK(free_block_tracks({}, 1000, 420, 480, 200, 210).free == 2);
+    CHECK(free_block_tracks({}, 1000, 420, 480, 200, 210).total == 2);
+
+    // Metal2 at the left side closes the first track of offsets 0 to 5
+    BlockTracks left = free_block_tracks({{0, 0, 20, 3780}}, 1000, 420, 480, 200, 210);
+    CHECK(left.free == 1);
+    CHECK(left.total == 2);
+
+    // at the right side it closes the last track of every offset
+    BlockTracks right = free_block_tracks({{980, 0, 1000, 3780}}, 1000, 420, 480, 200, 210);
+    CHECK(right.free == 1);
+    CHECK(right.total == 2);
+}
+
+TEST_CASE("a block track exactly at the Metal2 spacing is free, 5 nm closer it is not") {
+    // 420 nm holds one track of each offset; the last, at 360 nm, against Metal2 310 nm to its right
+    BlockTracks clear = free_block_tracks({{670, 0, 680, 3780}}, 420, 420, 480, 200, 210);
+    BlockTracks close = free_block_tracks({{665, 0, 680, 3780}}, 420, 420, 480, 200, 210);
+    CHECK(clear.free == 1);
+    CHECK(clear.total == 1);
+    CHECK(close.free == 0);
 }
