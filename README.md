@@ -6,7 +6,7 @@ Rasinel is a small high-speed cell library for IHP SG13G2 at 1.2 V. It holds ene
 
 | Cell | Function | Area | Nearest kit cell |
 |---|---|---|---|
-| rasinel_sccerrb_1 | SCCER flip-flop, rising edge, active-low asynchronous reset | 12.48 x 3.78 um, 26 sites | sg13g2_dfrbp_1, 13.92 x 3.78 um, 29 sites |
+| rasinel_sccerrb_1 | SCCER flip-flop, rising edge, active-low asynchronous reset | 12.96 x 3.78 um, 27 sites | sg13g2_dfrbp_1, 13.92 x 3.78 um, 29 sites |
 
 The areas are those of the LEF abstracts, the cell's as `make layouts` writes it. The reference manual is in doc/: the cell pages in doc/cells, the stick format, the row template and the design review.
 
@@ -14,16 +14,16 @@ The areas are those of the LEF abstracts, the cell's as `make layouts` writes it
 
     make
 
-This installs the Debian packages that the tool builds with where they are missing (cmake, g++, make, nlohmann-json3-dev, doctest-dev), builds `rasinel` in build/tool and writes every cell's GDS, LEF and route report under build/. It needs `PDK_ROOT` set to the folder that holds ihp-sg13g2. `make views` copies the rebuilt LEF over the committed one in lef/.
+This installs the Debian packages that the tool builds with where they are missing (cmake, g++, make, nlohmann-json3-dev, libboost-dev, doctest-dev), builds `rasinel` in build/tool and writes every cell's GDS, LEF and route report under build/. It needs `PDK_ROOT` set to the folder that holds ihp-sg13g2. `make views` copies the rebuilt LEF over the committed one in lef/.
 
 ## Test
 
     make check
 
-This runs the tool's unit tests, rebuilds every layout, checks the cell area, runs the schematic and extracted function benches at the three corners, and then runs the sign-off command over the whole library with `signoff run signoff/rasinel.toml`. It prints signoff/pending and each step's time, and fails when any step fails.
+This runs the tool's unit tests, rebuilds every layout, checks the cell area, builds the router regression cells of tests/cases and runs the kit's DRC on them with `signoff run signoff/cases.toml --only drc`, places every row cell at each Metal2 track offset of an ORFS block and runs OpenROAD's pin access on it (scripts/pin_access.sh), runs the schematic and extracted function benches at the three corners, and then runs the sign-off command over the whole library with `signoff run signoff/rasinel.toml`. It prints signoff/pending and each step's time, and fails when any step fails.
 
 ## Sign-off
 
 The project needs the installed sign-off command `signoff`, which judges the library's layouts, views and benches against the locked limits in signoff/rasinel.limits.toml. Its last line gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
 
-The other tools come with the machine: KLayout with its Python module, Magic, Netgen, ngspice and the IHP SG13G2 kit.
+The other tools come with the machine: KLayout with its Python module, Magic, Netgen, ngspice, OpenROAD with the ihp-sg13g2 platform of ORFS, and the IHP SG13G2 kit.
