@@ -1,8 +1,9 @@
 CELLS := rasinel_sccerrb_1
+CASES := slot_fill_notch two_flip_flops columns_17_straps columns_17 buffer
 JOBS ?= $(shell nproc)
 TOOL := build/tool/rasinel
 
-.PHONY: all packages tool layouts views test unit signoff check clean
+.PHONY: all packages tool layouts cases views test unit signoff check clean
 
 all: layouts
 
@@ -17,6 +18,14 @@ layouts: tool
 	@for cell in $(CELLS); do \
 	  $(TOOL) layout cells/$$cell/$$cell.stick --gds build/gds/$$cell.gds --lef build/lef/$$cell.lef \
 	    --report build/route/$$cell.txt || exit 1; \
+	done
+
+# a case that does not route leaves no layout, and signoff's drc reports it
+cases: tool
+	@for case in $(CASES); do \
+	  cell=$$(awk '$$1 == "cell" { print $$2 }' tests/cases/$$case.stick); \
+	  $(TOOL) layout tests/cases/$$case.stick --gds build/cases/gds/$$cell.gds --lef build/cases/lef/$$cell.lef \
+	    --report build/cases/route/$$cell.txt || echo "case $$case: no layout"; \
 	done
 
 # copies the rebuilt abstracts over the committed ones
