@@ -5,6 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 They worked concrete cases through it by hand, with a few short schematic-level ngspice runs on the kit's models, and the plan was changed for each fault they could show (R1 to R12).
 A second set of cases (S1 to S3) came from reading the plan and the specification, with nothing simulated, and was judged by reasoning because none of the parts concerned exists yet.
 Cases B1 and B2 were found while the first cell was built and signed off.
+After the first cell could not be routed in a block, the changed plan was reviewed again in the same way, with the requirements, the whole plan and the change (R13 to R16).
+Cases B3 to B6 were found while the cell was made routable in a block.
 
 A test that exists is named as covering its case.
 A test that a later step adds is given with its milestone: 1 for the rest of the first release (rasinel_cml2cmos_1, rasinel_cmlbias, the characterisation of rasinel_sccerrb_1, the routed block and the planted faults), 2 for the remaining cells, 3 for the demonstrator.
@@ -101,7 +103,7 @@ Severity is high where the plan as written gives a wrong product or a false pass
      - The placer hands the router a vertical track on every strap and gate, and Metal2 runs on those tracks (0.20 um width plus 0.21 um space is under 0.51 um).
        The mirror axis lies on a column centre or half-way between two columns.
        The block router reaches the Metal1 pins off its grid, as it does the kit's.
-     - Now: a router unit test of 17 contacted columns, each strap on its own pinned net, which must route completely and keep 0.18 um of Metal1 between every via pad and the neighbouring straps, and signoff drc and lvs on rasinel_sccerrb_1.
+     - Now: a router unit test of 17 contacted columns, each strap on its own net, which must route completely and keep 0.18 um of Metal1 between every via pad and the neighbouring straps, the same cell under signoff drc in signoff/cases.toml, and signoff drc and lvs on rasinel_sccerrb_1.
        Milestone 1: drc and lvs on rasinel_cml2cmos_1, and the routed block.
    * - R9
      - An open bias needs about 6.5 kohm, 25 squares or 12.5 um of rppd at the 0.5 um minimum width, which is longer than the template is tall.
@@ -166,13 +168,9 @@ Severity is high where the plan as written gives a wrong product or a false pass
        The sg13g2_dfrbp_1 build (2.80 fF a clock pin) loads its net the same way.
        The kit's Liberty limits its cells to a fanout of 8, and signoff's electrical check holds every net to its driver's limits, so the converter's own Liberty must state a fanout limit that the net meets.
      - medium
-     - Not built yet (demonstrator, and rasinel_cml2cmos_1's rating).
-       Register clock nets carry no buffer and at most 8 registers each.
-       With more than 8 registers, two rasinel_cml2cmos_1 share the CML pair.
-       rasinel_cml2cmos_1 is sized, characterised and tested for the estimated load of one such net (about 35 fF with wire) as well as for 30 fF, and its Liberty load index and capacitance limit cover that load.
-       The demonstrator's extracted clock load then confirms the rating.
-     - Milestone 1 with rasinel_cml2cmos_1: level, duty and rate benches at the estimated clock net load as well as 30 fF.
-       Milestone 3: the extracted clock load of each net against the rating, and signoff timing of the demonstrator with unbuffered clock nets.
+     - Resolved by R13, which replaces this fix.
+       The demonstrator keeps the clock tree that OpenROAD builds, and rasinel_cml2cmos_1 drives only the tree's root within its 30 fF rating.
+     - Milestone 3: signoff timing (clocks, electrical) of the demonstrator, as for R13.
    * - B1
      - signoff's spec row sccerrb_1_area takes rasinel_sccerrb_1.area_um2 as the bounding box of every layer, 56.89 um2, because the rails and the NWell reach past the cell boundary as in the kit's cells.
        signoff's lvs check reports the same figure from the boundary as 47.17 um2.
@@ -188,3 +186,66 @@ Severity is high where the plan as written gives a wrong product or a false pass
      - The reset inverter's PMOS XMP5 was widened to 0.84 um.
        RESET_B to Q fall after extraction is now 505 ps at the slow corner.
      - The extracted function benches of the test command at all three corners.
+   * - R13
+     - ORFS always builds a clock tree, so the sine stub would drive a buffer and the converter's rating would be checked on a few fF.
+       Without a tree, signoff's block timing fails twice, because it needs a built tree and the kit's fanout limit of 8 holds on clocks too.
+       A buf_2-class driver gives about 181 ps of slew into 85 fF at typ, over the 150 ps limit at clock pins.
+     - high
+     - The demonstrator keeps the tree that OpenROAD builds, and the converter drives its root within its 30 fF rating.
+       The sine run replaces converter and tree by a stub that drives each leaf clock net.
+       The square hand sum adds the tree buffers' internal energy and every clock net's C VDD^2.
+     - Milestone 3: signoff timing (clocks, electrical) on signoff/mult.toml, and the sine run's check that the stub drives every leaf net.
+   * - R14
+     - A hold search from the kept state that watches Q and the latch until the next rising edge adds at least 6.3 ns to each transient at the 2.5 ns clock transition point.
+       Eighteen more searches of 6 to 12 runs each take 18 % to 36 % of the 300-run cap.
+     - medium
+     - The kept state is run once at each point, at the hold found with Q changing, and searched only where Q or the latch moves.
+       Staying put is judged until CLKBD has fallen plus three CLK-Q delays.
+     - Milestone 1 with the characterisation of rasinel_sccerrb_1: ``rasinel char --plan`` at its cap, and a characteriser test at one point where the kept-state hold is the larger.
+   * - R15
+     - VDD in place of VDD^2 lowers a C VDD^2 term by 17 % at 1.2 V, and a doubled clock pin on one register adds 4.0 fJ to a 35.8 fJ sum (11 %).
+       Both sit inside a 25 % tolerance on the whole sum.
+     - medium
+     - The net term is judged on its own, from the driver's or stub's own supply, against (C_net + sum of C_pin) VDD^2 within 10 %.
+       The registers' supply is judged separately within 25 %.
+     - Milestone 3: the two planted copies on a two-register case, which must fail the net-term comparison.
+   * - R16
+     - The platform's Metal1 and Metal3 tracks lie at 0.48 um in y, so 3.78 um rows fall at eight y offsets, and OpenROAD put sg13g2_dfrbp_1's D access point at a different height in each of eight rows.
+       A pin checked at seven x offsets in one or two rows can pass and still meet in-cell Metal2 in another row.
+     - medium
+     - The pin access test places every row cell at the seven x offsets in eight consecutive rows, in both flips.
+       A pin's access region is a Metal1 bar that takes a Via1 on every block track offset, and no Metal2 of another net comes within spacing of it.
+     - Now: the OpenROAD pin access test of the test command (``scripts/pin_access.sh``), and the router unit tests of the access region at its limit and of the Metal2 keep-out 5 nm inside its spacing.
+       Milestone 1: the routed block.
+   * - B3
+     - With an access region on every signal pin, a pin needs a 0.8 um Metal1 bar on a track that no other net comes near.
+       The four-site buffer of tests/cases (inverter_pair.stick) has room on one track for 1.56 um and cannot hold two bars.
+       The 17-column case with 35 signal pins (columns_17.stick) cannot hold them at all.
+     - medium
+     - No change to the rule, because a row cell that a block cannot reach is of no use.
+       The router stops on such a cell and writes no layout.
+       The Via1 landing of R8 is now tested on columns_17_straps.stick, the same columns with internal nets, and the writer tests use a five-site buffer.
+       columns_17.stick stays in signoff/cases.toml as a listed miss.
+     - The command-line test that the four-site buffer leaves no layout, the router unit test that refuses it, and the drc row of rasinel_case_columns_17 in signoff/pending.
+   * - B4
+     - Every gate has its contact pad in the band between the NMOS and PMOS rows, 0.03 um from the strap columns on either side.
+       A net that joins a PMOS and an NMOS strap therefore crosses the band on Metal1 only at a diffusion break, and elsewhere on a vertical Metal2 jumper that closes about two block tracks.
+       rasinel_sccerrb_1 keeps 6.7 um2 of Metal2 and 3 of 31 block tracks free at the worst offset, where sg13g2_dfrbp_1 has none and all tracks free.
+     - medium
+     - Metal2 is priced at four times Metal1 vertically and sixteen times along the cell, so that jumpers are short and vertical, and the pins' access regions are kept clear of it.
+       Freeing most tracks needs a template with staggered gate contacts, which is not built.
+     - The route report's Metal2 area and free track count, compared with KLayout's reading of the GDS by tests/metal2_figures.py, and the routed block.
+   * - B5
+     - The rnd_07 stick routed and then failed the kit's M1.b at 0.17 um.
+       A slot fill between two shapes of net n0 narrowed the gap between two straps of n0, and fills were compared only with the shapes drawn before them.
+     - medium
+     - Fills are compared with every shape of the net, other fills included, until no two lie closer than the spacing.
+     - signoff drc on rasinel_case_slot_fill_notch in signoff/cases.toml.
+   * - B6
+     - One rip-up count for the whole cell stopped five independent copies of the first cell, and two copies that share CLK and RESET_B never routed.
+       A router that rips up only the nets in the way also cycled between the same few nets.
+     - high
+     - The router negotiates: every net takes its cheapest tree while sharing is priced, the price rises with each pass and shared nodes keep a history cost.
+       Each net may be ripped up 200 times, and the error names the net that ran out.
+       The reset inverter of rasinel_sccerrb_1 moved beside the gates that it drives, which shortened R and the crossings of DB and n2.
+     - The router unit test of the per-net limit, and signoff drc on rasinel_case_two_flip_flops in signoff/cases.toml.

@@ -79,7 +79,59 @@ Routing grid
 
 The router works on the cell's own vertical tracks, one on every strap and every gate (0.255 um apart), because the kit's 0.48 um Metal2 pitch does not meet the 0.51 um columns. Horizontal tracks lie at y = 0.63, 1.05, 1.47, 1.95, 2.37, 2.79 and 3.21 um. Via1 pads are those of the kit's Via1_XX (Metal1 0.29 x 0.21 um, Metal2 0.29 x 0.20 um). Two nets never take neighbouring vertical tracks on one layer, and two vias never stand on neighbouring tracks, because their pads would be closer than M1.b, M2.b or V1.b.
 
-Pins and abstracts
-------------------
+Routing
+-------
 
-Signal pins are the Metal1 of their nets, drawn on Metal1 pin purpose and labelled on Metal1 text purpose in the top cell. VDD and VSS are labelled on their rails. The LEF is written from the same geometry: the size and CoreSite, each pin with all Metal1 of its net, and an obstruction over all other Metal1 and over all Metal2. Inner Metal1 stays at least 0.11 um and Metal2 at least 0.11 um inside the cell sides, so that cells abut their own mirror images.
+The router negotiates. In each pass every net takes its cheapest tree, and it may share a node with another net at a price. The price of sharing rises by 30 % each pass, and every node that is still shared after a pass keeps a history cost, so that nets stop taking turns in the same place. Only the nets still in conflict are ripped up and routed again. Each net may be ripped up 200 times (``--ripups N``), and the error names the net that ran out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Step
+     - Cost
+   * - Metal1 along the row
+     - its length
+   * - Metal1 across the row
+     - three times its length
+   * - Metal2 across the row
+     - four times the length of Metal1 along the row
+   * - Metal2 along the row
+     - sixteen times, because it closes every block track it passes
+   * - Via1
+     - four columns of Metal1
+
+Metal1 crosses the gate contact band between the NMOS and PMOS rows only at a diffusion break, because each gate contact pad lies 0.03 um from the strap columns on either side. A net that joins a PMOS and an NMOS strap elsewhere takes a vertical Metal2 jumper. The route report gives the cell's Metal2 area and the number of block Metal2 tracks that cross the cell free at the worst of the seven offsets.
+
+Pins and access regions
+-----------------------
+
+An ORFS block on ihp-sg13g2 has its Metal2 tracks at a 0.42 um pitch from x = 0, so a cell on site k sees them at one of seven offsets (0.06 um x k modulo 0.42), in either flip. Every signal pin therefore gets an access region, a Metal1 bar over three neighbouring routing nodes of one track (0.80 x 0.21 um), which holds a Via1_XX centred on a block track at every offset. The shortest such bar is 0.36 um plus the pad width. No Metal2 of another net comes within 0.21 um (M2.b) of the bar, which leaves the block's via and its Metal2 landing free in every row, whatever height OpenROAD picks within the pin. The router chooses the bar with the rest of the net, from every legal position, and prices its keep-out like any other shared node.
+
+A bar takes 0.8 um of one track and keeps other nets 0.18 um away, so a cell needs about 1 um of free track for each signal pin. A four-site buffer cannot hold two pins, and the router stops on it without writing a layout.
+
+Signal pins are the Metal1 of their nets, drawn on Metal1 pin purpose and labelled on Metal1 text purpose in the top cell. VDD and VSS are labelled on their rails. Inner Metal1 stays at least 0.11 um and Metal2 at least 0.11 um inside the cell sides, so that cells abut their own mirror images.
+
+Abstracts and reports
+---------------------
+
+Before anything is written, the shapes of each net are merged layer by layer. Shapes without a net, such as diffusion, poly, implants and wells, are merged per layer. The GDS holds one boundary for each merged polygon. A GDS boundary has no holes, so a ring is written as one polygon that a cut of zero width opens to the outside. The LEF and the route report cut each merged shape into horizontal slabs, each spanning a whole horizontal run of the shape, so that a shape mirrored about a vertical axis gives the mirrored slabs.
+
+The LEF has the size and CoreSite, each pin with the Metal1 and Metal2 of its net, and an obstruction over the Metal1 and Metal2 of every other net. The supply pins hold all Metal1 of their nets, rails and straps alike.
+
+The route report begins with the Metal2 figures and the access regions, then gives the router's shapes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Line
+     - Meaning
+   * - ``metal2_area_um2 A``
+     - the area of the cell's Metal2
+   * - ``free_metal2_tracks F of T``
+     - block Metal2 tracks that pass the cell free of its Metal2, at the offset with the fewest
+   * - ``access NET x0 y0 x1 y1``
+     - the access region of a signal pin, in microns
+   * - ``NET LAYER x0 y0 x1 y1``
+     - one slab of the Metal1, Via1 and Metal2 that the router drew, ordered by net name and layer

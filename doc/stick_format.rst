@@ -76,4 +76,4 @@ Every device has the minimum gate length, because the columns sit on the contact
 Errors
 ------
 
-The reader stops at the first error with the file and line, and no layout is written. It rejects an unknown keyword, an unknown net, device or partner, a missing or repeated device field, a value off the manufacturing grid, a device in the wrong row or in two columns, a device in no column, a port without a pin line, a pair or self net that is not a mirror image, and a file without ``end``. The placer rejects a gate length other than the minimum and a width outside the row's limits. The router stops, naming the cell and the net, when a net cannot be routed within the rip-up count (200 by default, ``--ripups N``).
+The reader stops at the first error with the file and line, and no layout is written. It rejects an unknown keyword, an unknown net, device or partner, a missing or repeated device field, a value off the manufacturing grid, a device in the wrong row or in two columns, a device in no column, a port without a pin line, a pair or self net that is not a mirror image, and a file without ``end``. The placer rejects a gate length other than the minimum and a width outside the row's limits. The router stops, naming the cell and the net, when one net has been ripped up more often than its limit (200 by default, ``--ripups N``), and when a signal pin has no room for its access region.
