@@ -46,6 +46,69 @@ for name in unknown_net missing_width off_grid truncated unknown_keyword unknown
     check "$name fails with its file and line" '[ $status -ne 0 ] && grep -q "$name.stick:[0-9][0-9]*: " "$work/g.err" && [ ! -e "$work/g.gds" ]'
 done
 
+# faulty sticks: file, line and a plain message, and no output
+expect() {
+    local name=$1 message=$2
+    "$tool" layout "$cases/$name.stick" --gds "$work/f.gds" --lef "$work/f.lef" 2> "$work/f.err"
+    local status=$?
+    check "$name fails at its line: $message" \
+        '[ $status -ne 0 ] && grep -q "$name.stick:[0-9][0-9]*: .*$message" "$work/f.err" && [ ! -e "$work/f.gds" ] && [ ! -e "$work/f.lef" ]'
+}
+expect width_0p10_nmos "w = 0.1 um must lie between 0.3 and 0.77 um"
+expect width_0p20_nmos "w = 0.2 um must lie between 0.3 and 0.77 um"
+expect width_0p78_nmos "w = 0.78 um must lie between 0.3 and 0.77 um"
+expect width_1p135_pmos "w = 1.135 um must lie between 0.3 and 1.13 um"
+expect width_1e20 "w = 1e20 um is out of range"
+expect width_inf "w = inf is not a finite number"
+expect width_nan "w = nan is not a finite number"
+expect unused_pin "pin B is used by no device"
+expect unused_pin_net "pin B is used by no device"
+expect cell_name_bytes "cell name rasinel_case_.xff.xfe is not letters"
+expect net_name_bytes "net name N.xc3( is not letters"
+
+# a stick of 56,000 columns fails at the first column over the limit
+big=$work/big.stick
+{
+    printf 'cell rasinel_case_big\nports A Y VDD VSS\npin A left input\npin Y right output\n'
+    awk 'BEGIN { for (k = 0; k < 56000; k++) printf "device MP%d pmos gate=A source=VDD drain=Y w=0.74 l=0.13\n", k }'
+    awk 'BEGIN { for (k = 0; k < 56000; k++) printf "column MP%d -\n", k }'
+    echo end
+} > "$big"
+"$tool" layout "$big" --gds "$work/big.gds" 2> "$work/big.err"
+status=$?
+check "a 56,000-column stick fails at its column limit" \
+    '[ $status -ne 0 ] && grep -q "big.stick:56205: column 201 is over the limit of 200 columns" "$work/big.err" && [ ! -e "$work/big.gds" ]'
+
+# outputs that would overwrite the stick, a folder or each other
+stick=$cases/buffer.stick
+cp "$stick" "$work/in.stick"
+for option in gds lef report shapes; do
+    others=(--gds "$work/o.gds")
+    [ "$option" = gds ] && others=()
+    "$tool" layout "$work/in.stick" "${others[@]}" --$option "$work/in.stick" 2> "$work/o.err"
+    status=$?
+    check "--$option naming the stick is refused and the stick survives" \
+        '[ $status -ne 0 ] && grep -q "names the input stick" "$work/o.err" && cmp -s "$stick" "$work/in.stick" && [ ! -e "$work/o.gds" ]'
+done
+mkdir "$work/empty"
+"$tool" layout "$stick" --gds "$work/o.gds" --report "$work/empty" 2> "$work/o.err"
+status=$?
+check "--report naming a folder is refused and the folder stays" \
+    '[ $status -ne 0 ] && grep -q "names a folder" "$work/o.err" && [ -d "$work/empty" ] && [ ! -e "$work/o.gds" ]'
+"$tool" layout "$stick" --gds "$work/o.gds" --lef "$work/o.gds" 2> "$work/o.err"
+status=$?
+check "two outputs naming one file are refused" '[ $status -ne 0 ] && grep -q "name the same file" "$work/o.err" && [ ! -e "$work/o.gds" ]'
+touch "$work/plain"
+"$tool" layout "$stick" --gds "$work/o.gds" --lef "$work/plain/o.lef" 2> "$work/o.err"
+status=$?
+check "a LEF that cannot be written leaves no GDS" '[ $status -ne 0 ] && [ ! -e "$work/o.gds" ] && [ ! -e "$work/o.gds.partial" ]'
+for value in abc 5x -1 ""; do
+    "$tool" layout "$stick" --gds "$work/o.gds" --ripups "$value" 2> "$work/o.err"
+    status=$?
+    check "--ripups '$value' is refused by name" \
+        '[ $status -ne 0 ] && grep -q -- "--ripups needs a whole number" "$work/o.err" && [ ! -e "$work/o.gds" ]'
+done
+
 # missing kit
 PDK_ROOT= "$tool" layout "$cases/inverter_pair.stick" --gds "$work/k.gds" 2> "$work/k.err"
 status=$?

@@ -103,23 +103,37 @@ Placement place(const Stick& stick, const Tech& tech) {
     for (const auto& port : stick.ports)
         if (!stick.is_supply(port)) p.pins.push_back(p.net(port));
 
+    auto where = [&](int line) { return stick.file + ":" + std::to_string(line) + ": "; };
+    auto um = [](Coord nm) {
+        std::string text = std::to_string(nm / 1000) + "." + std::to_string(1000 + nm % 1000).substr(1);
+        while (text.back() == '0') text.pop_back();
+        if (text.back() == '.') text.pop_back();
+        return text;
+    };
+
     // the router takes every net as free, so a pair or self net would lose its symmetry without notice
     for (const auto& [name, net] : stick.nets)
         if (net.symmetry != SymmetryClass::free)
-            throw PlaceError(stick.file + ": net " + name + " is a pair or self net, and mirrored routing is not built yet");
+            throw PlaceError(where(net.line) + "net " + name + " is a pair or self net, and mirrored routing is not built yet");
 
     Coord pitch = tech.gate_pitch();
     Coord half = pitch / 2;
     Coord contact = tech.rule("Cnt_a");
     Coord min_width = contact + 2 * tech.rule("Cnt_c");
 
-    for (const auto& [name, device] : stick.devices) {
+    std::vector<const Device*> by_line;
+    for (const auto& [name, device] : stick.devices) by_line.push_back(&device);
+    std::sort(by_line.begin(), by_line.end(), [](const Device* a, const Device* b) { return a->line < b->line; });
+    for (const Device* entry : by_line) {
+        const Device& device = *entry;
+        const std::string& name = device.name;
         if (device.length != tech.rule("Gat_a"))
-            throw PlaceError(stick.file + ": device " + name + ": l must be the minimum gate length, columns are on the contacted pitch");
+            throw PlaceError(where(device.line) + "device " + name +
+                             ": l must be the minimum gate length, columns are on the contacted pitch");
         Coord max_width = device.type == DeviceType::pmos ? row.pmos_max_width : row.nmos_max_width;
         if (device.width < min_width || device.width > max_width)
-            throw PlaceError(stick.file + ": device " + name + ": w must lie between " + std::to_string(min_width) +
-                             " and " + std::to_string(max_width) + " nm; use parallel devices");
+            throw PlaceError(where(device.line) + "device " + name + ": w = " + um(device.width) + " um must lie between " +
+                             um(min_width) + " and " + um(max_width) + " um; use parallel devices");
     }
 
     // slots and orientation

@@ -12,7 +12,6 @@ namespace rasinel {
 
 namespace {
 
-constexpr int free_node = -1;
 constexpr int layers = 2;  // Metal1, Metal2
 constexpr Coord metal2_vertical = 4;    // times the cost of Metal1 along a row
 constexpr Coord metal2_horizontal = 16;
@@ -179,9 +178,12 @@ private:
                                             p_.row.site);
                     if (std::find(fits.begin(), fits.end(), false) != fits.end()) continue;
 
+                    // the keep-out reaches two columns past the bar and no other track
                     Candidate candidate{a, {net, metal, metal.grown(m2_space)}, {}};
-                    for (int c = 0; c < cells_; ++c)
-                        if (!metal2_allowed(pad(cells_ + c), -1, {candidate.region})) candidate.reserve.push_back(cells_ + c);
+                    for (int jj = std::max(0, j - 1); jj <= std::min(ny_ - 1, j + 1); ++jj)
+                        for (int ii = std::max(0, i - 3); ii <= std::min(nx_ - 1, i + 5); ++ii)
+                            if (!metal2_allowed(pad(node(1, ii, jj)), -1, {candidate.region}))
+                                candidate.reserve.push_back(node(1, ii, jj));
                     list.push_back(candidate);
                 }
             }

@@ -2,10 +2,10 @@
 
 #include <algorithm>
 #include <cmath>
-#include <tuple>
 #include <fstream>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 namespace rasinel {
 
@@ -25,6 +25,35 @@ public:
 
     [[noreturn]] void fail(const std::string& message) const { throw StickError(file_, line_, message); }
 
+    // names reach GDS, LEF and SPICE, so they keep to ASCII letters, digits and underscores
+    const std::string& name(const std::string& text, const std::string& what) const {
+        auto letter = [](unsigned char c) { return (c >= 'a' && c <= 'z') || (c >= 'A' && c <= 'Z'); };
+        auto digit = [](unsigned char c) { return c >= '0' && c <= '9'; };
+        bool good = !text.empty() && letter(static_cast<unsigned char>(text[0]));
+        for (char c : text) {
+            auto byte = static_cast<unsigned char>(c);
+            if (!letter(byte) && !digit(byte) && byte != '_') good = false;
+        }
+        if (!good) fail(what + " name " + printable(text) + " is not letters, digits and underscores after a letter");
+        return text;
+    }
+
+    static std::string printable(const std::string& text) {
+        std::string out;
+        for (char c : text) {
+            auto byte = static_cast<unsigned char>(c);
+            if (byte >= 0x20 && byte < 0x7f) {
+                out += c;
+            } else {
+                const char* digits = "0123456789abcdef";
+                out += "\\x";
+                out += digits[byte >> 4];
+                out += digits[byte & 15];
+            }
+        }
+        return out;
+    }
+
     Coord length_value(const std::string& key, const std::string& text) const {
         double microns = 0;
         std::size_t used = 0;
@@ -34,6 +63,8 @@ public:
             fail("value of " + key + " is not a number: " + text);
         }
         if (used != text.size()) fail("value of " + key + " is not a number: " + text);
+        if (!std::isfinite(microns)) fail(key + " = " + text + " is not a finite number");
+        if (std::fabs(microns) > 1000.0) fail(key + " = " + text + " um is out of range");
         double nanometres = microns * 1000.0;
         Coord rounded = static_cast<Coord>(std::llround(nanometres));
         if (std::fabs(nanometres - static_cast<double>(rounded)) > 1e-6 || rounded % grid_ != 0)
@@ -45,7 +76,7 @@ public:
     void device(Stick& stick, const std::vector<std::string>& words) {
         if (words.size() < 3) fail("device needs a name and a type");
         Device device;
-        device.name = words[1];
+        device.name = name(words[1], "device");
         device.line = line_;
         if (words[2] == "nmos") device.type = DeviceType::nmos;
         else if (words[2] == "pmos") device.type = DeviceType::pmos;
@@ -64,9 +95,9 @@ public:
         for (const char* key : {"gate", "source", "drain", "w", "l"})
             if (!fields.count(key)) fail("device " + device.name + " has no " + key);
 
-        device.gate = fields["gate"];
-        device.source = fields["source"];
-        device.drain = fields["drain"];
+        device.gate = name(fields["gate"], "net");
+        device.source = name(fields["source"], "net");
+        device.drain = name(fields["drain"], "net");
         device.width = length_value("w", fields["w"]);
         device.length = length_value("l", fields["l"]);
         if (stick.devices.count(device.name)) fail("device " + device.name + " defined twice");
@@ -76,7 +107,7 @@ public:
     void net(Stick& stick, const std::vector<std::string>& words) {
         if (words.size() < 3) fail("net needs a name and a class");
         Net net;
-        net.name = words[1];
+        net.name = name(words[1], "net");
         net.line = line_;
         if (words[2] == "free") net.symmetry = SymmetryClass::free;
         else if (words[2] == "self") net.symmetry = SymmetryClass::self;
@@ -84,7 +115,7 @@ public:
         else fail("unknown symmetry class " + words[2]);
         if (net.symmetry == SymmetryClass::pair) {
             if (words.size() != 4) fail("pair net " + net.name + " needs its partner");
-            net.partner = words[3];
+            net.partner = name(words[3], "net");
         } else if (words.size() != 3) {
             fail("unexpected words after net " + net.name);
         }
@@ -94,10 +125,13 @@ public:
 
     void column(Stick& stick, const std::vector<std::string>& words) {
         if (words.size() != 3) fail("column needs a PMOS and an NMOS entry (- for none)");
+        if (stick.columns.size() == column_limit)
+            fail("column " + std::to_string(column_limit + 1) + " is over the limit of " + std::to_string(column_limit) +
+                 " columns");
         Column column;
         column.line = line_;
-        if (words[1] != "-") column.pmos = words[1];
-        if (words[2] != "-") column.nmos = words[2];
+        if (words[1] != "-") column.pmos = name(words[1], "device");
+        if (words[2] != "-") column.nmos = name(words[2], "device");
         stick.columns.push_back(column);
     }
 
@@ -120,23 +154,28 @@ public:
 
             if (key == "cell") {
                 if (words.size() != 2) fail("cell needs one name");
-                stick.cell = words[1];
+                stick.cell = name(words[1], "cell");
             } else if (key == "ports") {
                 if (words.size() < 2) fail("ports needs at least one name");
+                for (auto it = words.begin() + 1; it != words.end(); ++it) name(*it, "port");
                 stick.ports.assign(words.begin() + 1, words.end());
+                ports_line_ = line_;
             } else if (key == "supply") {
                 if (words.size() != 3) fail("supply needs the power and the ground net");
-                stick.power = words[1];
-                stick.ground = words[2];
+                stick.power = name(words[1], "net");
+                stick.ground = name(words[2], "net");
             } else if (key == "pin") {
                 if (words.size() != 4) fail("pin needs a net, a side and a direction");
+                name(words[1], "pin");
                 if (!std::set<std::string>{"left", "right"}.count(words[2])) fail("pin side must be left or right");
                 if (!std::set<std::string>{"input", "output"}.count(words[3])) fail("pin direction must be input or output");
                 stick.pin_sides[words[1]] = words[2];
                 stick.pin_directions[words[1]] = words[3];
+                pin_lines_[words[1]] = line_;
             } else if (key == "net") {
                 net(stick, words);
             } else if (key == "order") {
+                for (auto it = words.begin() + 1; it != words.end(); ++it) name(*it, "net");
                 stick.order.insert(stick.order.end(), words.begin() + 1, words.end());
             } else if (key == "device") {
                 device(stick, words);
@@ -200,8 +239,10 @@ public:
         }
 
         for (const auto& port : stick.ports) {
+            line_ = ports_line_;
             if (!stick.is_supply(port) && !stick.pin_directions.count(port)) fail("port " + port + " has no pin line");
         }
+
 
         for (const std::string& name : stick.order) {
             if (!known(name)) fail("unknown net " + name + " in order");
@@ -225,6 +266,15 @@ public:
         }
 
         check_mirror(stick);
+
+        // a pin that no device uses would reach the LEF with no shape
+        std::set<std::string> used;
+        for (const auto& [name, device] : stick.devices) used.insert({device.gate, device.source, device.drain});
+        for (const auto& port : stick.ports) {
+            if (stick.is_supply(port) || used.count(port)) continue;
+            line_ = pin_lines_.count(port) ? pin_lines_.at(port) : ports_line_;
+            fail("pin " + port + " is used by no device");
+        }
     }
 
     // the pins of a pair net mirrored about the axis are its partner's pins; a self net's are its own
@@ -263,6 +313,8 @@ private:
     std::string file_;
     Coord grid_;
     int line_ = 0;
+    int ports_line_ = 1;
+    std::map<std::string, int> pin_lines_;
 };
 
 }  // namespace

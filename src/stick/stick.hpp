@@ -60,6 +60,9 @@ public:
         : std::runtime_error(file + ":" + std::to_string(line) + ": " + message) {}
 };
 
+// columns in one stick; a larger cell is refused before it is placed
+constexpr std::size_t column_limit = 200;
+
 // grid is the manufacturing grid in nanometres
 Stick read_stick(const std::string& path, Coord grid);
 Stick parse_stick(const std::string& text, const std::string& file, Coord grid);

@@ -1,5 +1,5 @@
-"""Writes the generated test sticks: columns_17.stick, columns_17_straps.stick, congested.stick and
-two_flip_flops.stick."""
+"""Writes the generated test sticks: columns_17.stick, columns_17_straps.stick, congested.stick,
+two_flip_flops.stick and the faulty inverters of the reader tests."""
 
 import os
 
@@ -99,3 +99,32 @@ def two_copies(source, shared, name):
 
 two_copies(os.path.join(here, "..", "..", "cells", "rasinel_sccerrb_1", "rasinel_sccerrb_1.stick"),
            ["CLK", "RESET_B"], "two_flip_flops")
+
+
+# one inverter with a single fault each, for the reader and placer messages
+INVERTER = """cell rasinel_case_{name}
+ports A Y VDD VSS
+pin A left input
+pin Y right output
+device MP1 pmos gate=A source=VDD drain=Y w=0.74 l=0.13
+device MN1 nmos gate=A source=VSS drain=Y w=0.50 l=0.13
+column MP1 MN1
+end
+"""
+faults = {
+    "width_0p10_nmos": ("w=0.50", "w=0.10"),
+    "width_0p20_nmos": ("w=0.50", "w=0.20"),
+    "width_0p78_nmos": ("w=0.50", "w=0.78"),
+    "width_1p135_pmos": ("w=0.74", "w=1.135"),
+    "width_1e20": ("w=0.50", "w=1e20"),
+    "width_inf": ("w=0.50", "w=inf"),
+    "width_nan": ("w=0.50", "w=nan"),
+    "unused_pin": ("ports A Y VDD VSS", "ports A B Y VDD VSS\npin B left input"),
+    "unused_pin_net": ("ports A Y VDD VSS", "ports A B Y VDD VSS\npin B left input\nnet B free"),
+    "cell_name_bytes": ("cell rasinel_case_cell_name_bytes", "cell rasinel_case_\xff\xfe"),
+    "net_name_bytes": ("gate=A source=VSS", "gate=A source=N\xc3\x28"),
+}
+for name, (old, new) in faults.items():
+    text = "# made by python3 tests/cases/make_sticks.py\n" + INVERTER.format(name=name).replace(old, new, 1)
+    with open(os.path.join(here, f"{name}.stick"), "wb") as out:
+        out.write(text.encode("latin-1"))

@@ -60,5 +60,5 @@ TEST_CASE("a pair net is refused until mirrored routing exists") {
         "device MN2 nmos gate=INN source=TAIL drain=OUTP w=0.50 l=0.13\n"
         "column - MN1\ncolumn - MN2\nend\n";
     Stick stick = parse_stick(text, "pair.stick", 5);
-    CHECK_THROWS_WITH(place(stick, kit_tech()), "pair.stick: net OUTN is a pair or self net, and mirrored routing is not built yet");
+    CHECK_THROWS_WITH(place(stick, kit_tech()), "pair.stick:9: net OUTN is a pair or self net, and mirrored routing is not built yet");
 }

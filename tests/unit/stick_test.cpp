@@ -66,3 +66,55 @@ TEST_CASE("a mirror-load diode node declared free reads") {
         "column MP1 MN1\ncolumn - -\ncolumn - -\ncolumn MP2 MN2\nend\n";
     CHECK_NOTHROW(parse_stick(text, "load.stick", 5));
 }
+
+namespace {
+
+std::string columns(std::size_t count) {
+    std::string text = "cell c\nports A Y VDD VSS\npin A left input\npin Y right output\n";
+    for (std::size_t k = 0; k < count; ++k)
+        text += "device MP" + std::to_string(k) + " pmos gate=A source=VDD drain=Y w=0.74 l=0.13\n";
+    for (std::size_t k = 0; k < count; ++k) text += "column MP" + std::to_string(k) + " -\n";
+    return text + "end\n";
+}
+
+std::string inverter(const std::string& cell, const std::string& source) {
+    return "cell " + cell + "\nports A Y VDD VSS\npin A left input\npin Y right output\n"
+           "device MP1 pmos gate=A source=VDD drain=Y w=0.74 l=0.13\n"
+           "device MN1 nmos gate=A source=" + source + " drain=Y w=0.50 l=0.13\ncolumn MP1 MN1\nend\n";
+}
+
+}  // namespace
+
+TEST_CASE("a stick at the column limit reads, one column more fails at that column") {
+    Stick stick = parse_stick(columns(column_limit), "limit.stick", 5);
+    CHECK(stick.columns.size() == column_limit);
+    std::size_t line = 4 + (column_limit + 1) + (column_limit + 1);
+    CHECK_THROWS_WITH(parse_stick(columns(column_limit + 1), "over.stick", 5),
+                      ("over.stick:" + std::to_string(line) + ": column 201 is over the limit of 200 columns").c_str());
+}
+
+TEST_CASE("names are ASCII letters, digits and underscores after a letter") {
+    CHECK_NOTHROW(parse_stick(inverter("cell_2", "VSS"), "good.stick", 5));
+    CHECK_THROWS_WITH(parse_stick(inverter("2cell", "VSS"), "digit.stick", 5),
+                      "digit.stick:1: cell name 2cell is not letters, digits and underscores after a letter");
+    CHECK_THROWS_WITH(parse_stick(inverter("cell-2", "VSS"), "dash.stick", 5),
+                      "dash.stick:1: cell name cell-2 is not letters, digits and underscores after a letter");
+    CHECK_THROWS_WITH(parse_stick(inverter("c", "N\xe9"), "byte.stick", 5),
+                      "byte.stick:6: net name N\\xe9 is not letters, digits and underscores after a letter");
+}
+
+TEST_CASE("a pin that no device uses fails at its pin line") {
+    std::string text = inverter("c", "VSS");
+    text.replace(text.find("ports A Y"), 9, "ports A B Y");
+    text.replace(text.find("pin Y"), 0, "pin B left input\n");
+    CHECK_THROWS_WITH(parse_stick(text, "unused.stick", 5), "unused.stick:4: pin B is used by no device");
+}
+
+TEST_CASE("a width that is no finite number is reported as such") {
+    std::string text = inverter("c", "VSS");
+    for (const char* value : {"inf", "nan", "-inf"}) {
+        std::string bad = text;
+        bad.replace(bad.find("w=0.50"), 6, std::string("w=") + value);
+        CHECK_THROWS_WITH(parse_stick(bad, "w.stick", 5), (std::string("w.stick:6: w = ") + value + " is not a finite number").c_str());
+    }
+}
