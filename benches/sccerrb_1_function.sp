@@ -1,7 +1,4 @@
 * rasinel_sccerrb_1 function bench, square clock
-* setup.inc in the run folder holds the corner: the model .lib line, .temp, .param vdd and the cell include
-
-.include setup.inc
 
 .param tper=2n tedge=50p
 
@@ -21,14 +18,18 @@ vd D 0 pwl(0 {vdd} 4.375n {vdd} 4.425n 0 8.375n 0 8.425n {vdd} 10.375n {vdd} 10.
 vrst RESET_B 0 pwl(0 0 0.3n 0 0.35n {vdd} 16.225n {vdd} 16.275n 0 18.375n 0 18.425n {vdd}
 + 27.425n {vdd} 27.475n 0 28.575n 0 28.625n {vdd})
 
+* reference copy for a second measurement of the window and of S: D rises once, before edge 3, so the copy
+* holds 0 for three edges, captures 1 at edge 3 and keeps it
+xref DR CLK RR QR QNR VDD VSS rasinel_sccerrb_1
+vdr DR 0 pwl(0 0 6.375n 0 6.425n {vdd})
+vrr RR 0 pwl(0 0 0.3n 0 0.35n {vdd})
+cqr QR 0 30f
+cqnr QNR 0 30f
+
 .options method=gear reltol=1e-4
 .control
 set noaskquit
 tran 2p 33n 0 5p
-if length(time) < 10
-  echo "bench_error: transient did not run"
-  quit 1
-end
 
 meas tran vdd_level find v(VDD) at=1n
 let vh = vdd_level / 2
@@ -94,7 +95,8 @@ end
 compose idle values 1 3 7 11 13
 compose idleq values 1 0 1 0 1
 let x_min_idle = vdd_level
-let s_excursion_idle = 0
+let s_excursion = 0
+let s_excursion_high = 0
 let k = 0
 while k < 5
   let t1 = 1n + 2n * idle[k] - 0.3n
@@ -107,11 +109,14 @@ while k < 5
   end
   if idleq[k] > 0.5
     let sx = vdd_level - smin
+    if sx > s_excursion_high
+      let s_excursion_high = sx
+    end
   else
     let sx = smax
   end
-  if sx > s_excursion_idle
-    let s_excursion_idle = sx
+  if sx > s_excursion
+    let s_excursion = sx
   end
   let k = k + 1
 end
@@ -135,33 +140,48 @@ meas tran clk_qn_rise trig v(CLK) val=$&vh rise=1 td=4.5n targ v(Q_N) val=$&vh r
 meas tran reset_q_fall trig v(RESET_B) val=$&vh fall=1 td=16n targ v(Q) val=$&vh fall=1 td=16n
 meas tran reset_qn_rise trig v(RESET_B) val=$&vh fall=1 td=16n targ v(Q_N) val=$&vh rise=1 td=16n
 
-* evaluation window: CLK and CLKBD both above VDD/2
+* evaluation window: CLK and CLKBD both above VDD/2, at edge 0
 meas tran window_open when v(CLK)=$&vh rise=1 td=0.5n
 meas tran window_close when v(xdut.CLKBD)=$&vh fall=1 td=0.5n
-let window_ps = (window_close - window_open) * 1e12
 
-echo "results begin"
-echo "vdd = $&vdd_level"
+* the reference copy: the window as the sum of the three clock inverter delays at edge 5, and S at
+* edge 4, its first idle edge after a capture of 1, as edges 1, 7 and 13 are for the cell under test
+meas tran stage_one trig v(CLK) val=$&vh rise=1 td=10.5n targ v(xref.CLKB1) val=$&vh fall=1 td=10.5n
+meas tran stage_two trig v(xref.CLKB1) val=$&vh fall=1 td=10.5n targ v(xref.CLKB2) val=$&vh rise=1 td=10.5n
+meas tran stage_three trig v(xref.CLKB2) val=$&vh rise=1 td=10.5n targ v(xref.CLKBD) val=$&vh fall=1 td=10.5n
+meas tran s_reference_min min v(xref.S) from=8.7n to=9.4n
+
+let window_ps = (window_close - window_open) * 1e12
+let window_reference_ps = (stage_one + stage_two + stage_three) * 1e12
+let window_ratio = window_ps / window_reference_ps
+let s_reference = vdd_level - s_reference_min
+let s_excursion_ratio = s_excursion_high / s_reference
+
+let x_idle_drop_pct = 100 * (vdd_level - x_min_idle) / vdd_level
+let s_excursion_pct = 100 * s_excursion / vdd_level
+let x_d_rise_drop_pct = 100 * (vdd_level - x_min_d_rise) / vdd_level
+let x_set_pct = 100 * x_min_set / vdd_level
+let clk_q_rise_ps = clk_q_rise * 1e12
+let clk_q_fall_ps = clk_q_fall * 1e12
+let clk_qn_rise_ps = clk_qn_rise * 1e12
+let clk_qn_fall_ps = clk_qn_fall * 1e12
+let reset_q_fall_ps = reset_q_fall * 1e12
+let reset_qn_rise_ps = reset_qn_rise * 1e12
 echo "capture_errors = $&capture_errors"
 echo "reset_errors = $&reset_errors"
-echo "x_min_idle = $&x_min_idle"
-echo "s_excursion_idle = $&s_excursion_idle"
-echo "x_min_d_rise = $&x_min_d_rise"
-echo "x_min_set = $&x_min_set"
-let clk_q_rise_ps = clk_q_rise * 1e12
+echo "x_idle_drop_pct = $&x_idle_drop_pct"
+echo "s_excursion_pct = $&s_excursion_pct"
+echo "x_d_rise_drop_pct = $&x_d_rise_drop_pct"
+echo "x_set_pct = $&x_set_pct"
 echo "clk_q_rise_ps = $&clk_q_rise_ps"
-let clk_q_fall_ps = clk_q_fall * 1e12
 echo "clk_q_fall_ps = $&clk_q_fall_ps"
-let clk_qn_rise_ps = clk_qn_rise * 1e12
 echo "clk_qn_rise_ps = $&clk_qn_rise_ps"
-let clk_qn_fall_ps = clk_qn_fall * 1e12
 echo "clk_qn_fall_ps = $&clk_qn_fall_ps"
-let reset_q_fall_ps = reset_q_fall * 1e12
 echo "reset_q_fall_ps = $&reset_q_fall_ps"
-let reset_qn_rise_ps = reset_qn_rise * 1e12
 echo "reset_qn_rise_ps = $&reset_qn_rise_ps"
 echo "window_ps = $&window_ps"
-echo "results end"
-quit 0
+echo "window_reference_ps = $&window_reference_ps"
+echo "window_ratio = $&window_ratio"
+echo "s_excursion_ratio = $&s_excursion_ratio"
 .endc
 .end

@@ -5,12 +5,14 @@ A stick file describes one cell for the layout generator ``rasinel``. It lists t
 
     rasinel layout cells/NAME/NAME.stick --gds build/gds/NAME.gds --lef build/lef/NAME.lef --report build/route/NAME.txt
 
+Each output is written to a file beside its target and renamed into place only when every output is complete, so a failed run leaves none of them, not even an older one. An output path that names the stick, a folder or another output is refused before anything is written, and ``--ripups`` takes a whole number.
+
 Device and net names are those of the hand-written schematic, so that LVS checks the stick against it.
 
 Syntax
 ------
 
-The file is read line by line. A ``#`` starts a comment, blank lines are ignored, and words are separated by white space. Lengths are in micrometres and must lie on the kit's 5 nm manufacturing grid. The last line is ``end``, so that a truncated file is recognised.
+The file is read line by line. A ``#`` starts a comment, blank lines are ignored, and words are separated by white space. Names of the cell, its ports, nets and devices are ASCII letters, digits and underscores, and start with a letter, because they reach GDS, LEF and SPICE. Lengths are in micrometres and must lie on the kit's 5 nm manufacturing grid. A stick holds at most 200 columns. The last line is ``end``, so that a truncated file is recognised.
 
 .. list-table::
    :header-rows: 1
@@ -76,4 +78,4 @@ Every device has the minimum gate length, because the columns sit on the contact
 Errors
 ------
 
-The reader stops at the first error with the file and line, and no layout is written. It rejects an unknown keyword, an unknown net, device or partner, a missing or repeated device field, a value off the manufacturing grid, a device in the wrong row or in two columns, a device in no column, a port without a pin line, a pair or self net that is not a mirror image, and a file without ``end``. The placer rejects a gate length other than the minimum and a width outside the row's limits. The router stops, naming the cell and the net, when one net has been ripped up more often than its limit (200 by default, ``--ripups N``), and when a signal pin has no room for its access region.
+The reader stops at the first error with the file and line, and no layout is written. It rejects an unknown keyword, an unknown net, device or partner, a name that is not letters, digits and underscores after a letter, a missing or repeated device field, a value that is not a finite number or lies off the manufacturing grid, a device in the wrong row or in two columns, a device in no column, a column past the 200th, a port without a pin line, a pin that no device uses, a pair or self net that is not a mirror image, and a file without ``end``. The placer rejects, at the device's line, a gate length other than the minimum and a width outside the row's limits. The router stops, naming the cell and the net, when one net has been ripped up more often than its limit (200 by default, ``--ripups N``), and when a signal pin has no room for its access region.

@@ -24,17 +24,21 @@ area_row() {
     python3 scripts/cell_area.py build/lef/rasinel_sccerrb_1.lef rasinel_sccerrb_1 signoff/rasinel.limits.toml sccerrb_1_area
 }
 
-extracted_function() {
-    signoff extract signoff/rasinel.toml rasinel_sccerrb_1 &&
-        bash benches/run_sccerrb_1_function.sh --netlist build/extracted/rasinel_sccerrb_1.spice
+# router regression cells under the kit's DRC; a listed miss leaves signoff open, not failed
+router_cases() {
+    make --no-print-directory cases JOBS="$jobs" && signoff run signoff/cases.toml --only drc -j "$jobs"
+}
+
+pin_access() {
+    bash scripts/pin_access.sh build/lef/rasinel_sccerrb_1.lef -- rasinel_sccerrb_1
 }
 
 step "build" make --no-print-directory tool JOBS="$jobs"
 step "unit tests" make --no-print-directory unit JOBS="$jobs"
 step "layouts" make --no-print-directory layouts JOBS="$jobs"
 step "cell area" area_row
-step "schematic benches" bash benches/run_sccerrb_1_function.sh
-step "extracted benches" extracted_function
+step "router cases" router_cases
+step "pin access" pin_access
 step "signoff" make --no-print-directory signoff JOBS="$jobs"
 
 echo "== signoff/pending"

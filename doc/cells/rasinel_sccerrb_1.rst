@@ -113,20 +113,49 @@ Metal2 remains where a net joins its PMOS and NMOS straps away from a diffusion 
 Simulated results
 -----------------
 
-The figures below come from the function bench benches/sccerrb_1_function.sp with a 30 fF load on Q and on Q_N, a 2 ns square clock with 50 ps edges, and the kit's MOS corner models. Times are between the 50 % crossings. The schematic figures were produced by::
+The function bench benches/sccerrb_1_function.sp drives the cell with a 2 ns square clock with 50 ps edges, 30 fF on Q and on Q_N, and the kit's corner models. It runs under ``signoff run signoff/rasinel.toml`` as the [[bench]] sccerrb_1_function, on the netlist that ``signoff extract`` writes, at the three corners, and the rows below are judged there. Times are between the 50 % crossings. The schematic figures were produced by ``signoff sim signoff/rasinel.toml sccerrb_1_function --schematic``, and the extracted ones by the same command without ``--schematic``.
 
-    bash benches/run_sccerrb_1_function.sh
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
 
-and the extracted ones, on the netlist that ``signoff extract signoff/rasinel.toml rasinel_sccerrb_1`` writes, by::
+   * - Row
+     - Limit
+     - Meaning
+   * - sccerrb_1_capture
+     - 0
+     - wrong captures in 14 edges
+   * - sccerrb_1_reset
+     - 0
+     - Q above 10 % or Q_N below 90 % of VDD 0.7 ns after RESET_B falls, with CLK low and with CLK high
+   * - sccerrb_1_x_idle
+     - 10 %
+     - drop of X on an edge where D equals Q
+   * - sccerrb_1_s_idle
+     - 10 %
+     - excursion of S on an edge where D equals Q
+   * - sccerrb_1_x_d_rise
+     - 40 %
+     - charge sharing onto X when D rises with Q low and CLK low
+   * - sccerrb_1_x_set
+     - 50 %
+     - lowest X on a capture of 1, which must switch the latch
+   * - sccerrb_1_window_fast
+     - 110 ps
+     - the evaluation window at the fast corner, which must outlast the evaluation
+   * - sccerrb_1_window_reference
+     - 0.9 to 1.1
+     - the window over the sum of the three clock inverter delays of a second copy of the cell
+   * - sccerrb_1_s_idle_reference
+     - 0.8 to 1.25
+     - the S excursion over that of the second copy at its first idle edge after a capture of 1
 
-    bash benches/run_sccerrb_1_function.sh --netlist build/extracted/rasinel_sccerrb_1.spice
-
-Both runs are steps of the test command.
+The last two rows compare the figures that no signoff check simulates again with a second measurement in the same run. The second copy of the cell captures a 1 at another edge after another history, and its window is taken as three stage delays instead of one span.
 
 ================================ ============= =============== ===============
 Schematic                        typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 ================================ ============= =============== ===============
-wrong captures (16 edges)        0             0               0
+wrong captures (14 edges)        0             0               0
 reset errors                     0             0               0
 CLK to Q rise (ps)               348           547             240
 CLK to Q fall (ps)               299           482             213
@@ -135,15 +164,18 @@ CLK to Q_N fall (ps)             382           613             269
 RESET_B to Q fall (ps)           248           393             167
 RESET_B to Q_N rise (ps)         225           351             150
 evaluation window (ps)           170           274             115
-X minimum, D equal to Q (V)      1.196         1.076           1.315
-S excursion, D equal to Q (V)    0.019         0.019           0.018
-X minimum, D rising, Q low (V)   0.83          0.76            0.92
+window over reference            1.008         1.011           1.006
+X drop, D equal to Q (%)         0.36          0.34            0.39
+S excursion, D equal to Q (%)    1.56          1.80            1.39
+S excursion over reference       1.113         1.120           1.082
+X drop, D rising, Q low (%)      31.0          29.7            30.0
+lowest X, capture of 1 (%)       15.0          14.2            20.1
 ================================ ============= =============== ===============
 
 ================================ ============= =============== ===============
 Extracted                        typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 ================================ ============= =============== ===============
-wrong captures (16 edges)        0             0               0
+wrong captures (14 edges)        0             0               0
 reset errors                     0             0               0
 CLK to Q rise (ps)               434           698             309
 CLK to Q fall (ps)               369           603             264
@@ -152,14 +184,17 @@ CLK to Q_N fall (ps)             470           764             344
 RESET_B to Q fall (ps)           292           467             193
 RESET_B to Q_N rise (ps)         238           376             157
 evaluation window (ps)           199           328             132
-X minimum, D equal to Q (V)      1.188         1.070           1.306
-S excursion, D equal to Q (V)    0.017         0.018           0.016
-X minimum, D rising, Q low (V)   0.86          0.79            0.94
+window over reference            1.004         1.005           1.003
+X drop, D equal to Q (%)         0.99          0.93            1.10
+S excursion, D equal to Q (%)    1.40          1.68            1.22
+S excursion over reference       1.093         1.105           1.074
+X drop, D rising, Q low (%)      28.6          27.0            28.7
+lowest X, capture of 1 (%)       19.2          18.2            25.0
 ================================ ============= =============== ===============
 
-The bench fails a corner on any wrong capture or reset error, on X below 90 % of VDD or S moving by more than 10 % of VDD in a cycle where D equals Q, on X below 60 % of VDD when D rises with Q low and CLK low, and on X not falling below 50 % of VDD on a capture of 1. Q must be below 10 % of VDD and Q_N above 90 % of VDD 0.7 ns after RESET_B falls.
+Percentages are of VDD.
 
-The same script with ``--sine`` also runs benches/sccerrb_1_sine.sp on the schematic, with a 0 to VDD sinusoidal clock over 31 edges of a pseudo-random D. D moves either at the clock trough or at the crest before the edge, which leaves a quarter period of hold. These runs are reported and do not fail the script.
+A schematic study with a 0 to VDD sinusoidal clock over 31 edges of a pseudo-random D gave the counts below. D moved either at the clock trough or at the crest before the edge, which leaves a quarter period of hold. The study was made by ``bash benches/run_sccerrb_1_function.sh --sine`` at commit 9af12ef. That runner and its sine deck have been removed, and the sine capture rows of the specification wait for the bench that comes with the characterisation.
 
 ==================== ============= =============== ===============
 Wrong captures       typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
@@ -170,7 +205,7 @@ Wrong captures       typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 1 GHz, D at crest    0             5               0
 ==================== ============= =============== ===============
 
-At 1 GHz with D moving at the crest, the 250 ps of hold is shorter than the 274 ps window of the slow corner. The sine capture rows of the specification are judged on the extracted netlist by a bench that comes with the characterisation.
+At 1 GHz with D moving at the crest, the 250 ps of hold is shorter than the 274 ps window of the slow corner.
 
 Limits of this version
 ----------------------

@@ -20,7 +20,7 @@ This installs the Debian packages that the tool builds with where they are missi
 
     make check
 
-This runs the tool's unit tests, rebuilds every layout, checks the cell area, builds the router regression cells of tests/cases and runs the kit's DRC on them with `signoff run signoff/cases.toml --only drc`, places every row cell at each Metal2 track offset of an ORFS block and runs OpenROAD's pin access on it (scripts/pin_access.sh), runs the schematic and extracted function benches at the three corners, and then runs the sign-off command over the whole library with `signoff run signoff/rasinel.toml`. It prints signoff/pending and each step's time, and fails when any step fails.
+This runs the tool's unit tests, rebuilds every layout, checks the cell area, builds the router regression cells of tests/cases and runs the kit's DRC on them with `signoff run signoff/cases.toml --only drc`, places every row cell at each Metal2 track offset of an ORFS block and runs OpenROAD's pin access on it (scripts/pin_access.sh), and then runs the sign-off command over the whole library with `signoff run signoff/rasinel.toml`, which also runs the function bench of each cell on its extracted netlist at the three corners. It prints signoff/pending and each step's time, and fails when any step fails.
 
 ## Sign-off
 
