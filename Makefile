@@ -1,9 +1,10 @@
 CELLS := rasinel_sccerrb_1
+ROW_CELLS := rasinel_sccerrb_1
 CASES := slot_fill_notch two_flip_flops columns_17_straps columns_17 buffer
 JOBS ?= $(shell nproc)
 TOOL := build/tool/rasinel
 
-.PHONY: all packages tool layouts cases views test unit signoff check clean
+.PHONY: all packages tool layouts cases pin-access views test unit signoff check clean
 
 all: layouts
 
@@ -27,6 +28,10 @@ cases: tool
 	  $(TOOL) layout tests/cases/$$case.stick --gds build/cases/gds/$$cell.gds --lef build/cases/lef/$$cell.lef \
 	    --report build/cases/route/$$cell.txt || echo "case $$case: no layout"; \
 	done
+
+# every row cell at each Metal2 track offset of an ORFS block, in eight rows and both flips
+pin-access: layouts
+	bash scripts/pin_access.sh $(foreach cell,$(ROW_CELLS),build/lef/$(cell).lef) -- $(ROW_CELLS)
 
 # copies the rebuilt abstracts over the committed ones
 views: layouts

@@ -29,16 +29,13 @@ router_cases() {
     make --no-print-directory cases JOBS="$jobs" && signoff run signoff/cases.toml --only drc -j "$jobs"
 }
 
-pin_access() {
-    bash scripts/pin_access.sh build/lef/rasinel_sccerrb_1.lef -- rasinel_sccerrb_1
-}
-
 step "build" make --no-print-directory tool JOBS="$jobs"
 step "unit tests" make --no-print-directory unit JOBS="$jobs"
 step "layouts" make --no-print-directory layouts JOBS="$jobs"
 step "cell area" area_row
 step "router cases" router_cases
-step "pin access" pin_access
+step "pin access tests" bash tests/pin_access_test.sh
+step "pin access" make --no-print-directory pin-access JOBS="$jobs"
 step "signoff" make --no-print-directory signoff JOBS="$jobs"
 
 echo "== signoff/pending"
