@@ -6,7 +6,7 @@ They worked concrete cases through it by hand, with a few short schematic-level 
 A second set of cases (S1 to S3) came from reading the plan and the specification, with nothing simulated, and was judged by reasoning because none of the parts concerned exists yet.
 Cases B1 and B2 were found while the first cell was built and signed off.
 After the first cell could not be routed in a block, the changed plan was reviewed again in the same way, with the requirements, the whole plan and the change (R13 to R16).
-Cases B3 to B6 were found while the cell was made routable in a block.
+Cases B3 to B7 were found while the cell was made routable in a block.
 
 A test that exists is named as covering its case.
 A test that a later step adds is given with its milestone: 1 for the rest of the first release (rasinel_cml2cmos_1, rasinel_cmlbias, the characterisation of rasinel_sccerrb_1, the routed block and the planted faults), 2 for the remaining cells, 3 for the demonstrator.
@@ -249,3 +249,11 @@ Severity is high where the plan as written gives a wrong product or a false pass
        Each net may be ripped up 200 times, and the error names the net that ran out.
        The reset inverter of rasinel_sccerrb_1 moved beside the gates that it drives, which shortened R and the crossings of DB and n2.
      - The router unit test of the per-net limit, and signoff drc on rasinel_case_two_flip_flops in signoff/cases.toml.
+   * - B7
+     - OpenROAD's pin access on rasinel_sccerrb_1 at its 112 placements took 32 CPU minutes (4 min 16 s on eight cores), about 16 minutes of CI on two cores.
+       Four flip-flops at that cost would take about 64 minutes, over CI's 60.
+     - medium
+     - Not fixed yet.
+       The kit's sg13g2_dfrbp_1, the test's control, now fills only two rows (28 placements), which hold its four orientations.
+       Which step of pin access dominates, and whether the placements of several cells can share rows, is to be measured before the second flip-flop lands.
+     - The time of the pin access step in the test command's log.

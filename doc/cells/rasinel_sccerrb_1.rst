@@ -108,6 +108,19 @@ Q        11.33 to 12.13   1.05
 Q_N      10.31 to 11.11   2.37
 ======== ================ ========
 
+``make pin-access`` places the cell at the seven offsets in eight rows of an ORFS block, in the four orientations of its rows (112 placements), and runs OpenROAD's pin access. The kit's cell is the test's control, in two rows (28 placements).
+
+======== =========================== ===========================
+Pin      rasinel_sccerrb_1, fewest   sg13g2_dfrbp_1, fewest
+         and total access points     and total access points
+======== =========================== ===========================
+D        3, 408                      3, 84
+CLK      3, 480                      3, 284
+RESET_B  3, 552                      5, 192
+Q        3, 612                      3, 100
+Q_N      3, 592                      3, 140
+======== =========================== ===========================
+
 Metal2 remains where a net joins its PMOS and NMOS straps away from a diffusion break, because the gate contact pads leave no Metal1 path across the band between the rows. Each such vertical jumper closes about two block tracks, which is why few tracks pass the cell free (design review B4).
 
 Simulated results
