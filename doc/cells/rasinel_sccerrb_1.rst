@@ -207,18 +207,19 @@ lowest X, capture of 1 (%)       19.2          18.2            25.0
 
 Percentages are of VDD.
 
-A schematic study with a 0 to VDD sinusoidal clock over 31 edges of a pseudo-random D gave the counts below. D moved either at the clock trough or at the crest before the edge, which leaves a quarter period of hold. The study was made by ``bash benches/run_sccerrb_1_function.sh --sine`` at commit 9af12ef. That runner and its sine deck have been removed, and the sine capture rows of the specification wait for the bench that comes with the characterisation.
+Sine capture
+------------
 
-==================== ============= =============== ===============
-Wrong captures       typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
-==================== ============= =============== ===============
-500 MHz, D at trough 0             0               0
-500 MHz, D at crest  0             0               0
-1 GHz, D at trough   0             0               0
-1 GHz, D at crest    0             5               0
-==================== ============= =============== ===============
+The cell is stated to capture correctly under a 0 to VDD sinusoidal clock at 500 MHz. The bench benches/sccerrb_1_sine.sp (written by ``python3 benches/make_sccerrb_1_sine.py``) clocks 64 cycles of a pseudo-random D from a 7-bit LFSR with a fixed seed, 30 fF on Q and on Q_N. D for each edge moves at the crest after the edge before it, which leaves a quarter period of hold and three quarters of setup. Q and Q_N are sampled at the next rising crossing. The counts below are wrong captures on the extracted netlist, from ``signoff sim signoff/rasinel.toml sccerrb_1_sine --corner CORNER --at freq=5e8,1e9``.
 
-At 1 GHz with D moving at the crest, the 250 ps of hold is shorter than the 274 ps window of the slow corner.
+============ ============= ===============
+Clock        typ_1p20V_25C slow_1p08V_125C
+============ ============= ===============
+500 MHz      0             0
+1 GHz        0             12
+============ ============= ===============
+
+At 1 GHz the quarter period of hold, 250 ps, is shorter than the 328 ps window of the slow corner, so a new D can still be captured at the edge before it. The 1 GHz row of the specification is a stretch row.
 
 Limits of this version
 ----------------------
