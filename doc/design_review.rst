@@ -255,5 +255,7 @@ Severity is high where the plan as written gives a wrong product or a false pass
      - medium
      - Not fixed yet.
        The kit's sg13g2_dfrbp_1, the test's control, now fills only two rows (28 placements), which hold its four orientations.
-       Which step of pin access dominates, and whether the placements of several cells can share rows, is to be measured before the second flip-flop lands.
+       The time grows with the number of placements, about 18 CPU seconds for each placement of rasinel_sccerrb_1 against 3 to 4 for sg13g2_dfrbp_1.
+       Pins cut down to their access regions, with the rest of each net under OBS, saved 30 % but left Q and Q_N one access point in some placements, so that was not taken.
+       The cell's denser obstruction is the next suspect, to be measured before the second flip-flop lands.
      - The time of the pin access step in the test command's log.
