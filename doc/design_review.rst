@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 They worked concrete cases through it by hand, with a few short schematic-level ngspice runs on the kit's models, and the plan was changed for each fault they could show (R1 to R12).
 A second set of cases (S1 to S3) came from reading the plan and the specification, with nothing simulated, and was judged by reasoning because none of the parts concerned exists yet.
 Cases B1 and B2 were found while the first cell was built and signed off.
-After the first cell could not be routed in a block, the changed plan was reviewed again in the same way, with the requirements, the whole plan and the change (R13 to R16).
+After the first cell could not be routed in a block, the plan was changed, and one reviewer who had no part in the change got the requirements, the whole plan and the change (R13 to R16).
 Cases B3 to B7 were found while the cell was made routable in a block.
 
 A test that exists is named as covering its case.
