@@ -250,7 +250,7 @@ Severity is high where the plan as written gives a wrong product or a false pass
        The reset inverter of rasinel_sccerrb_1 moved beside the gates that it drives, which shortened R and the crossings of DB and n2.
      - The router unit test of the per-net limit, and signoff drc on rasinel_case_two_flip_flops in signoff/cases.toml.
    * - B7
-     - OpenROAD's pin access on rasinel_sccerrb_1 at its 112 placements took 32 CPU minutes (4 min 16 s on eight cores), about 16 minutes of CI on two cores.
+     - OpenROAD's pin access on rasinel_sccerrb_1 at its 112 placements took 32 CPU minutes (4 min 16 s on eight cores), and 889 s and 778 s in two CI runs on two pinned cores.
        Four flip-flops at that cost would take about 64 minutes, over CI's 60.
      - medium
      - Not fixed yet.
