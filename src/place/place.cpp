@@ -37,7 +37,6 @@ std::vector<bool> via_offsets(const Rect& region, Coord pad_width, Coord pad_hei
     return fits;
 }
 
-
 void RowTemplate::derive(const Tech& tech) {
     Coord contact = tech.rule("Cnt_a");
     Coord active_enclosure = tech.rule("Cnt_c");
@@ -104,12 +103,6 @@ Placement place(const Stick& stick, const Tech& tech) {
         if (!stick.is_supply(port)) p.pins.push_back(p.net(port));
 
     auto where = [&](int line) { return stick.file + ":" + std::to_string(line) + ": "; };
-    auto um = [](Coord nm) {
-        std::string text = std::to_string(nm / 1000) + "." + std::to_string(1000 + nm % 1000).substr(1);
-        while (text.back() == '0') text.pop_back();
-        if (text.back() == '.') text.pop_back();
-        return text;
-    };
 
     // the router takes every net as free, so a pair or self net would lose its symmetry without notice
     for (const auto& [name, net] : stick.nets)
@@ -132,8 +125,8 @@ Placement place(const Stick& stick, const Tech& tech) {
                              ": l must be the minimum gate length, columns are on the contacted pitch");
         Coord max_width = device.type == DeviceType::pmos ? row.pmos_max_width : row.nmos_max_width;
         if (device.width < min_width || device.width > max_width)
-            throw PlaceError(where(device.line) + "device " + name + ": w = " + um(device.width) + " um must lie between " +
-                             um(min_width) + " and " + um(max_width) + " um; use parallel devices");
+            throw PlaceError(where(device.line) + "device " + name + ": w = " + microns(device.width) + " um must lie between " +
+                             microns(min_width) + " and " + microns(max_width) + " um; use parallel devices");
     }
 
     // slots and orientation

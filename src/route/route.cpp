@@ -17,6 +17,7 @@ constexpr Coord metal2_vertical = 4;    // times the cost of Metal1 along a row
 constexpr Coord metal2_horizontal = 16;
 constexpr Coord via_columns = 4;
 constexpr Coord present_growth = 130;  // percent a pass
+constexpr Coord history_step = 255;    // added to a node for each pass that it stays shared
 
 struct LayerRules {
     std::string name;
@@ -50,7 +51,7 @@ public:
         history_.assign(layers * cells_, 0);
         build_conflicts();
         build_fixed();
-        build_candidates(tech);
+        build_candidates();
     }
 
     // Negotiated routing: every net takes its cheapest tree, sharing grid nodes with other nets at a
@@ -164,8 +165,8 @@ private:
 
     // three Metal1 nodes of one track for each signal pin, whose bar takes a block's Via1 at every
     // track offset, and the Metal2 nodes that its keep-out covers
-    void build_candidates(const Tech& tech) {
-        Coord m2_space = tech.rule("Mn_b");
+    void build_candidates() {
+        Coord m2_space = rules_[1].space;
         for (int net : p_.pins) {
             auto& list = candidates_[net];
             for (int j = 0; j < ny_; ++j) {
@@ -703,7 +704,6 @@ private:
     LayerRules rules_[layers];
     Coord via_size_ = 0, via_space_ = 0, pitch_ = 0;
     Coord present_ = 1;                    // percent added to a step for each net it shares with
-    const Coord history_step = 255;        // added to a node for each pass that it stays shared
 
     struct Candidate {
         int first;                         // Metal1 node at the left end

@@ -1,6 +1,7 @@
 #include "geometry.hpp"
 
 #include <set>
+#include <sstream>
 
 #include <boost/polygon/polygon.hpp>
 
@@ -71,6 +72,22 @@ std::vector<Rect> horizontal_slabs(const std::vector<Rect>& rects) {
     for (const auto& piece : pieces) slabs.push_back({gtl::xl(piece), gtl::yl(piece), gtl::xh(piece), gtl::yh(piece)});
     std::sort(slabs.begin(), slabs.end());
     return slabs;
+}
+
+std::string microns(Coord nanometres) {
+    std::ostringstream out;
+    if (nanometres < 0) {
+        out << '-';
+        nanometres = -nanometres;
+    }
+    out << nanometres / 1000;
+    Coord fraction = nanometres % 1000;
+    if (fraction) {
+        std::string digits = std::to_string(1000 + fraction).substr(1);
+        while (!digits.empty() && digits.back() == '0') digits.pop_back();
+        out << '.' << digits;
+    }
+    return out.str();
 }
 
 }  // namespace rasinel

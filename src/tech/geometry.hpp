@@ -64,6 +64,9 @@ inline bool too_close(const Rect& a, const Rect& b, Coord space) {
     return distance_squared(a, b) < space * space;
 }
 
+// a length in microns without trailing zeros
+std::string microns(Coord nanometres);
+
 // area of the union of rectangles by coordinate compression
 Coord union_area(const std::vector<Rect>& rects);
 

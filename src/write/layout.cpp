@@ -14,22 +14,6 @@
 
 namespace rasinel {
 
-std::string microns(Coord nanometres) {
-    std::ostringstream out;
-    if (nanometres < 0) {
-        out << '-';
-        nanometres = -nanometres;
-    }
-    out << nanometres / 1000;
-    Coord fraction = nanometres % 1000;
-    if (fraction) {
-        std::string digits = std::to_string(1000 + fraction).substr(1);
-        while (!digits.empty() && digits.back() == '0') digits.pop_back();
-        out << '.' << digits;
-    }
-    return out.str();
-}
-
 std::vector<MergedShape> merge_shapes(const std::vector<Shape>& shapes) {
     std::map<std::pair<std::string, int>, std::vector<Rect>> groups;
     for (const Shape& s : shapes) groups[{s.layer, s.net}].push_back(s.rect);

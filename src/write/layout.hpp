@@ -57,6 +57,5 @@ struct BlockTracks {
 BlockTracks free_block_tracks(const std::vector<Rect>& metal2, Coord width, Coord track_pitch, Coord site, Coord wire,
                               Coord space);
 
-std::string microns(Coord nanometres);
 
 }  // namespace rasinel
