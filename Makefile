@@ -4,7 +4,7 @@ CASES := slot_fill_notch two_flip_flops columns_17_straps columns_17 buffer
 JOBS ?= $(shell nproc)
 TOOL := build/tool/rasinel
 
-.PHONY: all packages tool layouts cases pin-access views test unit signoff check clean
+.PHONY: all packages tool layouts extract liberty datasheet cases pin-access views test unit signoff check clean
 
 all: layouts
 
@@ -21,6 +21,20 @@ layouts: tool
 	    --report build/route/$$cell.txt || exit 1; \
 	done
 
+# the netlists that signoff's models checks simulate, and the Liberty from them
+extract: layouts
+	@for cell in $(CELLS); do signoff extract signoff/rasinel.toml $$cell > /dev/null || exit 1; done
+
+liberty: tool extract
+	$(TOOL) char char/rasinel.char --out build/lib --work build/char --jobs $(JOBS)
+
+# the kit's flip-flop through the same benches, beside the library's cells
+datasheet: liberty
+	signoff extract signoff/rasinel.toml sg13g2_dfrbp_1 > /dev/null
+	$(TOOL) char char/reference.char --out build/reference/lib --work build/reference --jobs $(JOBS)
+	python3 scripts/datasheet.py build/char build/reference rasinel_sccerrb_1 sg13g2_dfrbp_1 \
+	  > doc/cells/rasinel_sccerrb_1_datasheet.rst
+
 # a case that does not route leaves no layout, and signoff's drc reports it
 cases: tool
 	@for case in $(CASES); do \
@@ -33,9 +47,13 @@ cases: tool
 pin-access: layouts
 	bash scripts/pin_access.sh $(foreach cell,$(ROW_CELLS),build/lef/$(cell).lef) -- $(ROW_CELLS)
 
-# copies the rebuilt abstracts over the committed ones
-views: layouts
+# copies the rebuilt abstracts and Liberty over the committed ones, and the specify blocks from the typical Liberty
+views: layouts liberty
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	@for cell in $(CELLS); do \
+	  python3 scripts/specify_from_liberty.py lib/rasinel_typ_1p20V_25C.lib cells/$$cell/$$cell.v || exit 1; \
+	done
 
 unit: tool
 	cd build/tool && ctest --output-on-failure -j$(JOBS)

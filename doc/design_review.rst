@@ -7,6 +7,7 @@ A second set of cases (S1 to S3) came from reading the plan and the specificatio
 Cases B1 and B2 were found while the first cell was built and signed off.
 After the first cell could not be routed in a block, the plan was changed, and one reviewer who had no part in the change got the requirements, the whole plan and the change (R13 to R16).
 Cases B3 to B7 were found while the cell was made routable in a block.
+Cases C1 to C6 were found while rasinel_sccerrb_1 was characterised.
 
 A test that exists is named as covering its case.
 A test that a later step adds is given with its milestone: 1 for the rest of the first release (rasinel_cml2cmos_1, rasinel_cmlbias, the characterisation of rasinel_sccerrb_1, the routed block and the planted faults), 2 for the remaining cells, 3 for the demonstrator.
@@ -259,3 +260,42 @@ Severity is high where the plan as written gives a wrong product or a false pass
        Pins cut down to their access regions, with the rest of each net under OBS, saved 30 % but left Q and Q_N one access point in some placements, so that was not taken.
        The cell's denser obstruction is the next suspect, to be measured before the second flip-flop lands.
      - The time of the pin access step in the test command's log.
+   * - C1
+     - rasinel_sccerrb_1 stores no 0 when its clock edge takes 2.2 ns or more from 20 % to 80 %, at the typical and fast corners.
+       The window closes while CLK is still low on the evaluation transistor, which cannot then pull S down against the latch.
+       A 2.5 ns clock slew, the top of the kit's tables, gave a CLK-Q of 12 ns in the first Liberty.
+     - high
+     - CLK has its own slew axis up to 1.5 ns and a max_transition of 1.5 ns.
+       A faster evaluation stack or a weaker latch pull-up would lift the limit and is not built.
+     - The delay decks, whose captures must cross within their event.
+   * - C2
+     - A delay measurement took the first crossing after the edge with no end, so a capture that failed gave the crossing of a later event as its delay.
+     - high
+     - Every measured crossing must lie before its event's end, or the run fails and names it.
+     - The delay decks of ``make liberty``.
+   * - C3
+     - Leakage taken at the end of a 6 ns hold was up to 57 times the operating point (24.9 nW against 433 pW with CLK low, D high and Q low).
+       The precharged node X charges n3, n2 and n1 through weakly-on devices for far longer.
+     - high
+     - Leakage is an operating point of a copy of the cell for each state, started from every net of that state in the pin deck's transient.
+       Nodesets on the latch alone lost the state with CLK high.
+     - signoff arcs, leakage items.
+   * - C4
+     - A rise of D shares X's charge, and the weak pull-up takes nanoseconds to restore it.
+       A CLK pulse measured 0.3 ns after D rose came out at 247 ps where signoff's run, with D risen a full step earlier, needed more than 263 ps (slow corner).
+       A CLK-Q measured 0.5 ns after D rose gave a Q_N slew 6 % under signoff's.
+     - high
+     - Every measured edge waits 2.5 ns after the edges that set its state.
+     - signoff arcs, pulse and slew items.
+   * - C5
+     - A vector that nutmeg makes after a transient belongs to that transient's plot and is gone after the next one, so a search that starts from its neighbour's result read nothing.
+     - medium
+     - Every result is declared in the const plot before the first transient, and each later assignment updates it.
+     - The setup and hold deck, whose starts fail the run when they cannot be read.
+   * - C6
+     - The characterisation of one cell at three corners takes 13.7 CPU minutes, about 7 minutes on two cores, against a plan of 4.
+       Each Newton iteration costs about 0.34 ms in the PSP models, and the searches run 4 events a transient for 121 transients at each corner.
+     - medium
+     - Not fixed yet.
+       Searches now start from a plane through three neighbours, which cut the setup and hold deck from 141 to 121 transients, and the delay decks measure the clear in one state, whose being the slowest the pin deck checks.
+     - The characterisation step's time in the test command's log.

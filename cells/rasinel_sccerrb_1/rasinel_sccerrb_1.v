@@ -16,4 +16,16 @@ module rasinel_sccerrb_1 (Q, Q_N, CLK, D, RESET_B);
 	assign Q = state;
 	assign Q_N = ~state;
 
+	// specify block made by python3 scripts/specify_from_liberty.py lib/rasinel_typ_1p20V_25C.lib cells/rasinel_sccerrb_1/rasinel_sccerrb_1.v
+	specify
+		(posedge CLK => (Q +: D)) = (0.4914, 0.4616);
+		(negedge RESET_B => (Q +: 1'b0)) = (0.3915, 0.3915);
+		(posedge CLK => (Q_N -: D)) = (0.4173, 0.4999);
+		(negedge RESET_B => (Q_N -: 1'b0)) = (0.3401, 0.3401);
+		$setuphold(posedge CLK, D, 0.0480, 0.4990);
+		$recrem(posedge RESET_B, posedge CLK, -0.0660, 0.1510);
+		$width(posedge CLK, 0.5853);
+		$width(negedge CLK, 0.5853);
+	endspecify
+
 endmodule

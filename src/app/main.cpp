@@ -1,3 +1,7 @@
+#include <algorithm>
+#include <sstream>
+#include <thread>
+#include <cmath>
 #include <charconv>
 #include <cstdlib>
 #include <filesystem>
@@ -8,6 +12,9 @@
 #include <system_error>
 #include <vector>
 
+#include <sched.h>
+
+#include "char/char.hpp"
 #include "place/place.hpp"
 #include "route/route.hpp"
 #include "stick/stick.hpp"
@@ -20,7 +27,9 @@ namespace fs = std::filesystem;
 namespace {
 
 int usage() {
-    std::cerr << "usage: rasinel layout STICK --gds FILE [--lef FILE] [--report FILE] [--shapes FILE] [--ripups N]\n";
+    std::cerr << "usage: rasinel layout STICK --gds FILE [--lef FILE] [--report FILE] [--shapes FILE] [--ripups N]\n"
+                 "       rasinel char DESCRIPTION [--corner NAME] [--cell NAME] [--out FOLDER] [--netlists FOLDER]\n"
+                 "                    [--work FOLDER] [--jobs N] [--plan] [--sweep]\n";
     return 2;
 }
 
@@ -128,6 +137,160 @@ int layout(const std::vector<std::string>& args) {
     return 0;
 }
 
+// the cores that this process may run on, as a pinned CI job sees them
+int usable_cores() {
+    cpu_set_t set;
+    CPU_ZERO(&set);
+    if (sched_getaffinity(0, sizeof set, &set) == 0 && CPU_COUNT(&set) > 0) return CPU_COUNT(&set);
+    unsigned found = std::thread::hardware_concurrency();
+    return found ? static_cast<int>(found) : 1;
+}
+
+// the least gap from which every gap of a sweep passes
+double least_passing(const std::vector<std::string>& sweeps, const std::string& key) {
+    std::vector<std::pair<double, double>> points;
+    for (const std::string& line : sweeps) {
+        std::istringstream in(line);
+        std::string name;
+        double gap = 0, pass = 0;
+        if (!(in >> name >> gap >> pass)) throw std::runtime_error("cannot read the sweep line " + line);
+        if (name == key) points.push_back({gap, pass});
+    }
+    if (points.empty()) throw std::runtime_error("the sweep holds no point of " + key);
+    std::sort(points.begin(), points.end());
+    if (points.back().second <= 0) throw std::runtime_error("the sweep of " + key + " never passes");
+    if (points.front().second > 0) throw std::runtime_error("the sweep of " + key + " passes at its first gap");
+    double least = points.back().first;
+    for (auto point = points.rbegin(); point != points.rend() && point->second > 0; ++point) least = point->first;
+    return least;
+}
+
+int characterise_command(const std::vector<std::string>& args) {
+    namespace ch = rasinel::characterise;
+    if (args.empty()) return usage();
+    std::string description_path = args[0];
+    std::vector<std::string> corners, cells;
+    std::string out = "build/lib", netlists = "build/extracted", work = "build/char";
+    int jobs = usable_cores();
+    bool plan = false, sweep = false;
+    for (std::size_t i = 1; i < args.size(); ++i) {
+        const std::string& option = args[i];
+        if (option == "--plan") {
+            plan = true;
+            continue;
+        }
+        if (option == "--sweep") {
+            sweep = true;
+            continue;
+        }
+        if (i + 1 >= args.size()) return usage();
+        const std::string& value = args[++i];
+        if (option == "--corner")
+            corners.push_back(value);
+        else if (option == "--cell")
+            cells.push_back(value);
+        else if (option == "--out")
+            out = value;
+        else if (option == "--netlists")
+            netlists = value;
+        else if (option == "--work")
+            work = value;
+        else if (option == "--jobs")
+            jobs = std::max(1, whole_number("jobs", value));
+        else
+            return usage();
+    }
+
+    ch::Description description = ch::read_description(description_path);
+    std::vector<const ch::Corner*> chosen_corners;
+    for (const auto& corner : description.corners)
+        if (corners.empty() || std::find(corners.begin(), corners.end(), corner.name) != corners.end())
+            chosen_corners.push_back(&corner);
+    for (const auto& name : corners)
+        if (std::none_of(description.corners.begin(), description.corners.end(), [&](const auto& c) { return c.name == name; }))
+            throw OptionError(description_path + " has no corner " + name);
+    std::vector<const ch::CellDescription*> chosen_cells;
+    for (const auto& cell : description.cells)
+        if (cells.empty() || std::find(cells.begin(), cells.end(), cell.name) != cells.end()) chosen_cells.push_back(&cell);
+    for (const auto& name : cells)
+        if (std::none_of(description.cells.begin(), description.cells.end(), [&](const auto& c) { return c.name == name; }))
+            throw OptionError(description_path + " has no cell " + name);
+
+    if (plan) {
+        bool over = false;
+        for (const auto* corner : chosen_corners)
+            for (const auto* cell : chosen_cells) {
+                int count = ch::planned_transients(description, *cell);
+                int cap = ch::transient_cap(cell->kind);
+                std::cout << cell->name << " " << corner->name << ": " << count << " transients (cap " << cap << ")\n";
+                over = over || count > cap;
+            }
+        if (over) std::cerr << "rasinel: the plan is above the transient cap\n";
+        return over ? 1 : 0;
+    }
+
+    const char* pdk_root = std::getenv("PDK_ROOT");
+    if (!pdk_root || !*pdk_root) throw std::runtime_error("PDK_ROOT is not set");
+
+    // every deck of every corner goes to one pool of workers
+    std::vector<ch::CellResults> prepared;
+    for (const auto* cell : chosen_cells) {
+        ch::CellResults entry;
+        entry.cell = cell;
+        entry.netlist = ch::read_netlist(fs::absolute(fs::path(netlists) / (cell->name + ".spice")).string(), cell->name);
+        entry.area = cell->lef.empty() ? cell->area : ch::lef_area(cell->lef, cell->name);
+        prepared.push_back(entry);
+    }
+    // the delay decks first, whose settled CLK-Q the constraint decks take; each phase shares one pool of workers
+    ch::DeckOptions options;
+    options.sweep = sweep;
+    std::map<std::pair<const ch::Corner*, std::size_t>, ch::Results> gathered;
+    for (int phase = 0; phase < 2; ++phase) {
+        std::vector<ch::Deck> decks;
+        std::vector<std::pair<const ch::Corner*, std::size_t>> owner;
+        for (const auto* corner : chosen_corners)
+            for (std::size_t k = 0; k < prepared.size(); ++k) {
+                const ch::Results* first = phase ? &gathered[{corner, k}] : nullptr;
+                for (ch::Deck deck : ch::make_decks(description, *prepared[k].cell, *corner, prepared[k].netlist, pdk_root, options, first)) {
+                    deck.name = corner->name + "/" + prepared[k].cell->name + "/" + deck.name;
+                    decks.push_back(deck);
+                    owner.push_back({corner, k});
+                }
+            }
+        std::vector<ch::Results> found = ch::run_decks(decks, work, jobs, pdk_root);
+        for (std::size_t d = 0; d < decks.size(); ++d) gathered[owner[d]].merge(found[d], decks[d].name);
+    }
+
+    std::vector<std::pair<std::string, std::string>> files;
+    for (const auto* corner : chosen_corners) {
+        std::vector<ch::CellResults> done;
+        for (std::size_t k = 0; k < prepared.size(); ++k) {
+            ch::CellResults cell_results = prepared[k];
+            cell_results.results = gathered[{corner, k}];
+            const ch::CellDescription& cell = *cell_results.cell;
+            ch::check_results(description, cell, cell_results.results);
+            std::cout << cell.name << " " << corner->name << ": " << cell_results.results.transients << " transients\n";
+            if (sweep && cell.kind == ch::Kind::flop)
+                for (const char* kind : {"setup_rise", "setup_fall", "hold_rise", "hold_fall"}) {
+                    std::string key = std::string("constraint_0_0_") + kind;
+                    double searched = cell_results.results.at(key), swept = least_passing(cell_results.results.sweeps, key);
+                    std::cout << "sweep " << kind << ": search " << searched * 1e12 << " ps, least passing gap of the sweep "
+                              << swept * 1e12 << " ps\n";
+                    if (std::abs(searched - swept) > 0.5e-12)
+                        throw std::runtime_error("the search and the sweep of " + std::string(kind) + " disagree");
+                }
+            files.push_back({(fs::path(work) / corner->name / (cell.name + ".datasheet")).string(),
+                             ch::datasheet_text(description, *corner, cell_results)});
+            done.push_back(cell_results);
+        }
+        std::string command = "rasinel char " + description_path + " (corner " + corner->name + ")";
+        files.push_back({(fs::path(out) / (description.library + "_" + corner->name + ".lib")).string(),
+                         ch::liberty_text(description, *corner, done, command)});
+    }
+    write_all(files);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -137,6 +300,7 @@ int main(int argc, char** argv) {
     args.erase(args.begin());
     try {
         if (command == "layout") return layout(args);
+        if (command == "char") return characterise_command(args);
     } catch (const std::exception& error) {
         std::cerr << "rasinel: " << error.what() << "\n";
         return 1;

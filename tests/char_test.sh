@@ -1,0 +1,79 @@
+#!/bin/bash
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+tool=$root/build/tool/rasinel
+cases=$root/tests/cases
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+failures=0
+checks=0
+
+check() {
+    checks=$((checks + 1))
+    if eval "$2"; then echo "pass: $1"; else echo "FAIL: $1"; failures=$((failures + 1)); fi
+}
+
+run() {
+    "$tool" char "$@" > "$work/out" 2>&1
+    status=$?
+    sed 's/^/    /' "$work/out"
+}
+
+# an entry of a Liberty table: FILE GROUP ROW COLUMN, counted from 1
+entry() {
+    python3 - "$@" <<'EOF'
+import re, sys
+path, group, row, column = sys.argv[1], sys.argv[2], int(sys.argv[3]), int(sys.argv[4])
+found = re.search(group + r" \([^)]*\) \{\s*values \((.*?)\);", open(path).read(), re.S)
+rows = re.findall(r'"([^"]*)"', found[1])
+print(rows[row - 1].split(",")[column - 1].strip())
+EOF
+}
+
+# within a share of a hand value: MEASURED HAND SHARE
+near() { python3 -c "import sys; m, h, s = map(float, sys.argv[1:]); sys.exit(abs(m - h) > s * abs(h))" "$1" "$2" "$3"; }
+
+# the switch cell: 10 kohm up and 5 kohm down into 10 fF and 30 fF, 50 fF charged from VDD on each rise
+run "$cases/char_switch.char" --netlists "$cases/char_switch" --out "$work/switch" --work "$work/switch-runs" --jobs 2
+lib=$work/switch/switch_typ_1p20V_25C.lib
+check "the switch cell is characterised" '[ $status -eq 0 ] && [ -s "$lib" ]'
+if [ -s "$lib" ]; then
+    rise=$(entry "$lib" cell_rise 1 1)
+    fall=$(entry "$lib" cell_fall 1 1)
+    heavy=$(entry "$lib" cell_rise 1 2)
+    echo "    rise $rise ns, fall $fall ns, rise into 30 fF $heavy ns"
+    check "rise delay is 0.69 R C of 10 kohm and 10 fF within 5 %" 'near "$rise" 0.0693 0.05'
+    check "fall delay is 0.69 R C of 5 kohm and 10 fF within 5 %" 'near "$fall" 0.03466 0.05'
+    check "rise delay into 30 fF is 0.69 R C within 5 %" 'near "$heavy" 0.2079 0.05'
+    energy_rise=$(entry "$lib" rise_power 1 1)
+    energy_fall=$(entry "$lib" fall_power 1 1)
+    echo "    internal energy rise $energy_rise pJ, fall $energy_fall pJ"
+    check "internal energy of a rise is C V^2 of 50 fF at 1.2 V within 10 %" 'near "$energy_rise" 0.072 0.10'
+    check "internal energy of a fall is under 2 % of that" 'near "$energy_fall" 0 1 && python3 -c "import sys; sys.exit(abs($energy_fall) > 0.00144)"'
+fi
+
+# the transient cap of a flip-flop
+run "$cases/char_plan_300.char" --plan
+check "a plan of 300 transients passes" '[ $status -eq 0 ] && grep -q ": 300 transients (cap 300)" "$work/out"'
+run "$cases/char_plan_301.char" --plan
+check "a plan of 301 transients fails" '[ $status -ne 0 ] && grep -q ": 301 transients (cap 300)" "$work/out"'
+
+# netlists that stop the characteriser
+run "$root/char/rasinel.char" --netlists "$work/absent" --out "$work/none" --work "$work/none-runs"
+check "a missing netlist fails and names it" '[ $status -ne 0 ] && grep -q "cannot read the netlist .*absent/rasinel_sccerrb_1.spice" "$work/out" && [ ! -e "$work/none" ]'
+run "$root/char/rasinel.char" --netlists "$cases/char_garbled" --out "$work/none" --work "$work/none-runs"
+check "a netlist cut short fails and names it" '[ $status -ne 0 ] && grep -q "char_garbled/rasinel_sccerrb_1.spice: .subckt rasinel_sccerrb_1 has no .ends" "$work/out"'
+run "$root/char/rasinel.char" --netlists "$cases/char_bad_line" --out "$work/none" --work "$work/none-runs"
+check "a netlist line that names no device fails and names the file" '[ $status -ne 0 ] && grep -q "char_bad_line/rasinel_sccerrb_1.spice: cannot read the line" "$work/out"'
+
+# the setup and hold search at the first table point against a 1 ps sweep, on the extracted SCCER at typ
+if [ -s "$root/build/extracted/rasinel_sccerrb_1.spice" ]; then
+    run "$cases/char_sweep.char" --netlists "$root/build/extracted" --out "$work/sweep" --work "$work/sweep-runs" --sweep
+    check "the searched setup and hold equal the least passing gaps of a 1 ps sweep" '[ $status -eq 0 ] &&
+        [ "$(grep -c "^sweep .*: search" "$work/out")" -eq 4 ]'
+else
+    check "the extracted SCCER netlist is there for the sweep" false
+fi
+
+echo "char tests: $((checks - failures)) of $checks passed"
+[ "$failures" -eq 0 ]
