@@ -26,6 +26,7 @@ cell NAME KIND         flop or buffer, then its roles
 ====================== =========================================================================
 
 A flop names its pins clock, data, clear, output and inverted_output.
+clear_state gives the levels of CLK and D while the delay decks clear Q (00 unless given), which must be the slowest state.
 It may also name inner nets: latch (at Q's level), inverted_latch and precharged (high while the clock rests).
 The kept-state hold check watches the latch net, and the leakage runs start these nets on their side.
 

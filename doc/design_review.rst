@@ -293,7 +293,7 @@ Severity is high where the plan as written gives a wrong product or a false pass
      - Every result is declared in the const plot before the first transient, and each later assignment updates it.
      - The setup and hold deck, whose starts fail the run when they cannot be read.
    * - C6
-     - The characterisation of one cell at three corners takes 13.7 CPU minutes, about 7 minutes on two cores, against a plan of 4.
+     - The characterisation of one cell at three corners takes 14.6 CPU minutes, about 7 minutes on two cores, against a plan of 4.
        Each Newton iteration costs about 0.34 ms in the PSP models, and the searches run 4 events a transient for 121 transients at each corner.
      - medium
      - Not fixed yet.

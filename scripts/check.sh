@@ -37,6 +37,7 @@ step "router cases" router_cases
 step "pin access tests" bash tests/pin_access_test.sh
 step "pin access" make --no-print-directory pin-access JOBS="$jobs"
 step "characterisation" make --no-print-directory liberty JOBS="$jobs"
+step "characteriser tests" bash tests/char_test.sh
 step "signoff" make --no-print-directory signoff JOBS="$jobs"
 
 echo "== signoff/pending"

@@ -42,14 +42,14 @@ if [ -s "$lib" ]; then
     fall=$(entry "$lib" cell_fall 1 1)
     heavy=$(entry "$lib" cell_rise 1 2)
     echo "    rise $rise ns, fall $fall ns, rise into 30 fF $heavy ns"
-    check "rise delay is 0.69 R C of 10 kohm and 10 fF within 5 %" 'near "$rise" 0.0693 0.05'
-    check "fall delay is 0.69 R C of 5 kohm and 10 fF within 5 %" 'near "$fall" 0.03466 0.05'
-    check "rise delay into 30 fF is 0.69 R C within 5 %" 'near "$heavy" 0.2079 0.05'
+    check "rise delay is 0.69 R C of 10 kohm and 10 fF within 2 %" 'near "$rise" 0.0693 0.02'
+    check "fall delay is 0.69 R C of 5 kohm and 10 fF within 2 %" 'near "$fall" 0.03466 0.02'
+    check "rise delay into 30 fF is 0.69 R C within 2 %" 'near "$heavy" 0.2079 0.02'
     energy_rise=$(entry "$lib" rise_power 1 1)
     energy_fall=$(entry "$lib" fall_power 1 1)
     echo "    internal energy rise $energy_rise pJ, fall $energy_fall pJ"
-    check "internal energy of a rise is C V^2 of 50 fF at 1.2 V within 10 %" 'near "$energy_rise" 0.072 0.10'
-    check "internal energy of a fall is under 2 % of that" 'near "$energy_fall" 0 1 && python3 -c "import sys; sys.exit(abs($energy_fall) > 0.00144)"'
+    check "internal energy of a rise is C V^2 of 50 fF at 1.2 V within 3 %" 'near "$energy_rise" 0.072 0.03'
+    check "internal energy of a fall is under 2 % of that" 'python3 -c "import sys; sys.exit(abs($energy_fall) > 0.00144)"'
 fi
 
 # the transient cap of a flip-flop

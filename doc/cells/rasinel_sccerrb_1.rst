@@ -221,11 +221,21 @@ Clock        typ_1p20V_25C slow_1p08V_125C
 
 At 1 GHz the quarter period of hold, 250 ps, is shorter than the 328 ps window of the slow corner, so a new D can still be captured at the edge before it. The 1 GHz row of the specification is a stretch row.
 
+Characterisation
+----------------
+
+The Liberty views in lib/ come from ``make liberty`` (doc/characterisation.rst) on the extracted netlist, and signoff's logic, liberty and arcs checks pass on them at the three corners.
+CLK has a max_transition of 1.5 ns, because a capture of 0 fails with clock edges of 2.2 ns and slower at the typical and fast corners.
+The tables below set the cell beside sg13g2_dfrbp_1, whose extracted netlist went through the same benches (``make datasheet``).
+Hold is the larger of the searches with Q changing and with Q kept. Energy per cycle is the supplies' energy plus the energy that the CLK and D drivers deliver, with 1 fF on each output and a 2 ns cycle.
+
+.. include:: rasinel_sccerrb_1_datasheet.rst
+
 Limits of this version
 ----------------------
 
 Capture depends on the window outlasting the evaluation. With the first clock inverter's NMOS pair widened from 0.30 um to 0.50 um (window 101 ps at the fast corner) every corner still passed, but at 0.74 um (window 90 ps) the fast corner failed. The margin is therefore about 15 % of the window at the fast corner, before layout parasitics, and the extracted netlist must be checked against it.
 
-Hold time is at least the window, about 170 ps (typ) and 274 ps (slow) with a square clock, and longer with a sinusoidal clock.
+Hold time is at least the window with a square clock, and longer with a sinusoidal clock or a slow data edge.
 
 The last clock inverter is not skewed for a fast falling CLKBD. Its NMOS was reduced from 0.74 um to 0.42 um because the window length mattered more than the sharpness of its end. The CLKBD fall time has not been measured.

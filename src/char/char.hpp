@@ -31,6 +31,7 @@ struct CellDescription {
     std::map<std::string, std::string> roles;
     std::string lef;
     double area = -1;
+    std::string clear_state = "00";  // CLK and D while the delay decks clear, the slowest state
     std::string where;
 
     const std::string& role(const std::string& key) const;

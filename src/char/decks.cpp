@@ -344,7 +344,7 @@ Deck flop_delays(const Bench& bench, std::size_t row) {
             measure << Bench::result(key(name + "_slew"), m + name + "_hi - " + m + name + "_lo");
         };
 
-        // capture of 1, an idle fall and rise, a capture of 0, and the clear from Q = 1 with CLK and D low;
+        // capture of 1, an idle fall and rise, a capture of 0, and the clear from Q = 1 in the cell's clear state;
         // each measured edge waits as long as the arcs check lets a vector settle, since a rise of D shares
         // charge onto the precharged node and its weak pull-up takes nanoseconds to restore it
         double capture_one = sequence.now + wait + edge / 2;
@@ -365,7 +365,8 @@ Deck flop_delays(const Bench& bench, std::size_t row) {
         sequence.set(pin.data, 1);
         sequence.pulse(pin.clock, 1, 0.6e-9);
         sequence.now += after;
-        sequence.set(pin.data, 0);
+        if (bench.cell().clear_state[0] == '1') sequence.set(pin.clock, 1);
+        if (bench.cell().clear_state[1] == '0') sequence.set(pin.data, 0);
         double clear = sequence.now + wait + clear_edge / 2;
         waves.edge(pin.clear, fixed(clear), clear_slew, 0);
         double end = clear + clear_edge / 2 + after;
@@ -1129,12 +1130,13 @@ void check_results(const Description& description, const CellDescription& cell, 
                 throw CharError(cell.name + ": three settled " + edge + " at a clock slew of " +
                                 num(description.clock_slews[row] * 1e9) + " ns outlast the time given after each event");
         }
-    // the delay decks clear with CLK and D low, which must be the slowest state
+    // the delay decks clear in the cell's clear state, which must be the slowest
     for (const char* output : {"q", "qn"}) {
-        double taken = results.at(std::string("side_00_") + output);
-        for (const char* side : {"01", "10", "11"})
+        double taken = results.at("side_" + cell.clear_state + "_" + output);
+        for (const char* side : {"00", "01", "10", "11"})
             if (results.at(std::string("side_") + side + "_" + output) > 1.01 * taken)
-                throw CharError(cell.name + ": the clear to " + output + " is slower from CLK D = " + side + " than from 00");
+                throw CharError(cell.name + ": the clear to " + output + " is slower from CLK D = " + side + " than from the clear state " +
+                                cell.clear_state);
     }
 }
 

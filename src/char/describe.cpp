@@ -144,6 +144,11 @@ Description read_description(const std::string& path) {
                 if (other.name == added.name) reader.fail("cell " + added.name + " is described twice");
             description.cells.push_back(added);
             cell = &description.cells.back();
+        } else if (key == "clear_state") {
+            if (!cell) reader.fail(key + " comes after a cell line");
+            if (line.size() != 2 || line[1].size() != 2 || line[1].find_first_not_of("01") != std::string::npos)
+                reader.fail("clear_state takes the levels of the clock and the data, as 00, 01, 10 or 11");
+            cell->clear_state = line[1];
         } else if (key == "lef" || key == "area") {
             if (!cell) reader.fail(key + " comes after a cell line");
             if (line.size() != 2) reader.fail(key + " takes one value");

@@ -8,19 +8,30 @@ Rasinel is a small high-speed cell library for IHP SG13G2 at 1.2 V. It holds ene
 |---|---|---|---|
 | rasinel_sccerrb_1 | SCCER flip-flop, rising edge, active-low asynchronous reset | 12.96 x 3.78 um, 27 sites | sg13g2_dfrbp_1, 13.92 x 3.78 um, 29 sites |
 
-The areas are those of the LEF abstracts, the cell's as `make layouts` writes it. The reference manual is in doc/: the cell pages in doc/cells, the stick format, the row template and the design review.
+The areas are those of the LEF abstracts, the cell's as `make layouts` writes it. The reference manual is in doc/: the cell pages in doc/cells, the stick format, the row template, the characterisation and the design review.
+
+## Views
+
+| View | Where | Made by |
+|---|---|---|
+| GDS, route report | build/gds, build/route | `make layouts` |
+| LEF | lef/ | `make views`, from build/lef |
+| Liberty, three corners | lib/ | `make views`, from build/lib, which `make liberty` writes with `rasinel char char/rasinel.char` |
+| Verilog model | cells/CELL/CELL.v | by hand, with its specify block from the typical Liberty by `make views` |
+
+`make liberty` extracts each cell with `signoff extract` and characterises the extracted netlist (doc/characterisation.rst). `make datasheet` runs the same benches on the kit's sg13g2_dfrbp_1 and writes the comparison in doc/cells.
 
 ## Build
 
     make
 
-This installs the Debian packages that the tool builds with where they are missing (cmake, g++, make, nlohmann-json3-dev, libboost-dev, doctest-dev), builds `rasinel` in build/tool and writes every cell's GDS, LEF and route report under build/. It needs `PDK_ROOT` set to the folder that holds ihp-sg13g2. `make views` copies the rebuilt LEF over the committed one in lef/.
+This installs the Debian packages that the tool builds with where they are missing (cmake, g++, make, nlohmann-json3-dev, libboost-dev, doctest-dev), builds `rasinel` in build/tool and writes every cell's GDS, LEF and route report under build/. It needs `PDK_ROOT` set to the folder that holds ihp-sg13g2. `make views` copies the rebuilt LEF and Liberty over the committed ones.
 
 ## Test
 
     make check
 
-This runs the tool's unit tests, rebuilds every layout, checks the cell area, builds the router regression cells of tests/cases and runs the kit's DRC on them with `signoff run signoff/cases.toml --only drc`, places every row cell at each Metal2 track offset of an ORFS block and runs OpenROAD's pin access on it (scripts/pin_access.sh), and then runs the sign-off command over the whole library with `signoff run signoff/rasinel.toml`, which also runs the function bench of each cell on its extracted netlist at the three corners. It prints signoff/pending and each step's time, and fails when any step fails.
+This runs the tool's unit tests, rebuilds every layout, checks the cell area, builds the router regression cells of tests/cases and runs the kit's DRC on them with `signoff run signoff/cases.toml --only drc`, places every row cell at each Metal2 track offset of an ORFS block and runs OpenROAD's pin access on it (scripts/pin_access.sh), rebuilds the Liberty from the extracted netlists and tests the characteriser (tests/char_test.sh), and then runs the sign-off command over the whole library with `signoff run signoff/rasinel.toml`, which also runs the function bench of each cell on its extracted netlist at the three corners. It prints signoff/pending and each step's time, and fails when any step fails.
 
 ## Sign-off
 
