@@ -591,6 +591,29 @@ std::vector<std::pair<double, double>> bounds_of(const std::vector<Search>& sear
     return bounds;
 }
 
+// one point of a constraint table: the constrained pin's edge, the clock's, and the times around them
+struct ConstraintPoint {
+    std::size_t column = 0, row = 0;
+    double slew = 0, clock_slew = 0;
+    double edge = 0, clock_edge = 0;
+    double reach = 0;  // the search's bound on either side of the clock edge
+    double high = 0;   // CLK high time
+    double after = 0;  // from the last edge to the event's end
+
+    ConstraintPoint(const Description& description, std::size_t column_index, std::size_t row_index)
+        : column(column_index), row(row_index) {
+        slew = description.constraint_slews[column];
+        clock_slew = description.clock_constraint_slews[row];
+        edge = ramp(slew);
+        clock_edge = ramp(clock_slew);
+        reach = 1.0e-9 + (edge + clock_edge) / 2;
+        high = 0.6e-9 + clock_edge;
+        after = settle + clock_edge / 2;
+    }
+
+    std::string key(const std::string& name) const { return key_of("constraint", column, row, name); }
+};
+
 // setup, and hold with Q changing, at every point; then the kept state once at the hold found
 Deck flop_setup_hold(const Bench& bench, const Settled& settled, bool sweep) {
     const auto& description = bench.description();
@@ -600,14 +623,11 @@ Deck flop_setup_hold(const Bench& bench, const Settled& settled, bool sweep) {
     auto points = table_points(description.constraint_slews.size(), description.clock_constraint_slews.size());
     int planned = 0;
     for (std::size_t index = 0; index < points.size(); ++index) {
-        auto [column, row] = points[index];
-        double data_slew = description.constraint_slews[column], clock_slew = description.clock_constraint_slews[row];
-        double data_edge = ramp(data_slew), clock_edge = ramp(clock_slew);
-        double reach = 1.0e-9 + (data_edge + clock_edge) / 2;
-        double high = 0.6e-9 + clock_edge;
-        double after = settle + clock_edge / 2;
+        ConstraintPoint point(description, points[index].first, points[index].second);
+        const double data_slew = point.slew, clock_slew = point.clock_slew, data_edge = point.edge, clock_edge = point.clock_edge;
+        const double reach = point.reach, high = point.high, after = point.after;
         double rise = settled.at(settled.rise, clock_slew), fall = settled.at(settled.fall, clock_slew);
-        auto key = [&](const std::string& name) { return key_of("constraint", column, row, name); };
+        auto key = [&](const std::string& name) { return point.key(name); };
 
         // one event; captured is the level that the clock edge must store
         auto event = [&](Waves& waves, Slots& slots, std::vector<Search>& searches, const std::string& name, bool setup,
@@ -643,7 +663,7 @@ Deck flop_setup_hold(const Bench& bench, const Settled& settled, bool sweep) {
         std::string body = waves.alter(bench.vdd()) + bench.tran(slots.end()) + slots.measures();
         std::vector<std::string> starts;
         if (index > 0)
-            for (const char* name : {"setup_rise", "setup_fall", "hold_fall", "hold_rise"}) starts.push_back(start_of(column, row, name));
+            for (const char* name : {"setup_rise", "setup_fall", "hold_fall", "hold_rise"}) starts.push_back(start_of(point.column, point.row, name));
         out << search_point(searches, body, sweep && index == 0, starts);
 
         // the kept state starts at the hold with Q changing, and moves only if it fails there
@@ -671,14 +691,11 @@ Deck flop_recovery_removal(const Bench& bench, const Settled& settled) {
     auto points = table_points(description.constraint_slews.size(), description.clock_constraint_slews.size());
     int planned = 0;
     for (std::size_t index = 0; index < points.size(); ++index) {
-        auto [column, row] = points[index];
-        double clear_slew = description.constraint_slews[column], clock_slew = description.clock_constraint_slews[row];
-        double clear_edge = ramp(clear_slew), clock_edge = ramp(clock_slew);
-        double reach = 1.0e-9 + (clear_edge + clock_edge) / 2;
-        double high = 0.6e-9 + clock_edge;
-        double after = settle + clock_edge / 2;
+        ConstraintPoint point(description, points[index].first, points[index].second);
+        const double clear_slew = point.slew, clock_slew = point.clock_slew, clear_edge = point.edge, clock_edge = point.clock_edge;
+        const double reach = point.reach, high = point.high, after = point.after;
         double rise = settled.at(settled.rise, clock_slew);
-        auto key = [&](const std::string& name) { return key_of("constraint", column, row, name); };
+        auto key = [&](const std::string& name) { return point.key(name); };
         Waves waves;
         Slots slots(bench, waves);
         slots.sequence().set(pin.data, 1);
@@ -706,7 +723,7 @@ Deck flop_recovery_removal(const Bench& bench, const Settled& settled) {
         std::string body = waves.alter(bench.vdd()) + bench.tran(slots.end()) + slots.measures();
         std::vector<std::string> starts;
         if (index > 0)
-            for (const char* name : {"recovery", "removal"}) starts.push_back(start_of(column, row, name));
+            for (const char* name : {"recovery", "removal"}) starts.push_back(start_of(point.column, point.row, name));
         out << search_point(searches, body, false, starts);
         out << Bench::result(key("settle_clear"), num(after));
         planned += 6;

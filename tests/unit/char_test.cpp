@@ -1,0 +1,95 @@
+#include <doctest/doctest.h>
+
+#include "char/char.hpp"
+#include "support.hpp"
+
+using namespace rasinel::characterise;
+
+namespace {
+
+std::string parse_failure(const std::string& text) {
+    try {
+        parse_log(text, "deck.log");
+    } catch (const CharError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+std::string description_failure(const std::string& name) {
+    try {
+        read_description(case_path(name));
+    } catch (const CharError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+// a flop's results with the clear from each state of CLK and D, and settled CLK-Q at one clock slew
+Results flop_results(double from_clear_state, double from_other, int transients) {
+    Results results;
+    results.transients = transients;
+    for (const char* output : {"q", "qn"})
+        for (const char* side : {"00", "01", "10", "11"})
+            results.values[std::string("side_") + side + "_" + output] = std::string(side) == "00" ? from_clear_state : from_other;
+    results.values["delay_0_0_clk_q_rise"] = 300e-12;
+    results.values["delay_0_0_clk_q_fall"] = 280e-12;
+    return results;
+}
+
+Description one_clock_slew() {
+    Description description;
+    description.clock_slews = {20e-12};
+    return description;
+}
+
+CellDescription flop() {
+    CellDescription cell;
+    cell.name = "rasinel_test_flop";
+    cell.kind = Kind::flop;
+    return cell;
+}
+
+}  // namespace
+
+TEST_CASE("a deck's log gives its results") {
+    Results results = parse_log("r_delay_0_0_clk_q_rise = 3.2e-10\nr_transients = 5\n@done\n", "deck.log");
+    CHECK(results.at("delay_0_0_clk_q_rise") == doctest::Approx(3.2e-10));
+    CHECK(results.transients == 5);
+}
+
+TEST_CASE("a failed measure of a search is no error") {
+    std::string text = "Error: measure  c_0  when(WHEN) : out of interval\n meas tran c_0 when v(q)=0.6 rise=1 td=1e-9 failed!\n"
+                       "r_constraint_0_0_setup_rise = -4e-11\n@done\n";
+    CHECK(parse_log(text, "deck.log").at("constraint_0_0_setup_rise") == doctest::Approx(-4e-11));
+}
+
+TEST_CASE("a log that ngspice did not finish, or that holds an error, fails") {
+    CHECK(parse_failure("r_x = 1\n").find("stopped before the end") != std::string::npos);
+    CHECK(parse_failure("Error: RHS \"m0_a - m0_b\" invalid\n@done\n").find("ngspice says") != std::string::npos);
+    CHECK(parse_failure("@error constraint_0_0_setup_rise is still not met\n@done\n").find("still not met") != std::string::npos);
+    CHECK(parse_failure("r_x = nan\n@done\n").find("cannot read") != std::string::npos);
+    CHECK(parse_failure("Timestep too small\n@done\n").find("ngspice says") != std::string::npos);
+}
+
+TEST_CASE("the clear state must be the slowest, within 1 %") {
+    Description description = one_clock_slew();
+    CellDescription cell = flop();
+    CHECK_NOTHROW(check_results(description, cell, flop_results(300e-12, 300e-12 * 1.0099, 100)));
+    CHECK_THROWS_AS(check_results(description, cell, flop_results(300e-12, 300e-12 * 1.0101, 100)), CharError);
+    CHECK_NOTHROW(check_results(description, cell, flop_results(300e-12 * 1.0101, 300e-12, 100)));
+}
+
+TEST_CASE("a run over the transient cap fails") {
+    Description description = one_clock_slew();
+    CellDescription cell = flop();
+    CHECK_NOTHROW(check_results(description, cell, flop_results(300e-12, 290e-12, 300)));
+    CHECK_THROWS_AS(check_results(description, cell, flop_results(300e-12, 290e-12, 301)), CharError);
+}
+
+TEST_CASE("the description reader names the line at fault") {
+    CHECK(description_failure("char_switch.char").empty());
+    CHECK(description_failure("char_unknown_key.char").find("char_unknown_key.char:3: unknown keyword") != std::string::npos);
+    CHECK(description_failure("char_falling_axis.char").find("char_falling_axis.char:3: slews values must rise") != std::string::npos);
+    CHECK(description_failure("absent.char").find("cannot read the description") != std::string::npos);
+}
