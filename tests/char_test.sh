@@ -75,5 +75,27 @@ else
     check "the extracted SCCER netlist is there for the sweep" false
 fi
 
+# the cycle deck's energy at data activity 0 against a hand sum from the typical Liberty: the idle CLK rise and
+# fall at the sharpest slew, and C V^2 of the CLK pin for its driver
+sheet=$root/build/char/typ_1p20V_25C/rasinel_sccerrb_1.datasheet
+typical=$root/lib/rasinel_typ_1p20V_25C.lib
+if [ -s "$sheet" ] && [ -s "$typical" ]; then
+    hand=$(python3 - "$typical" <<'EOF'
+import re, sys
+text = open(sys.argv[1]).read()
+clock = text[text.index("pin (CLK)"):text.index("pin (D)")]
+capacitance = float(re.search(r"\bcapacitance : ([\d.e+-]+);", clock)[1])
+energy = clock[clock.index("internal_power"):]
+first = [float(re.search(edge + r'_power \(\w+\) \{\s*values \( \\\s*"([^",]*)', energy)[1]) for edge in ("rise", "fall")]
+print(sum(first) * 1e3 + capacitance * 1e3 * 1.2 ** 2)
+EOF
+)
+    measured=$(awk '$1 == "cycle_energy_0_fj" { print $2 }' "$sheet")
+    echo "    energy per cycle at activity 0: $measured fJ, hand sum $hand fJ"
+    check "energy per cycle at activity 0 is the hand sum within 10 %" 'near "$measured" "$hand" 0.10'
+else
+    check "the typical Liberty and datasheet are there for the energy sum" false
+fi
+
 echo "char tests: $((checks - failures)) of $checks passed"
 [ "$failures" -eq 0 ]
