@@ -293,9 +293,10 @@ Severity is high where the plan as written gives a wrong product or a false pass
      - Every result is declared in the const plot before the first transient, and each later assignment updates it.
      - The setup and hold deck, whose starts fail the run when they cannot be read.
    * - C6
-     - The characterisation of one cell at three corners takes 14.6 CPU minutes, about 7 minutes on two cores, against a plan of 4.
+     - The characterisation of one cell at three corners takes 14.6 CPU minutes, and took 503 s in CI on two pinned cores, against a plan of 4 minutes.
        Each Newton iteration costs about 0.34 ms in the PSP models, and the searches run 4 events a transient for 121 transients at each corner.
      - medium
      - Not fixed yet.
        Searches now start from a plane through three neighbours, which cut the setup and hold deck from 141 to 121 transients, and the delay decks measure the clear in one state, whose being the slowest the pin deck checks.
+       Two cuts were measured and not taken: a secant step on the CLK-Q push-out inside the bracket took 133 transients where halving took 121, and constraint slews up to 1.0 ns in place of 2.5 ns saved 16 % of the setup and hold deck.
      - The characterisation step's time in the test command's log.
