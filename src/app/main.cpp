@@ -232,7 +232,6 @@ int characterise_command(const std::vector<std::string>& args) {
     const char* pdk_root = std::getenv("PDK_ROOT");
     if (!pdk_root || !*pdk_root) throw std::runtime_error("PDK_ROOT is not set");
 
-    // every deck of every corner goes to one pool of workers
     std::vector<ch::CellResults> prepared;
     for (const auto* cell : chosen_cells) {
         ch::CellResults entry;

@@ -840,7 +840,7 @@ Deck flop_pins(const Bench& bench) {
     };
 
     // one quick edge, then a hold; measure names the charge and energy, or is empty
-    auto step = [&](const std::string& which, int level, const std::string& measured, bool leaks) {
+    auto step = [&](const std::string& which, int level, const std::string& measured, bool records) {
         double at = now + 0.1e-9 + ramp(quick) / 2;
         waves.edge(which, fixed(at), quick, level);
         if (which == pin.clear && level == 0) state_q = 0;
@@ -851,7 +851,7 @@ Deck flop_pins(const Bench& bench) {
             measure << bench.energy("e_" + measured, from, to) << Bench::result("energy_" + measured, "e_" + measured);
         }
         now = at + hold;
-        if (leaks) record();
+        if (records) record();
     };
 
     now = hold;
