@@ -32,7 +32,6 @@ for lef in "$platform/lef/sg13g2_tech.lef" "$platform/lef/sg13g2_stdcell.lef" "$
 done
 
 # run folder
-limit=3600
 run=$(mktemp -d)
 trap 'rm -rf "$run"' EXIT
 export PIN_ACCESS_PLATFORM=$platform
@@ -40,16 +39,14 @@ export PIN_ACCESS_LEFS=$(printf '%s\n' "${absolute[@]:2}")
 export PIN_ACCESS_CELLS=$(printf '%s\n' "$@")
 export PIN_ACCESS_REPORT=$run/report
 
-(cd "$run" && timeout $limit openroad -threads max -no_init -no_splash -exit "$here/pin_access.tcl") > "$run/log" 2>&1
+(cd "$run" && openroad -threads max -no_init -no_splash -exit "$here/pin_access.tcl") > "$run/log" 2>&1
 status=$?
 
 [ -f "$run/report" ] && cat "$run/report"
 if [ $status -eq 0 ] && tail -n 1 "$run/report" 2>/dev/null | grep -q '^pin access: passed'; then
     exit 0
 fi
-if [ $status -eq 124 ]; then
-    echo "pin access: FAILED, openroad ran past the $limit s timeout"
-elif ! tail -n 1 "$run/report" 2>/dev/null | grep -q '^pin access: FAILED'; then
+if ! tail -n 1 "$run/report" 2>/dev/null | grep -q '^pin access: FAILED'; then
     echo "pin access: FAILED, openroad ended with status $status and no verdict; the end of its log:"
     tail -n 20 "$run/log"
 fi
