@@ -675,7 +675,6 @@ Deck flop_setup_hold(const Bench& bench, const Settled& settled, bool sweep) {
         kept_waves.check_order(bounds_of(kept), "the kept state deck");
         std::string kept_body = kept_waves.alter(bench.vdd()) + bench.tran(kept_slots.end()) + kept_slots.measures();
         out << search_point(kept, kept_body, false, {"r_" + key("hold_rise"), "r_" + key("hold_fall")});
-        out << Bench::result(key("settle_hold"), num(after));
         planned += 7;
     }
     out << Bench::footer();
@@ -725,7 +724,6 @@ Deck flop_recovery_removal(const Bench& bench, const Settled& settled) {
         if (index > 0)
             for (const char* name : {"recovery", "removal"}) starts.push_back(start_of(point.column, point.row, name));
         out << search_point(searches, body, false, starts);
-        out << Bench::result(key("settle_clear"), num(after));
         planned += 6;
     }
     out << Bench::footer();
@@ -799,7 +797,6 @@ Deck flop_pulses(const Bench& bench, const Settled& settled) {
             for (const char* name : {"clock_high", "clock_low", "clear_low"})
                 starts.push_back("r_pulse_" + std::to_string(point - 1) + "_" + name);
         out << search_point(searches, body, false, starts);
-        out << Bench::result(key("settle_pulse"), num(after));
         planned += 6;
     }
     out << Bench::footer();
@@ -875,7 +872,7 @@ Deck flop_pins(const Bench& bench) {
     step(pin.clock, 0, "", false);
     step(pin.clear, 0, "clear_fall", false);
 
-    // the clear from Q = 1 in each state of CLK and D; the delay decks take CLK and D low
+    // the clear from Q = 1 in each state of CLK and D; the delay decks take the cell's clear state
     for (int side = 0; side < 4; ++side) {
         int clock = side >> 1, data = side & 1;
         step(pin.clear, 1, "", false);

@@ -93,3 +93,61 @@ TEST_CASE("the description reader names the line at fault") {
     CHECK(description_failure("char_falling_axis.char").find("char_falling_axis.char:3: slews values must rise") != std::string::npos);
     CHECK(description_failure("absent.char").find("cannot read the description") != std::string::npos);
 }
+
+namespace {
+
+// every result that the Liberty writer reads for a flop with one point in each table
+Results one_point_flop(double hold_changing, double hold_kept) {
+    Results results;
+    for (const char* name : {"clk_q_rise", "clk_q_fall", "clk_qn_rise", "clk_qn_fall", "clear_q_fall", "clear_qn_rise"}) {
+        results.values[std::string("delay_0_0_") + name] = 300e-12;
+        results.values[std::string("delay_0_0_") + name + "_slew"] = 50e-12;
+    }
+    for (const char* name : {"energy_idle_rise", "energy_idle_fall", "energy_capture_1", "energy_capture_0", "energy_clear"})
+        results.values[std::string("delay_0_0_") + name] = 20e-15;
+    for (const char* pin : {"clock", "data", "clear"}) {
+        results.values[std::string("charge_") + pin + "_rise"] = 3e-15;
+        results.values[std::string("charge_") + pin + "_fall"] = -3e-15;
+    }
+    for (const char* name : {"energy_data_rise", "energy_data_fall", "energy_clear_rise", "energy_clear_fall"}) results.values[name] = 2e-15;
+    for (const char* name : {"clock_high", "clock_low", "clear_low"}) results.values[std::string("pulse_0_") + name] = 150e-12;
+    for (const char* name : {"setup_rise", "setup_fall", "recovery", "removal"}) results.values[std::string("constraint_0_0_") + name] = 10e-12;
+    for (const char* edge : {"rise", "fall"}) {
+        results.values[std::string("constraint_0_0_hold_") + edge] = hold_changing;
+        results.values[std::string("constraint_0_0_hold_") + edge + "_kept"] = hold_kept;
+    }
+    for (const char* state : {"0000", "0010", "0011", "0100", "0110", "0111", "1000", "1010", "1011", "1100", "1110", "1111"})
+        results.values[std::string("leakage_") + state] = 400e-12;
+    return results;
+}
+
+// the hold_rising rise_constraint of the typical Liberty, in ns
+double written_hold(double hold_changing, double hold_kept) {
+    Description description;
+    description.library = "test";
+    description.slews = description.clock_slews = description.constraint_slews = {20e-12};
+    description.clock_constraint_slews = description.pulse_slews = {20e-12};
+    description.loads = {1e-15};
+    description.max_capacitance = 1e-15;
+    Corner corner;
+    corner.name = "typ_1p20V_25C";
+    corner.vdd = 1.2;
+    CellDescription cell = flop();
+    cell.roles = {{"clock", "CLK"}, {"data", "D"}, {"clear", "RESET_B"}, {"output", "Q"}, {"inverted_output", "Q_N"}};
+    CellResults cell_results;
+    cell_results.cell = &cell;
+    cell_results.area = 1;
+    cell_results.results = one_point_flop(hold_changing, hold_kept);
+    std::string text = liberty_text(description, corner, {cell_results}, "a test");
+    auto hold = text.find("timing_type : hold_rising;");
+    auto values = text.find("values", hold);
+    auto quote = text.find('"', values);
+    return std::stod(text.substr(quote + 1));
+}
+
+}  // namespace
+
+TEST_CASE("the written hold is the larger of Q changing and Q kept, in either order") {
+    CHECK(written_hold(160e-12, 120e-12) == doctest::Approx(0.16));
+    CHECK(written_hold(120e-12, 160e-12) == doctest::Approx(0.16));
+}
