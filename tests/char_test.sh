@@ -3,15 +3,7 @@ set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 tool=$root/build/tool/rasinel
 cases=$root/tests/cases
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-failures=0
-checks=0
-
-check() {
-    checks=$((checks + 1))
-    if eval "$2"; then echo "pass: $1"; else echo "FAIL: $1"; failures=$((failures + 1)); fi
-}
+source "$root/tests/checks.sh"
 
 run() {
     "$tool" char "$@" > "$work/out" 2>&1
@@ -97,5 +89,4 @@ else
     check "the typical Liberty and datasheet are there for the energy sum" false
 fi
 
-echo "char tests: $((checks - failures)) of $checks passed"
-[ "$failures" -eq 0 ]
+finish

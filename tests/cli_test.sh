@@ -4,15 +4,7 @@ set -u
 tool=$1
 cases=$2
 cells=$3
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-failures=0
-checks=0
-
-check() {
-    checks=$((checks + 1))
-    if eval "$2"; then echo "pass: $1"; else echo "FAIL: $1"; failures=$((failures + 1)); fi
-}
+source "$(dirname "$0")/checks.sh"
 
 # two runs on one stick
 for stick in "$cases/columns_17_straps.stick" "$cells/rasinel_sccerrb_1/rasinel_sccerrb_1.stick"; do
@@ -117,5 +109,4 @@ PDK_ROOT=$work/nokit "$tool" layout "$cases/inverter_pair.stick" --gds "$work/k.
 status=$?
 check "a made-up kit path fails" '[ $status -ne 0 ] && grep -q "cannot read" "$work/k.err"'
 
-echo "$((checks - failures)) passed, $failures failed"
-[ $failures -eq 0 ]
+finish

@@ -3,15 +3,7 @@ set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 check_script=$root/scripts/pin_access.sh
 cases=$root/tests/cases
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-failures=0
-checks=0
-
-check() {
-    checks=$((checks + 1))
-    if eval "$2"; then echo "pass: $1"; else echo "FAIL: $1"; failures=$((failures + 1)); fi
-}
+source "$root/tests/checks.sh"
 
 run() {
     "$check_script" "$@" > "$work/out" 2>&1
@@ -57,5 +49,4 @@ check "an openroad without a verdict fails" '[ $status -ne 0 ] && grep -q "statu
 run "$cases/pin_access_open.lef"
 check "no cell list is a usage error" '[ $status -ne 0 ] && grep -q "^usage:" "$work/out"'
 
-echo "$((checks - failures)) passed, $failures failed"
-[ $failures -eq 0 ]
+finish

@@ -614,6 +614,21 @@ struct ConstraintPoint {
     std::string key(const std::string& name) const { return key_of("constraint", column, row, name); }
 };
 
+// where each named search of a constraint point starts; the first point starts from the searches' own guesses
+std::vector<std::string> starts_of(const ConstraintPoint& point, const std::vector<std::string>& names) {
+    std::vector<std::string> starts;
+    if (point.column == 0 && point.row == 0) return starts;
+    for (const auto& name : names) starts.push_back(start_of(point.column, point.row, name));
+    return starts;
+}
+
+// the nutmeg of one point's searches over the events drawn in waves and slots
+std::string searched(const Bench& bench, const Waves& waves, const Slots& slots, const std::vector<Search>& searches,
+                     const std::string& where, bool sweep, const std::vector<std::string>& starts) {
+    waves.check_order(bounds_of(searches), where);
+    return search_point(searches, waves.alter(bench.vdd()) + bench.tran(slots.end()) + slots.measures(), sweep, starts);
+}
+
 // setup, and hold with Q changing, at every point; then the kept state once at the hold found
 Deck flop_setup_hold(const Bench& bench, const Settled& settled, bool sweep) {
     const auto& description = bench.description();
@@ -659,12 +674,8 @@ Deck flop_setup_hold(const Bench& bench, const Settled& settled, bool sweep) {
         event(waves, slots, searches, "setup_fall", true, 0, false, 0);
         event(waves, slots, searches, "hold_fall", false, 1, false, 0.15e-9);
         event(waves, slots, searches, "hold_rise", false, 0, false, 0.15e-9);
-        waves.check_order(bounds_of(searches), "the setup and hold deck");
-        std::string body = waves.alter(bench.vdd()) + bench.tran(slots.end()) + slots.measures();
-        std::vector<std::string> starts;
-        if (index > 0)
-            for (const char* name : {"setup_rise", "setup_fall", "hold_fall", "hold_rise"}) starts.push_back(start_of(point.column, point.row, name));
-        out << search_point(searches, body, sweep && index == 0, starts);
+        out << searched(bench, waves, slots, searches, "the setup and hold deck", sweep && index == 0,
+                        starts_of(point, {"setup_rise", "setup_fall", "hold_fall", "hold_rise"}));
 
         // the kept state starts at the hold with Q changing, and moves only if it fails there
         Waves kept_waves;
@@ -672,9 +683,8 @@ Deck flop_setup_hold(const Bench& bench, const Settled& settled, bool sweep) {
         std::vector<Search> kept;
         event(kept_waves, kept_slots, kept, "hold_rise_kept", false, 0, true, 0);
         event(kept_waves, kept_slots, kept, "hold_fall_kept", false, 1, true, 0);
-        kept_waves.check_order(bounds_of(kept), "the kept state deck");
-        std::string kept_body = kept_waves.alter(bench.vdd()) + bench.tran(kept_slots.end()) + kept_slots.measures();
-        out << search_point(kept, kept_body, false, {"r_" + key("hold_rise"), "r_" + key("hold_fall")});
+        out << searched(bench, kept_waves, kept_slots, kept, "the kept state deck", false,
+                        {"r_" + key("hold_rise"), "r_" + key("hold_fall")});
         planned += 7;
     }
     out << Bench::footer();
@@ -718,12 +728,7 @@ Deck flop_recovery_removal(const Bench& bench, const Settled& settled) {
         };
         event("recovery", true, 0);
         event("removal", false, 0.15e-9);
-        waves.check_order(bounds_of(searches), "the recovery and removal deck");
-        std::string body = waves.alter(bench.vdd()) + bench.tran(slots.end()) + slots.measures();
-        std::vector<std::string> starts;
-        if (index > 0)
-            for (const char* name : {"recovery", "removal"}) starts.push_back(start_of(point.column, point.row, name));
-        out << search_point(searches, body, false, starts);
+        out << searched(bench, waves, slots, searches, "the recovery and removal deck", false, starts_of(point, {"recovery", "removal"}));
         planned += 6;
     }
     out << Bench::footer();
@@ -790,13 +795,11 @@ Deck flop_pulses(const Bench& bench, const Settled& settled) {
         slots.ends(2, 0, end);
         slots.sequence().now = end + 0.1e-9;
 
-        waves.check_order(bounds_of(searches), "the pulse deck");
-        std::string body = waves.alter(bench.vdd()) + bench.tran(slots.end()) + slots.measures();
         std::vector<std::string> starts;
         if (point > 0)
             for (const char* name : {"clock_high", "clock_low", "clear_low"})
                 starts.push_back("r_pulse_" + std::to_string(point - 1) + "_" + name);
-        out << search_point(searches, body, false, starts);
+        out << searched(bench, waves, slots, searches, "the pulse deck", false, starts);
         planned += 6;
     }
     out << Bench::footer();

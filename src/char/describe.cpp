@@ -3,6 +3,7 @@
 #include <charconv>
 #include <cmath>
 #include <fstream>
+#include <map>
 #include <set>
 #include <sstream>
 
@@ -54,6 +55,16 @@ public:
 
     std::string file_;
     int line_ = 0;
+};
+
+// each table axis, and the scale from the file's ns or pF
+const std::map<std::string, std::pair<std::vector<double> Description::*, double>> axes = {
+    {"slews", {&Description::slews, 1e-9}},
+    {"clock_slews", {&Description::clock_slews, 1e-9}},
+    {"loads", {&Description::loads, 1e-12}},
+    {"constraint_slews", {&Description::constraint_slews, 1e-9}},
+    {"clock_constraint_slews", {&Description::clock_constraint_slews, 1e-9}},
+    {"pulse_slews", {&Description::pulse_slews, 1e-9}},
 };
 
 const std::set<std::string> flop_roles = {"clock", "data", "clear", "output", "inverted_output", "latch", "inverted_latch", "precharged"};
@@ -114,18 +125,8 @@ Description read_description(const std::string& path) {
                     reader.fail("corner " + corner.name + ": res and cap are each typ, bcs or wcs");
             if (corner.vdd <= 0) reader.fail("corner " + corner.name + " needs a vdd above zero");
             description.corners.push_back(corner);
-        } else if (key == "slews") {
-            description.slews = reader.axis(line, 1e-9);
-        } else if (key == "clock_slews") {
-            description.clock_slews = reader.axis(line, 1e-9);
-        } else if (key == "clock_constraint_slews") {
-            description.clock_constraint_slews = reader.axis(line, 1e-9);
-        } else if (key == "loads") {
-            description.loads = reader.axis(line, 1e-12);
-        } else if (key == "constraint_slews") {
-            description.constraint_slews = reader.axis(line, 1e-9);
-        } else if (key == "pulse_slews") {
-            description.pulse_slews = reader.axis(line, 1e-9);
+        } else if (auto axis = axes.find(key); axis != axes.end()) {
+            description.*(axis->second.first) = reader.axis(line, axis->second.second);
         } else if (key == "max_capacitance") {
             if (line.size() != 2) reader.fail("max_capacitance takes one value in pF");
             description.max_capacitance = reader.number(line[1]) * 1e-12;

@@ -165,6 +165,30 @@ public:
         attribute("fall_capacitance", num(fall * pf));
     }
 
+    void input_pin(const std::string& name, const std::string& transition, const Results& results, const std::string& key,
+                   bool clock = false) {
+        open("pin (" + name + ")");
+        attribute("direction", "input");
+        if (clock) attribute("clock", "true");
+        attribute("max_transition", transition);
+        capacitance(results, key);
+    }
+
+    void timing(const std::string& related, const std::string& type, const std::string& sense = "") {
+        open("timing ()");
+        attribute("related_pin", "\"" + related + "\"");
+        if (!sense.empty()) attribute("timing_sense", sense);
+        attribute("timing_type", type);
+    }
+
+    // an input's own energy when it moves alone
+    void input_energy(const Results& results, const std::string& key) {
+        open("internal_power ()");
+        scalar("rise_power", results.at("energy_" + key + "_rise") * pj);
+        scalar("fall_power", results.at("energy_" + key + "_fall") * pj);
+        close();
+    }
+
     const Description& description() const { return description_; }
     const Corner& corner() const { return corner_; }
 
@@ -221,14 +245,8 @@ void write_flop(Writer& writer, const CellResults& cell_results) {
     std::string data_transition = num(description.constraint_slews.back() * ns);
     std::string clear_transition = num(description.slews.back() * ns);
 
-    writer.open("pin (" + clock + ")");
-    writer.attribute("direction", "input");
-    writer.attribute("clock", "true");
-    writer.attribute("max_transition", clock_transition);
-    writer.capacitance(results, "clock");
-    writer.open("timing ()");
-    writer.attribute("related_pin", "\"" + clock + "\"");
-    writer.attribute("timing_type", "min_pulse_width");
+    writer.input_pin(clock, clock_transition, results, "clock", true);
+    writer.timing(clock, "min_pulse_width");
     writer.table("rise_constraint", "pulse_template", 1, pulses,
                  [&](std::size_t, std::size_t j) { return results.at("pulse_" + std::to_string(j) + "_clock_high"); }, ns);
     writer.table("fall_constraint", "pulse_template", 1, pulses,
@@ -249,52 +267,30 @@ void write_flop(Writer& writer, const CellResults& cell_results) {
         };
     };
 
-    writer.open("pin (" + data + ")");
-    writer.attribute("direction", "input");
-    writer.attribute("max_transition", data_transition);
-    writer.capacitance(results, "data");
-    writer.open("timing ()");
-    writer.attribute("related_pin", "\"" + clock + "\"");
-    writer.attribute("timing_type", "setup_rising");
+    writer.input_pin(data, data_transition, results, "data");
+    writer.timing(clock, "setup_rising");
     writer.table("rise_constraint", "constraint_template", constraints, clock_constraints, constraint("setup_rise"), ns);
     writer.table("fall_constraint", "constraint_template", constraints, clock_constraints, constraint("setup_fall"), ns);
     writer.close();
-    writer.open("timing ()");
-    writer.attribute("related_pin", "\"" + clock + "\"");
-    writer.attribute("timing_type", "hold_rising");
+    writer.timing(clock, "hold_rising");
     writer.table("rise_constraint", "constraint_template", constraints, clock_constraints, larger("hold_rise", "hold_rise_kept"), ns);
     writer.table("fall_constraint", "constraint_template", constraints, clock_constraints, larger("hold_fall", "hold_fall_kept"), ns);
     writer.close();
-    writer.open("internal_power ()");
-    writer.scalar("rise_power", results.at("energy_data_rise") * pj);
-    writer.scalar("fall_power", results.at("energy_data_fall") * pj);
-    writer.close();
+    writer.input_energy(results, "data");
     writer.close();
 
-    writer.open("pin (" + clear + ")");
-    writer.attribute("direction", "input");
-    writer.attribute("max_transition", clear_transition);
-    writer.capacitance(results, "clear");
-    writer.open("timing ()");
-    writer.attribute("related_pin", "\"" + clock + "\"");
-    writer.attribute("timing_type", "recovery_rising");
+    writer.input_pin(clear, clear_transition, results, "clear");
+    writer.timing(clock, "recovery_rising");
     writer.table("rise_constraint", "constraint_template", constraints, clock_constraints, constraint("recovery"), ns);
     writer.close();
-    writer.open("timing ()");
-    writer.attribute("related_pin", "\"" + clock + "\"");
-    writer.attribute("timing_type", "removal_rising");
+    writer.timing(clock, "removal_rising");
     writer.table("rise_constraint", "constraint_template", constraints, clock_constraints, constraint("removal"), ns);
     writer.close();
-    writer.open("timing ()");
-    writer.attribute("related_pin", "\"" + clear + "\"");
-    writer.attribute("timing_type", "min_pulse_width");
+    writer.timing(clear, "min_pulse_width");
     writer.table("fall_constraint", "pulse_template", 1, pulses,
                  [&](std::size_t, std::size_t j) { return results.at("pulse_" + std::to_string(j) + "_clear_low"); }, ns);
     writer.close();
-    writer.open("internal_power ()");
-    writer.scalar("rise_power", results.at("energy_clear_rise") * pj);
-    writer.scalar("fall_power", results.at("energy_clear_fall") * pj);
-    writer.close();
+    writer.input_energy(results, "clear");
     writer.close();
 
     // output energy: the capture less its rising load's C V^2 and the idle clock edge, shared by Q and Q_N
@@ -317,19 +313,13 @@ void write_flop(Writer& writer, const CellResults& cell_results) {
         writer.attribute("direction", "output");
         writer.attribute("function", inverse ? "\"IQN\"" : "\"IQ\"");
         writer.attribute("max_capacitance", num(description.max_capacitance * pf));
-        writer.open("timing ()");
-        writer.attribute("related_pin", "\"" + clock + "\"");
-        writer.attribute("timing_sense", "non_unate");
-        writer.attribute("timing_type", "rising_edge");
+        writer.timing(clock, "rising_edge", "non_unate");
         writer.table("cell_rise", "clock_delay_template", slews, loads, delay(rise), ns);
         writer.table("rise_transition", "clock_delay_template", slews, loads, delay(rise + "_slew"), ns);
         writer.table("cell_fall", "clock_delay_template", slews, loads, delay(fall), ns);
         writer.table("fall_transition", "clock_delay_template", slews, loads, delay(fall + "_slew"), ns);
         writer.close();
-        writer.open("timing ()");
-        writer.attribute("related_pin", "\"" + clear + "\"");
-        writer.attribute("timing_sense", inverse ? "negative_unate" : "positive_unate");
-        writer.attribute("timing_type", inverse ? "preset" : "clear");
+        writer.timing(clear, inverse ? "preset" : "clear", inverse ? "negative_unate" : "positive_unate");
         writer.table(inverse ? "cell_rise" : "cell_fall", "delay_template", slews, loads, delay("clear_" + clear_name), ns);
         writer.table(inverse ? "rise_transition" : "fall_transition", "delay_template", slews, loads,
                      delay("clear_" + clear_name + "_slew"), ns);
@@ -365,19 +355,13 @@ void write_buffer(Writer& writer, const CellResults& cell_results) {
     };
     writer.attribute("area", num(cell_results.area));
     writer.leakage({{"!" + input, results.at("leakage_0")}, {input, results.at("leakage_1")}});
-    writer.open("pin (" + input + ")");
-    writer.attribute("direction", "input");
-    writer.attribute("max_transition", num(description.slews.back() * ns));
-    writer.capacitance(results, "input");
+    writer.input_pin(input, num(description.slews.back() * ns), results, "input");
     writer.close();
     writer.open("pin (" + output + ")");
     writer.attribute("direction", "output");
     writer.attribute("function", "\"" + input + "\"");
     writer.attribute("max_capacitance", num(description.max_capacitance * pf));
-    writer.open("timing ()");
-    writer.attribute("related_pin", "\"" + input + "\"");
-    writer.attribute("timing_sense", "positive_unate");
-    writer.attribute("timing_type", "combinational");
+    writer.timing(input, "combinational", "positive_unate");
     writer.table("cell_rise", "delay_template", slews, loads, delay("a_y_rise"), ns);
     writer.table("rise_transition", "delay_template", slews, loads, delay("a_y_rise_slew"), ns);
     writer.table("cell_fall", "delay_template", slews, loads, delay("a_y_fall"), ns);
