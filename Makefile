@@ -4,7 +4,7 @@ CASES := slot_fill_notch two_flip_flops columns_17_straps columns_17 buffer
 JOBS ?= $(shell nproc)
 TOOL := build/tool/rasinel
 
-.PHONY: all packages tool layouts extract liberty datasheet cases pin-access views test unit signoff check clean
+.PHONY: all packages tool layouts extract liberty datasheet cases pin-access block views test unit signoff check clean
 
 all: layouts
 
@@ -46,6 +46,10 @@ cases: tool
 # every row cell at each Metal2 track offset of an ORFS block, in eight rows and both flips
 pin-access: layouts
 	bash scripts/pin_access.sh $(foreach cell,$(ROW_CELLS),build/lef/$(cell).lef) -- $(ROW_CELLS)
+
+# every row cell beside kit cells, placed and routed by ORFS
+block: layouts
+	bash scripts/block.sh
 
 # copies the rebuilt abstracts and Liberty over the committed ones, and the specify blocks from the typical Liberty
 views: layouts liberty

@@ -8,6 +8,7 @@ Cases B1 and B2 were found while the first cell was built and signed off.
 After the first cell could not be routed in a block, the plan was changed, and one reviewer who had no part in the change got the requirements, the whole plan and the change (R13 to R16).
 Cases B3 to B7 were found while the cell was made routable in a block.
 Cases C1 to C6 were found while rasinel_sccerrb_1 was characterised.
+Cases B8 to B10 were found while the routed block was built.
 
 A test that exists is named as covering its case.
 A test that a later step adds is given with its milestone: 1 for the rest of the first release (rasinel_cml2cmos_1, rasinel_cmlbias, the characterisation of rasinel_sccerrb_1, the routed block and the planted faults), 2 for the remaining cells, 3 for the demonstrator.
@@ -260,6 +261,27 @@ Severity is high where the plan as written gives a wrong product or a false pass
        Pins cut down to their access regions, with the rest of each net under OBS, saved 30 % but left Q and Q_N one access point in some placements, so that was not taken.
        The cell's denser obstruction is the next suspect, to be measured before the second flip-flop lands.
      - The time of the pin access step in the test command's log.
+   * - B8
+     - In the routed block the NWell of rasinel_sccerrb_1, which runs 0.24 um past the cell side at y = 1.71 um, came 0.27 um from the NMOS diffusion of the sg13g2_xnor2_1 beside it (NW.d, 0.31 um), twice.
+       The kit's own wells end at 1.75 um, and thirteen kit cells have NMOS within reach of the overhang.
+       The abutment check passed, because its three default kit cells are not among them.
+     - high
+     - The well edge lies NW.c below the widest PMOS, at 1.86 um.
+       The abutment check also abuts sg13g2_xnor2_1, sg13g2_a21oi_1, sg13g2_nor4_2 and sg13g2_and3_2, and with the well edge at 1.71 um it failed NW.d 65 times.
+     - signoff abutment and routed.
+   * - B9
+     - In the routed block with the platform's tracks (Metal2 at 0.42 um) OpenROAD's pin access ran twice, before global and before detailed routing, on 193 distinct placements of the block's cells, and the 25 of rasinel_sccerrb_1 cost the most (B7).
+       The flow took 673 s on two cores against a plan of 5 minutes.
+     - medium
+     - The block lays its tracks on the technology LEF's pitches (0.48 um across, 0.42 um up), on which the sites and rows fall, so every placement of a cell in one orientation is the same to pin access.
+       Pin access then saw 49 or 50 distinct placements, and the flow took 173 to 186 s at 30 % utilisation, where the detailed router's time varies with the placement (doc/routed_block.rst).
+       A design with the platform's tracks still reaches every pin (scripts/pin_access.sh), at the cost of B7.
+     - The routed block step of the test command, which prints its time.
+   * - B10
+     - In the routed block OpenROAD dropped a Via1 0.02 um from a Via1 inside rasinel_sccerrb_1 (V1.b, 0.22 um), because the LEF obstructed only Metal1 and Metal2.
+     - high
+     - The LEF obstructs every Via1 cut of the cell, pins' own included.
+     - The LEF writer's unit test, and signoff routed.
    * - C1
      - rasinel_sccerrb_1 stores no 0 when its clock edge takes 2.2 ns or more from 20 % to 80 %, at the typical and fast corners.
        The window closes while CLK is still low on the evaluation transistor, which cannot then pull S down against the latch.

@@ -32,10 +32,10 @@ Frame
      - one in the middle of every site
      - under both rails
    * - NWell
-     - y 1.71 to 4.17, 0.24 um past both sides
-     - NW.e around the well tie; the bottom edge lies half-way between the widest NMOS and PMOS
+     - y 1.86 to 4.17, 0.24 um past both sides
+     - NW.e around the well tie; the bottom edge lies NW.c below the widest PMOS, above the kit cells' 1.75 um, so that the overhang keeps NW.d from a neighbour's NMOS
    * - PMOS pSD
-     - y 1.71 to 3.60, 0.075 um past both sides
+     - y 1.86 to 3.60, 0.075 um past both sides
      - pSD.d1 below the well tie; pSD.c around the first diffusion
    * - Boundary
      - prBoundary from (0, 0) to (width, 3.78)
@@ -117,7 +117,7 @@ Abstracts and reports
 
 Before anything is written, the shapes of each net are merged layer by layer. Shapes without a net, such as diffusion, poly, implants and wells, are merged per layer. The GDS holds one boundary for each merged polygon. A GDS boundary has no holes, so a ring is written as one polygon that a cut of zero width opens to the outside. The LEF and the route report cut each merged shape into horizontal slabs, each spanning a whole horizontal run of the shape, so that a shape mirrored about a vertical axis gives the mirrored slabs.
 
-The LEF has the size and CoreSite, each pin with the Metal1 and Metal2 of its net, and an obstruction over the Metal1 and Metal2 of every other net. The supply pins hold all Metal1 of their nets, rails and straps alike.
+The LEF has the size and CoreSite, each pin with the Metal1 and Metal2 of its net, and an obstruction over the Metal1 and Metal2 of every other net and over every Via1 cut, because V1.b holds between cuts of one net too. The supply pins hold all Metal1 of their nets, rails and straps alike.
 
 The route report begins with the Metal2 figures and the access regions, then gives the router's shapes:
 

@@ -194,6 +194,38 @@ MACRO rasinel_sccerrb_1
         RECT 7.74 3.01 8.07 3.285 ;
         RECT 7.76 2.685 8.05 3.01 ;
         RECT 7.825 2.475 7.985 2.685 ;
+    LAYER Via1 ;
+        RECT 11.89 0.955 12.08 1.145 ;
+        RECT 12.4 0.955 12.59 1.145 ;
+        RECT 12.4 1.855 12.59 2.045 ;
+        RECT 10.87 0.535 11.06 0.725 ;
+        RECT 10.87 2.275 11.06 2.465 ;
+        RECT 2.455 0.535 2.645 0.725 ;
+        RECT 2.455 1.855 2.645 2.045 ;
+        RECT 1.69 0.535 1.88 0.725 ;
+        RECT 1.69 1.855 1.88 2.045 ;
+        RECT 1.69 2.695 1.88 2.885 ;
+        RECT 0.16 0.955 0.35 1.145 ;
+        RECT 0.16 2.695 0.35 2.885 ;
+        RECT 1.18 0.535 1.37 0.725 ;
+        RECT 1.18 2.695 1.37 2.885 ;
+        RECT 5.77 0.535 5.96 0.725 ;
+        RECT 5.77 1.855 5.96 2.045 ;
+        RECT 5.77 2.695 5.96 2.885 ;
+        RECT 8.575 1.375 8.765 1.565 ;
+        RECT 8.575 2.275 8.765 2.465 ;
+        RECT 8.83 0.535 9.02 0.725 ;
+        RECT 7.3 0.535 7.49 0.725 ;
+        RECT 7.3 2.695 7.49 2.885 ;
+        RECT 8.065 0.955 8.255 1.145 ;
+        RECT 4.75 1.375 4.94 1.565 ;
+        RECT 6.79 1.855 6.98 2.045 ;
+        RECT 10.105 0.535 10.295 0.725 ;
+        RECT 10.105 1.855 10.295 2.045 ;
+        RECT 4.495 0.535 4.685 0.725 ;
+        RECT 4.495 2.275 4.685 2.465 ;
+        RECT 6.28 2.275 6.47 2.465 ;
+        RECT 6.79 0.955 6.98 1.145 ;
     LAYER Metal2 ;
         RECT 1.64 0.53 1.93 0.73 ;
         RECT 1.64 1.85 1.93 2.05 ;

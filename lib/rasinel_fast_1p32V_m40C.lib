@@ -130,9 +130,9 @@ library (rasinel_fast_1p32V_m40C) {
       direction : input;
       clock : true;
       max_transition : 1.5;
-      capacitance : 0.00472641;
-      rise_capacitance : 0.004752;
-      fall_capacitance : 0.00470082;
+      capacitance : 0.00459465;
+      rise_capacitance : 0.00473356;
+      fall_capacitance : 0.00445574;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -150,12 +150,12 @@ library (rasinel_fast_1p32V_m40C) {
       internal_power () {
         rise_power (clock_input_energy_template) {
           values ( \
-            "0.00837936, 0.00856952, 0.00893554, 0.0102752, 0.0132505" \
+            "0.00838564, 0.00856568, 0.0089376, 0.0102748, 0.0132476" \
           );
         }
         fall_power (clock_input_energy_template) {
           values ( \
-            "0.0162512, 0.0157534, 0.0165101, 0.018721, 0.0221444" \
+            "0.0162407, 0.0157519, 0.0165108, 0.0187203, 0.0221464" \
           );
         }
       }
@@ -163,24 +163,24 @@ library (rasinel_fast_1p32V_m40C) {
     pin (D) {
       direction : input;
       max_transition : 2.5;
-      capacitance : 0.00366042;
-      rise_capacitance : 0.00358976;
-      fall_capacitance : 0.00373109;
+      capacitance : 0.00361071;
+      rise_capacitance : 0.00349028;
+      fall_capacitance : 0.00373113;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
             "-0.025, -0.112, -0.294", \
-            "0.283, 0.109, -0.053", \
-            "1.74, 1.223, 1.01" \
+            "0.284, 0.109, -0.053", \
+            "1.737, 1.224, 1.008" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
             "0.013, -0.075, -0.22", \
-            "0.112, 0.023, -0.147", \
-            "0.567, 0.197, 0.036" \
+            "0.112, 0.023, -0.148", \
+            "0.566, 0.196, 0.035" \
           );
         }
       }
@@ -189,34 +189,34 @@ library (rasinel_fast_1p32V_m40C) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.112, 0.214, 0.501", \
-            "0.21, 0.208, 0.501", \
-            "0.932, 0.386, 0.786" \
+            "0.112, 0.214, 0.503", \
+            "0.21, 0.208, 0.502", \
+            "0.929, 0.384, 0.799" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.132, 0.218, 0.43", \
-            "0.427, 0.432, 0.614", \
-            "1.955, 1.551, 1.679" \
+            "0.132, 0.219, 0.43", \
+            "0.427, 0.433, 0.614", \
+            "1.955, 1.551, 1.68" \
           );
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.00422202");
+          values ("0.00432746");
         }
         fall_power (scalar) {
-          values ("0.0059491");
+          values ("0.0059114");
         }
       }
     }
     pin (RESET_B) {
       direction : input;
       max_transition : 2.5;
-      capacitance : 0.00249567;
+      capacitance : 0.00249728;
       rise_capacitance : 0.00246951;
-      fall_capacitance : 0.00252183;
+      fall_capacitance : 0.00252506;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -224,7 +224,7 @@ library (rasinel_fast_1p32V_m40C) {
           values ( \
             "-0.04, -0.147, -0.353", \
             "0.069, -0.047, -0.252", \
-            "0.335, 0.173, -0.045" \
+            "0.335, 0.173, -0.047" \
           );
         }
       }
@@ -235,7 +235,7 @@ library (rasinel_fast_1p32V_m40C) {
           values ( \
             "0.071, 0.21, 0.47", \
             "-0.034, 0.106, 0.365", \
-            "-0.24, -0.095, 0.161" \
+            "-0.241, -0.095, 0.161" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (rasinel_fast_1p32V_m40C) {
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.00249039");
+          values ("0.00248959");
         }
         fall_power (scalar) {
-          values ("0.00553739");
+          values ("0.00552245");
         }
       }
     }
@@ -267,38 +267,38 @@ library (rasinel_fast_1p32V_m40C) {
         timing_type : rising_edge;
         cell_rise (clock_delay_template) {
           values ( \
-            "0.231815, 0.25082, 0.286467, 0.408767, 0.7581", \
-            "0.236276, 0.254705, 0.290523, 0.413249, 0.76283", \
-            "0.286388, 0.305087, 0.340953, 0.46396, 0.813622", \
-            "0.370742, 0.389383, 0.425163, 0.548103, 0.897796", \
-            "0.487325, 0.506011, 0.541671, 0.664466, 1.01424" \
+            "0.23182, 0.250814, 0.286454, 0.408747, 0.758367", \
+            "0.236271, 0.254707, 0.290518, 0.41324, 0.762706", \
+            "0.286388, 0.305088, 0.340956, 0.463964, 0.813639", \
+            "0.37074, 0.389381, 0.425167, 0.548102, 0.897875", \
+            "0.487333, 0.506008, 0.541686, 0.664471, 1.01412" \
           );
         }
         rise_transition (clock_delay_template) {
           values ( \
-            "0.022178, 0.039305, 0.085652, 0.263132, 0.778169", \
-            "0.016817, 0.035722, 0.084598, 0.263042, 0.778444", \
-            "0.015306, 0.03487, 0.084275, 0.263166, 0.778395", \
-            "0.015889, 0.035081, 0.084394, 0.262774, 0.776494", \
-            "0.016859, 0.035619, 0.08432, 0.26298, 0.775568" \
+            "0.022177, 0.039304, 0.085569, 0.263058, 0.778475", \
+            "0.016813, 0.035721, 0.084692, 0.262867, 0.777867", \
+            "0.015314, 0.034875, 0.084275, 0.263168, 0.778408", \
+            "0.015892, 0.035081, 0.084478, 0.262802, 0.776573", \
+            "0.016859, 0.035596, 0.084319, 0.262946, 0.777224" \
           );
         }
         cell_fall (clock_delay_template) {
           values ( \
-            "0.20587, 0.23081, 0.2676, 0.37194, 0.66438", \
-            "0.20908, 0.23279, 0.26845, 0.3728, 0.66551", \
-            "0.28184, 0.30332, 0.33779, 0.44195, 0.73477", \
-            "0.40787, 0.42913, 0.46372, 0.56771, 0.86023", \
-            "0.59522, 0.61521, 0.64998, 0.75346, 1.04564" \
+            "0.20587, 0.23081, 0.26759, 0.37197, 0.66435", \
+            "0.20908, 0.23279, 0.26845, 0.3728, 0.66546", \
+            "0.28183, 0.30333, 0.33778, 0.44195, 0.73477", \
+            "0.40787, 0.42913, 0.46373, 0.56774, 0.86045", \
+            "0.5952, 0.61523, 0.65004, 0.75347, 1.04558" \
           );
         }
         fall_transition (clock_delay_template) {
           values ( \
-            "0.03298, 0.04843, 0.07942, 0.21208, 0.61921", \
-            "0.02357, 0.04079, 0.0754, 0.21163, 0.61921", \
-            "0.02002, 0.03742, 0.07351, 0.21139, 0.61875", \
-            "0.02221, 0.03935, 0.07459, 0.21096, 0.61951", \
-            "0.03213, 0.047, 0.07854, 0.21218, 0.61787" \
+            "0.03296, 0.04843, 0.07942, 0.21231, 0.61859", \
+            "0.02358, 0.0408, 0.07544, 0.21164, 0.61911", \
+            "0.02001, 0.03742, 0.0735, 0.21119, 0.61895", \
+            "0.02222, 0.03934, 0.07455, 0.21103, 0.61935", \
+            "0.03212, 0.047, 0.07858, 0.21206, 0.61726" \
           );
         }
       }
@@ -308,20 +308,20 @@ library (rasinel_fast_1p32V_m40C) {
         timing_type : clear;
         cell_fall (delay_template) {
           values ( \
-            "0.144543, 0.165623, 0.199403, 0.303253, 0.596233", \
-            "0.169307, 0.190387, 0.224167, 0.328007, 0.620917", \
-            "0.202223, 0.223303, 0.257103, 0.361053, 0.653803", \
-            "0.231997, 0.252987, 0.286747, 0.390617, 0.683737", \
-            "0.235627, 0.256407, 0.290107, 0.393997, 0.686907" \
+            "0.144543, 0.165623, 0.199403, 0.303243, 0.596243", \
+            "0.169317, 0.190387, 0.224157, 0.328017, 0.620997", \
+            "0.202223, 0.223293, 0.257103, 0.361023, 0.653773", \
+            "0.231997, 0.252987, 0.286757, 0.390647, 0.683617", \
+            "0.235637, 0.256397, 0.290117, 0.393927, 0.686907" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.01743, 0.03461, 0.07145, 0.2108, 0.618", \
-            "0.01744, 0.03459, 0.07142, 0.21077, 0.61945", \
-            "0.01753, 0.03464, 0.07139, 0.21077, 0.61911", \
-            "0.01765, 0.0347, 0.07156, 0.21099, 0.61857", \
-            "0.01811, 0.03506, 0.07169, 0.21058, 0.61813" \
+            "0.01749, 0.03458, 0.07145, 0.21076, 0.61866", \
+            "0.01744, 0.0346, 0.07144, 0.21082, 0.61827", \
+            "0.01754, 0.03463, 0.0714, 0.21054, 0.61958", \
+            "0.01765, 0.03472, 0.07153, 0.2109, 0.61841", \
+            "0.01806, 0.03502, 0.07168, 0.21091, 0.6181" \
           );
         }
       }
@@ -329,20 +329,20 @@ library (rasinel_fast_1p32V_m40C) {
         related_pin : "CLK";
         rise_power (clock_energy_template) {
           values ( \
-            "0.0205316, 0.0204307, 0.0205309, 0.0205694, 0.0207696", \
-            "0.0209512, 0.0210782, 0.0212267, 0.0212331, 0.0212254", \
-            "0.0232368, 0.0233615, 0.0234853, 0.0234884, 0.0234485", \
-            "0.0261507, 0.0262056, 0.0263125, 0.0263515, 0.0262558", \
-            "0.0306548, 0.030649, 0.0307148, 0.0307175, 0.0305369" \
+            "0.0205111, 0.0204109, 0.0205135, 0.0205497, 0.0204796", \
+            "0.0209307, 0.0210584, 0.0212071, 0.0212125, 0.0211702", \
+            "0.0232133, 0.0233377, 0.023461, 0.0234772, 0.023418", \
+            "0.0261274, 0.0261819, 0.0262906, 0.0263276, 0.0262019", \
+            "0.0306331, 0.030625, 0.0306946, 0.0306963, 0.0304985" \
           );
         }
         fall_power (clock_energy_template) {
           values ( \
-            "0.0167239, 0.0164126, 0.0164728, 0.0165542, 0.0167242", \
-            "0.0164854, 0.0165297, 0.0166293, 0.0167463, 0.0169156", \
-            "0.019304, 0.019218, 0.0192917, 0.0194058, 0.0195402", \
-            "0.0248739, 0.0245297, 0.0244962, 0.0245081, 0.0246709", \
-            "0.033201, 0.032328, 0.0320539, 0.031925, 0.0320091" \
+            "0.0167432, 0.016439, 0.0164964, 0.0165796, 0.0167081", \
+            "0.0165093, 0.0165001, 0.016656, 0.016769, 0.0168927", \
+            "0.0193227, 0.0192216, 0.0193107, 0.0194216, 0.0195582", \
+            "0.0248943, 0.0245504, 0.0245098, 0.0245268, 0.0246879", \
+            "0.0332213, 0.0323463, 0.0320774, 0.0319501, 0.0320139" \
           );
         }
       }
@@ -353,11 +353,11 @@ library (rasinel_fast_1p32V_m40C) {
         }
         fall_power (energy_template) {
           values ( \
-            "0.0132242, 0.0134159, 0.0135753, 0.0136691, 0.0137622", \
-            "0.0130364, 0.013233, 0.0133917, 0.0134878, 0.0135853", \
-            "0.0135619, 0.0137297, 0.0138908, 0.0139918, 0.0141382", \
-            "0.0156292, 0.0157385, 0.015888, 0.0160022, 0.0161311", \
-            "0.021168, 0.0211714, 0.0212751, 0.0213958, 0.0214915" \
+            "0.0132237, 0.0134455, 0.0136001, 0.0136918, 0.0137836", \
+            "0.0130647, 0.0132597, 0.0134198, 0.0135161, 0.0136082", \
+            "0.0135909, 0.0137581, 0.0139189, 0.0140213, 0.0141422", \
+            "0.0156571, 0.0157666, 0.015915, 0.0160294, 0.0161396", \
+            "0.0211947, 0.0211959, 0.021305, 0.0214262, 0.0215189" \
           );
         }
       }
@@ -372,38 +372,38 @@ library (rasinel_fast_1p32V_m40C) {
         timing_type : rising_edge;
         cell_rise (clock_delay_template) {
           values ( \
-            "0.10683, 0.15684, 0.254, 0.42568, 0.8891", \
-            "0.13003, 0.17214, 0.24701, 0.41779, 0.8815", \
-            "0.20352, 0.24754, 0.31003, 0.47922, 0.94289", \
-            "0.31887, 0.36858, 0.43733, 0.60732, 1.07095", \
-            "0.48107, 0.53817, 0.62997, 0.8009, 1.26352" \
+            "0.10682, 0.15684, 0.25399, 0.42569, 0.88905", \
+            "0.13003, 0.17214, 0.24698, 0.41778, 0.88155", \
+            "0.20353, 0.24754, 0.31002, 0.47924, 0.94293", \
+            "0.31885, 0.36858, 0.43734, 0.60732, 1.07092", \
+            "0.48107, 0.53818, 0.63004, 0.80091, 1.2635" \
           );
         }
         rise_transition (clock_delay_template) {
           values ( \
-            "0.03106, 0.09909, 0.16838, 0.3537, 1.02576", \
-            "0.03134, 0.07321, 0.14429, 0.35279, 1.02592", \
-            "0.0377, 0.06794, 0.13101, 0.35189, 1.02594", \
-            "0.04779, 0.07889, 0.13976, 0.35267, 1.02602", \
-            "0.05881, 0.10609, 0.16791, 0.35452, 1.02587" \
+            "0.03109, 0.09908, 0.16839, 0.35367, 1.02565", \
+            "0.03132, 0.07321, 0.1443, 0.35279, 1.02591", \
+            "0.03771, 0.06794, 0.13101, 0.35186, 1.02594", \
+            "0.0478, 0.07888, 0.13978, 0.35267, 1.02596", \
+            "0.05881, 0.10609, 0.16796, 0.35453, 1.02577" \
           );
         }
         cell_fall (clock_delay_template) {
           values ( \
-            "0.182217, 0.242718, 0.314546, 0.501145, 1.02724", \
-            "0.197334, 0.240996, 0.304778, 0.489317, 1.01593", \
-            "0.252515, 0.290565, 0.348553, 0.530316, 1.05708", \
-            "0.335826, 0.375856, 0.434983, 0.617499, 1.14393", \
-            "0.450643, 0.493723, 0.555212, 0.738986, 1.26523" \
+            "0.182215, 0.242712, 0.314536, 0.501101, 1.0274", \
+            "0.197326, 0.240997, 0.304775, 0.489319, 1.01579", \
+            "0.252522, 0.290566, 0.348556, 0.530316, 1.05708", \
+            "0.335825, 0.375859, 0.434985, 0.617507, 1.14399", \
+            "0.450647, 0.493725, 0.555226, 0.738986, 1.26523" \
           );
         }
         fall_transition (clock_delay_template) {
           values ( \
-            "0.036276, 0.091376, 0.143373, 0.381503, 1.11792", \
-            "0.027806, 0.06901, 0.131981, 0.379171, 1.11783", \
-            "0.02627, 0.059889, 0.12363, 0.376506, 1.11725", \
-            "0.028752, 0.0627, 0.12552, 0.376996, 1.11775", \
-            "0.031971, 0.067478, 0.129377, 0.378199, 1.11722" \
+            "0.036258, 0.091372, 0.143416, 0.381322, 1.11808", \
+            "0.027805, 0.069011, 0.13201, 0.37914, 1.11789", \
+            "0.026279, 0.059908, 0.123634, 0.376353, 1.11709", \
+            "0.028691, 0.062695, 0.125583, 0.376903, 1.11767", \
+            "0.032027, 0.067483, 0.129381, 0.378159, 1.11799" \
           );
         }
       }
@@ -413,20 +413,20 @@ library (rasinel_fast_1p32V_m40C) {
         timing_type : preset;
         cell_rise (delay_template) {
           values ( \
-            "0.0808133, 0.114053, 0.165343, 0.328473, 0.792073", \
-            "0.105627, 0.138877, 0.190177, 0.353337, 0.816877", \
+            "0.0808133, 0.114053, 0.165343, 0.328483, 0.791943", \
+            "0.105637, 0.138877, 0.190177, 0.353317, 0.816867", \
             "0.138483, 0.172013, 0.223333, 0.386513, 0.850183", \
-            "0.166777, 0.201977, 0.253647, 0.416817, 0.879987", \
-            "0.164267, 0.204517, 0.257497, 0.420767, 0.884277" \
+            "0.166777, 0.201977, 0.253647, 0.416787, 0.880007", \
+            "0.164267, 0.204507, 0.257497, 0.420737, 0.884267" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.02099, 0.05195, 0.11411, 0.34683, 1.02457", \
-            "0.02106, 0.05201, 0.1141, 0.34683, 1.02456", \
-            "0.02181, 0.05235, 0.11408, 0.34671, 1.02468", \
-            "0.02465, 0.05407, 0.11452, 0.34678, 1.02418", \
-            "0.03129, 0.0595, 0.11618, 0.34681, 1.0245" \
+            "0.02099, 0.05197, 0.11411, 0.34683, 1.02461", \
+            "0.02106, 0.05201, 0.1141, 0.34683, 1.02459", \
+            "0.02181, 0.05235, 0.11408, 0.34669, 1.02474", \
+            "0.02465, 0.05407, 0.11448, 0.34675, 1.02441", \
+            "0.03131, 0.05951, 0.11619, 0.34689, 1.02451" \
           );
         }
       }
@@ -434,20 +434,20 @@ library (rasinel_fast_1p32V_m40C) {
         related_pin : "CLK";
         rise_power (clock_energy_template) {
           values ( \
-            "0.0167239, 0.0164126, 0.0164728, 0.0165542, 0.0167242", \
-            "0.0164854, 0.0165297, 0.0166293, 0.0167463, 0.0169156", \
-            "0.019304, 0.019218, 0.0192917, 0.0194058, 0.0195402", \
-            "0.0248739, 0.0245297, 0.0244962, 0.0245081, 0.0246709", \
-            "0.033201, 0.032328, 0.0320539, 0.031925, 0.0320091" \
+            "0.0167432, 0.016439, 0.0164964, 0.0165796, 0.0167081", \
+            "0.0165093, 0.0165001, 0.016656, 0.016769, 0.0168927", \
+            "0.0193227, 0.0192216, 0.0193107, 0.0194216, 0.0195582", \
+            "0.0248943, 0.0245504, 0.0245098, 0.0245268, 0.0246879", \
+            "0.0332213, 0.0323463, 0.0320774, 0.0319501, 0.0320139" \
           );
         }
         fall_power (clock_energy_template) {
           values ( \
-            "0.0205316, 0.0204307, 0.0205309, 0.0205694, 0.0207696", \
-            "0.0209512, 0.0210782, 0.0212267, 0.0212331, 0.0212254", \
-            "0.0232368, 0.0233615, 0.0234853, 0.0234884, 0.0234485", \
-            "0.0261507, 0.0262056, 0.0263125, 0.0263515, 0.0262558", \
-            "0.0306548, 0.030649, 0.0307148, 0.0307175, 0.0305369" \
+            "0.0205111, 0.0204109, 0.0205135, 0.0205497, 0.0204796", \
+            "0.0209307, 0.0210584, 0.0212071, 0.0212125, 0.0211702", \
+            "0.0232133, 0.0233377, 0.023461, 0.0234772, 0.023418", \
+            "0.0261274, 0.0261819, 0.0262906, 0.0263276, 0.0262019", \
+            "0.0306331, 0.030625, 0.0306946, 0.0306963, 0.0304985" \
           );
         }
       }
@@ -455,11 +455,11 @@ library (rasinel_fast_1p32V_m40C) {
         related_pin : "RESET_B";
         rise_power (energy_template) {
           values ( \
-            "0.0132242, 0.0134159, 0.0135753, 0.0136691, 0.0137622", \
-            "0.0130364, 0.013233, 0.0133917, 0.0134878, 0.0135853", \
-            "0.0135619, 0.0137297, 0.0138908, 0.0139918, 0.0141382", \
-            "0.0156292, 0.0157385, 0.015888, 0.0160022, 0.0161311", \
-            "0.021168, 0.0211714, 0.0212751, 0.0213958, 0.0214915" \
+            "0.0132237, 0.0134455, 0.0136001, 0.0136918, 0.0137836", \
+            "0.0130647, 0.0132597, 0.0134198, 0.0135161, 0.0136082", \
+            "0.0135909, 0.0137581, 0.0139189, 0.0140213, 0.0141422", \
+            "0.0156571, 0.0157666, 0.015915, 0.0160294, 0.0161396", \
+            "0.0211947, 0.0211959, 0.021305, 0.0214262, 0.0215189" \
           );
         }
         fall_power (scalar) {

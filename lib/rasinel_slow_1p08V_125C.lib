@@ -130,9 +130,9 @@ library (rasinel_slow_1p08V_125C) {
       direction : input;
       clock : true;
       max_transition : 1.5;
-      capacitance : 0.00439069;
-      rise_capacitance : 0.00433785;
-      fall_capacitance : 0.00444353;
+      capacitance : 0.00438138;
+      rise_capacitance : 0.00433833;
+      fall_capacitance : 0.00442442;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -150,12 +150,12 @@ library (rasinel_slow_1p08V_125C) {
       internal_power () {
         rise_power (clock_input_energy_template) {
           values ( \
-            "0.00574401, 0.00584939, 0.00574016, 0.00567462, 0.00583626" \
+            "0.00574887, 0.00585008, 0.0057392, 0.00567297, 0.00583505" \
           );
         }
         fall_power (clock_input_energy_template) {
           values ( \
-            "0.0105623, 0.0101674, 0.0100061, 0.0100744, 0.0103472" \
+            "0.0105406, 0.0101682, 0.010007, 0.0100751, 0.0103478" \
           );
         }
       }
@@ -163,24 +163,24 @@ library (rasinel_slow_1p08V_125C) {
     pin (D) {
       direction : input;
       max_transition : 2.5;
-      capacitance : 0.00350672;
-      rise_capacitance : 0.00342366;
-      fall_capacitance : 0.00358978;
+      capacitance : 0.00350677;
+      rise_capacitance : 0.0034237;
+      fall_capacitance : 0.00358983;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
             "-0.065, -0.196, -0.531", \
-            "0.146, 0.006, -0.328", \
-            "1.612, 1.296, 0.812" \
+            "0.147, 0.006, -0.328", \
+            "1.615, 1.294, 0.818" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.023, -0.108, -0.43", \
-            "0.2, 0.075, -0.27", \
-            "0.577, 0.403, 0.055" \
+            "0.023, -0.109, -0.433", \
+            "0.199, 0.075, -0.269", \
+            "0.576, 0.403, 0.054" \
           );
         }
       }
@@ -189,25 +189,25 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.271, 0.401, 0.821", \
-            "0.248, 0.343, 0.75", \
-            "0.857, 0.591, 0.796" \
+            "0.271, 0.401, 0.824", \
+            "0.248, 0.342, 0.75", \
+            "0.852, 0.587, 0.796" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.31, 0.431, 0.79", \
+            "0.31, 0.432, 0.791", \
             "0.532, 0.623, 0.944", \
-            "1.981, 1.906, 2.037" \
+            "1.978, 1.906, 2.036" \
           );
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.00264015");
+          values ("0.00266667");
         }
         fall_power (scalar) {
-          values ("0.00392423");
+          values ("0.00389842");
         }
       }
     }
@@ -215,16 +215,16 @@ library (rasinel_slow_1p08V_125C) {
       direction : input;
       max_transition : 2.5;
       capacitance : 0.00231712;
-      rise_capacitance : 0.00232262;
-      fall_capacitance : 0.00231161;
+      rise_capacitance : 0.00232263;
+      fall_capacitance : 0.00231162;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.119, -0.27, -0.647", \
-            "0.063, -0.088, -0.474", \
-            "0.476, 0.305, -0.097" \
+            "-0.119, -0.269, -0.646", \
+            "0.063, -0.088, -0.473", \
+            "0.475, 0.304, -0.097" \
           );
         }
       }
@@ -233,9 +233,9 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : removal_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.22, 0.395, 0.827", \
+            "0.219, 0.395, 0.825", \
             "0.035, 0.211, 0.645", \
-            "-0.331, -0.162, 0.272" \
+            "-0.331, -0.161, 0.271" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (rasinel_slow_1p08V_125C) {
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.00174477");
+          values ("0.00174551");
         }
         fall_power (scalar) {
-          values ("0.00345367");
+          values ("0.00345285");
         }
       }
     }
@@ -267,38 +267,38 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : rising_edge;
         cell_rise (clock_delay_template) {
           values ( \
-            "0.528864, 0.572385, 0.659484, 0.962174, 1.82548", \
-            "0.553579, 0.597096, 0.684288, 0.987096, 1.85055", \
-            "0.61768, 0.661649, 0.749392, 1.05281, 1.91676", \
-            "0.755997, 0.800112, 0.888134, 1.19173, 2.05561", \
-            "0.955764, 0.999682, 1.08757, 1.39111, 2.25445" \
+            "0.528868, 0.572353, 0.659521, 0.962139, 1.82559", \
+            "0.553575, 0.597078, 0.684287, 0.987044, 1.85073", \
+            "0.617677, 0.661645, 0.749392, 1.0528, 1.91677", \
+            "0.75601, 0.800125, 0.888134, 1.19171, 2.05562", \
+            "0.955754, 0.999684, 1.08754, 1.3911, 2.25451" \
           );
         }
         rise_transition (clock_delay_template) {
           values ( \
-            "0.042906, 0.086111, 0.204629, 0.635674, 1.87233", \
-            "0.041265, 0.085354, 0.204081, 0.635541, 1.87218", \
-            "0.03616, 0.083147, 0.203302, 0.635194, 1.87565", \
-            "0.035287, 0.082785, 0.203489, 0.634982, 1.87606", \
-            "0.035992, 0.08307, 0.203231, 0.634841, 1.87566" \
+            "0.042906, 0.086182, 0.204619, 0.635651, 1.87227", \
+            "0.041266, 0.085366, 0.204237, 0.635662, 1.87306", \
+            "0.036161, 0.083309, 0.203357, 0.635211, 1.87573", \
+            "0.035296, 0.082768, 0.203525, 0.635163, 1.87612", \
+            "0.03599, 0.083043, 0.203261, 0.634718, 1.87539" \
           );
         }
         cell_fall (clock_delay_template) {
           values ( \
-            "0.45995, 0.52212, 0.60949, 0.86898, 1.60208", \
-            "0.48376, 0.54462, 0.63146, 0.8909, 1.62367", \
-            "0.55807, 0.61331, 0.69788, 0.95757, 1.69119", \
-            "0.73529, 0.78795, 0.8715, 1.13105, 1.86496", \
-            "0.99964, 1.05405, 1.13837, 1.39784, 2.13158" \
+            "0.45991, 0.52209, 0.60948, 0.86888, 1.60195", \
+            "0.48376, 0.54462, 0.63146, 0.89094, 1.6242", \
+            "0.55808, 0.6133, 0.69787, 0.95755, 1.6912", \
+            "0.73529, 0.78795, 0.87149, 1.13103, 1.86492", \
+            "0.99963, 1.05402, 1.13838, 1.39781, 2.13157" \
           );
         }
         fall_transition (clock_delay_template) {
           values ( \
-            "0.06371, 0.10243, 0.18266, 0.51145, 1.49745", \
-            "0.0603, 0.09959, 0.18128, 0.51111, 1.49777", \
-            "0.04905, 0.08982, 0.17624, 0.51074, 1.4964", \
-            "0.0463, 0.08695, 0.17448, 0.5103, 1.49741", \
-            "0.05085, 0.09108, 0.17683, 0.51037, 1.49724" \
+            "0.06369, 0.10238, 0.18265, 0.51149, 1.49764", \
+            "0.06031, 0.09949, 0.18123, 0.51098, 1.49636", \
+            "0.04909, 0.08977, 0.17622, 0.51065, 1.49672", \
+            "0.0463, 0.08694, 0.17447, 0.51022, 1.49748", \
+            "0.05084, 0.09108, 0.17683, 0.51036, 1.49711" \
           );
         }
       }
@@ -308,20 +308,20 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : clear;
         cell_fall (delay_template) {
           values ( \
-            "0.356123, 0.406893, 0.489403, 0.748683, 1.48206", \
-            "0.391957, 0.442717, 0.525207, 0.784657, 1.51841", \
-            "0.473963, 0.524713, 0.607203, 0.866643, 1.60044", \
-            "0.583337, 0.634127, 0.716737, 0.976257, 1.70993", \
-            "0.697927, 0.748597, 0.831177, 1.09071, 1.8243" \
+            "0.356123, 0.406903, 0.489403, 0.748853, 1.48274", \
+            "0.391937, 0.442707, 0.525217, 0.784607, 1.51843", \
+            "0.473953, 0.524703, 0.607203, 0.866643, 1.6003", \
+            "0.583357, 0.634117, 0.716727, 0.976167, 1.71006", \
+            "0.697927, 0.748597, 0.831167, 1.09071, 1.82431" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.04254, 0.08266, 0.1715, 0.50967, 1.49792", \
-            "0.04254, 0.08267, 0.17154, 0.50998, 1.49757", \
-            "0.0426, 0.08267, 0.17151, 0.50997, 1.49666", \
-            "0.04272, 0.08278, 0.17174, 0.51008, 1.49746", \
-            "0.04293, 0.0829, 0.17172, 0.51013, 1.49635" \
+            "0.04251, 0.08268, 0.17149, 0.50965, 1.49694", \
+            "0.04254, 0.0826, 0.17149, 0.50997, 1.49754", \
+            "0.04253, 0.08263, 0.17147, 0.50999, 1.49722", \
+            "0.04266, 0.08276, 0.17177, 0.51005, 1.49765", \
+            "0.04295, 0.0829, 0.17179, 0.51012, 1.49608" \
           );
         }
       }
@@ -329,20 +329,20 @@ library (rasinel_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (clock_energy_template) {
           values ( \
-            "0.0134744, 0.0136566, 0.0137288, 0.01361, 0.00403969", \
-            "0.013535, 0.0136934, 0.0137911, 0.0136865, 0.00442088", \
-            "0.0141119, 0.0142779, 0.0143627, 0.0143023, 0.00611322", \
-            "0.0150442, 0.0151981, 0.0152866, 0.0152706, 0.00860204", \
-            "0.0161257, 0.0162627, 0.0163597, 0.0163581, 0.0117216" \
+            "0.0134674, 0.0136075, 0.0137176, 0.0136014, 0.00403628", \
+            "0.013522, 0.0136737, 0.0137766, 0.013665, 0.00440691", \
+            "0.0140975, 0.0142625, 0.0143479, 0.0142875, 0.00610068", \
+            "0.0150297, 0.0151834, 0.015272, 0.0152543, 0.00858917", \
+            "0.0161105, 0.0162478, 0.0163443, 0.0163459, 0.011709" \
           );
         }
         fall_power (clock_energy_template) {
           values ( \
-            "0.0102494, 0.0104126, 0.0105416, 0.00984552, -0.023479", \
-            "0.0102496, 0.0104235, 0.0105605, 0.00994827, -0.0225848", \
-            "0.0106416, 0.0108137, 0.0109488, 0.0105908, -0.0192535", \
-            "0.0119613, 0.0121005, 0.0122201, 0.0120842, -0.0149792", \
-            "0.0140617, 0.0141513, 0.0142506, 0.0142868, -0.00879288" \
+            "0.0102583, 0.0105897, 0.0105636, 0.00985865, -0.0234582", \
+            "0.0102657, 0.0104671, 0.010569, 0.00995908, -0.0225688", \
+            "0.0106559, 0.0108276, 0.0109626, 0.0106012, -0.0192364", \
+            "0.0119752, 0.0121145, 0.0122344, 0.0120974, -0.0149702", \
+            "0.014075, 0.0141649, 0.0142646, 0.0143004, -0.00877621" \
           );
         }
       }
@@ -353,11 +353,11 @@ library (rasinel_slow_1p08V_125C) {
         }
         fall_power (energy_template) {
           values ( \
-            "0.00862896, 0.00880206, 0.00890996, 0.00839736, -0.0200173", \
-            "0.00846606, 0.00864456, 0.00875107, 0.00838722, -0.0199057", \
-            "0.00841052, 0.00858425, 0.00869364, 0.00846328, -0.0181996", \
-            "0.00851148, 0.00867322, 0.00878431, 0.00880534, -0.0114525", \
-            "0.00899065, 0.00913481, 0.00924426, 0.0093497, 0.000825136" \
+            "0.00864067, 0.00881432, 0.00892203, 0.00840444, -0.0200051", \
+            "0.00848047, 0.00865868, 0.00876515, 0.00840404, -0.0198653", \
+            "0.00842499, 0.00859911, 0.0087081, 0.00847023, -0.0181774", \
+            "0.0085263, 0.00868813, 0.008799, 0.00881737, -0.0114465", \
+            "0.00900527, 0.00914865, 0.00925928, 0.00936156, 0.000854393" \
           );
         }
       }
@@ -372,38 +372,38 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : rising_edge;
         cell_rise (clock_delay_template) {
           values ( \
-            "0.25418, 0.35691, 0.55459, 0.97218, 2.11476", \
-            "0.28493, 0.38498, 0.57337, 0.99029, 2.13374", \
-            "0.37889, 0.47335, 0.62622, 1.04024, 2.18382", \
-            "0.55233, 0.65229, 0.79416, 1.2063, 2.34977", \
-            "0.79885, 0.90971, 1.06683, 1.48153, 2.62473" \
+            "0.25417, 0.3569, 0.55458, 0.97205, 2.1149", \
+            "0.28493, 0.38498, 0.57337, 0.99034, 2.1331", \
+            "0.37889, 0.47335, 0.62622, 1.04025, 2.18368", \
+            "0.55232, 0.65229, 0.79415, 1.20631, 2.34983", \
+            "0.79874, 0.90968, 1.06683, 1.4815, 2.62474" \
           );
         }
         rise_transition (clock_delay_template) {
           values ( \
-            "0.07212, 0.18763, 0.36319, 0.84947, 2.47523", \
-            "0.07218, 0.17809, 0.35311, 0.84911, 2.47517", \
-            "0.07308, 0.14925, 0.31365, 0.84697, 2.47525", \
-            "0.08432, 0.14866, 0.301, 0.84578, 2.47481", \
-            "0.1009, 0.16686, 0.31997, 0.84748, 2.47514" \
+            "0.07197, 0.1876, 0.3632, 0.84955, 2.47528", \
+            "0.07222, 0.17807, 0.35311, 0.84909, 2.47502", \
+            "0.07309, 0.14926, 0.31366, 0.84696, 2.47527", \
+            "0.08432, 0.14865, 0.30101, 0.84577, 2.47488", \
+            "0.1008, 0.16685, 0.32, 0.84748, 2.47525" \
           );
         }
         cell_fall (clock_delay_template) {
           values ( \
-            "0.425799, 0.546092, 0.709451, 1.18099, 2.53151", \
-            "0.454187, 0.568971, 0.729148, 1.19974, 2.55041", \
-            "0.531653, 0.628757, 0.776509, 1.24223, 2.59299", \
-            "0.673601, 0.767704, 0.911948, 1.37545, 2.7265", \
-            "0.871923, 0.968684, 1.11413, 1.57856, 2.92991" \
+            "0.425785, 0.54607, 0.709457, 1.18094, 2.53147", \
+            "0.454197, 0.568961, 0.729162, 1.19972, 2.55033", \
+            "0.531655, 0.628749, 0.776504, 1.24221, 2.59301", \
+            "0.673606, 0.767713, 0.911948, 1.37545, 2.72653", \
+            "0.871912, 0.968674, 1.11411, 1.57855, 2.92991" \
           );
         }
         fall_transition (clock_delay_template) {
           values ( \
-            "0.074352, 0.183995, 0.33032, 0.942943, 2.77737", \
-            "0.071583, 0.176326, 0.325523, 0.941923, 2.7776", \
-            "0.062005, 0.150834, 0.307663, 0.936458, 2.77677", \
-            "0.062517, 0.145591, 0.302076, 0.933568, 2.77694", \
-            "0.065958, 0.148809, 0.303959, 0.935212, 2.77823" \
+            "0.074356, 0.18396, 0.330268, 0.942933, 2.77756", \
+            "0.071571, 0.176315, 0.325609, 0.941781, 2.77791", \
+            "0.062038, 0.150797, 0.307658, 0.936447, 2.7766", \
+            "0.06255, 0.145589, 0.301948, 0.933434, 2.77706", \
+            "0.065955, 0.148871, 0.303951, 0.935172, 2.77811" \
           );
         }
       }
@@ -413,20 +413,20 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : preset;
         cell_rise (delay_template) {
           values ( \
-            "0.196673, 0.276363, 0.400783, 0.802513, 1.94463", \
-            "0.232447, 0.312187, 0.436617, 0.838527, 1.98005", \
-            "0.314413, 0.394303, 0.518823, 0.920763, 2.0634", \
-            "0.423527, 0.504447, 0.629027, 1.03084, 2.17417", \
-            "0.534467, 0.619727, 0.744957, 1.14689, 2.28934" \
+            "0.196673, 0.276373, 0.400783, 0.802693, 1.94451", \
+            "0.232447, 0.312187, 0.436617, 0.838477, 1.97999", \
+            "0.314413, 0.394303, 0.518823, 0.920753, 2.06342", \
+            "0.423527, 0.504437, 0.629017, 1.03083, 2.17335", \
+            "0.534467, 0.619727, 0.744947, 1.14689, 2.28922" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.05139, 0.12381, 0.27426, 0.83701, 2.47197", \
-            "0.05141, 0.12386, 0.27428, 0.83701, 2.4718", \
-            "0.05172, 0.12407, 0.2743, 0.83703, 2.47221", \
-            "0.05372, 0.12515, 0.27406, 0.8369, 2.47219", \
-            "0.06055, 0.12893, 0.27478, 0.83675, 2.47124" \
+            "0.05139, 0.12384, 0.27426, 0.837, 2.47201", \
+            "0.0514, 0.12386, 0.27427, 0.83693, 2.47184", \
+            "0.05175, 0.12411, 0.27429, 0.83699, 2.47219", \
+            "0.05373, 0.12512, 0.2741, 0.8368, 2.4719", \
+            "0.06054, 0.12893, 0.27485, 0.83677, 2.47158" \
           );
         }
       }
@@ -434,20 +434,20 @@ library (rasinel_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (clock_energy_template) {
           values ( \
-            "0.0102494, 0.0104126, 0.0105416, 0.00984552, -0.023479", \
-            "0.0102496, 0.0104235, 0.0105605, 0.00994827, -0.0225848", \
-            "0.0106416, 0.0108137, 0.0109488, 0.0105908, -0.0192535", \
-            "0.0119613, 0.0121005, 0.0122201, 0.0120842, -0.0149792", \
-            "0.0140617, 0.0141513, 0.0142506, 0.0142868, -0.00879288" \
+            "0.0102583, 0.0105897, 0.0105636, 0.00985865, -0.0234582", \
+            "0.0102657, 0.0104671, 0.010569, 0.00995908, -0.0225688", \
+            "0.0106559, 0.0108276, 0.0109626, 0.0106012, -0.0192364", \
+            "0.0119752, 0.0121145, 0.0122344, 0.0120974, -0.0149702", \
+            "0.014075, 0.0141649, 0.0142646, 0.0143004, -0.00877621" \
           );
         }
         fall_power (clock_energy_template) {
           values ( \
-            "0.0134744, 0.0136566, 0.0137288, 0.01361, 0.00403969", \
-            "0.013535, 0.0136934, 0.0137911, 0.0136865, 0.00442088", \
-            "0.0141119, 0.0142779, 0.0143627, 0.0143023, 0.00611322", \
-            "0.0150442, 0.0151981, 0.0152866, 0.0152706, 0.00860204", \
-            "0.0161257, 0.0162627, 0.0163597, 0.0163581, 0.0117216" \
+            "0.0134674, 0.0136075, 0.0137176, 0.0136014, 0.00403628", \
+            "0.013522, 0.0136737, 0.0137766, 0.013665, 0.00440691", \
+            "0.0140975, 0.0142625, 0.0143479, 0.0142875, 0.00610068", \
+            "0.0150297, 0.0151834, 0.015272, 0.0152543, 0.00858917", \
+            "0.0161105, 0.0162478, 0.0163443, 0.0163459, 0.011709" \
           );
         }
       }
@@ -455,11 +455,11 @@ library (rasinel_slow_1p08V_125C) {
         related_pin : "RESET_B";
         rise_power (energy_template) {
           values ( \
-            "0.00862896, 0.00880206, 0.00890996, 0.00839736, -0.0200173", \
-            "0.00846606, 0.00864456, 0.00875107, 0.00838722, -0.0199057", \
-            "0.00841052, 0.00858425, 0.00869364, 0.00846328, -0.0181996", \
-            "0.00851148, 0.00867322, 0.00878431, 0.00880534, -0.0114525", \
-            "0.00899065, 0.00913481, 0.00924426, 0.0093497, 0.000825136" \
+            "0.00864067, 0.00881432, 0.00892203, 0.00840444, -0.0200051", \
+            "0.00848047, 0.00865868, 0.00876515, 0.00840404, -0.0198653", \
+            "0.00842499, 0.00859911, 0.0087081, 0.00847023, -0.0181774", \
+            "0.0085263, 0.00868813, 0.008799, 0.00881737, -0.0114465", \
+            "0.00900527, 0.00914865, 0.00925928, 0.00936156, 0.000854393" \
           );
         }
         fall_power (scalar) {

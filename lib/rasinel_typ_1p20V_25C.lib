@@ -94,7 +94,7 @@ library (rasinel_typ_1p20V_25C) {
       when : "!CLK&D&RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 365.356;
+      value : 365.355;
       when : "!CLK&D&RESET_B&Q&!Q_N";
     }
     leakage_power () {
@@ -130,9 +130,9 @@ library (rasinel_typ_1p20V_25C) {
       direction : input;
       clock : true;
       max_transition : 1.5;
-      capacitance : 0.00451197;
-      rise_capacitance : 0.00450811;
-      fall_capacitance : 0.00451584;
+      capacitance : 0.0045715;
+      rise_capacitance : 0.00462699;
+      fall_capacitance : 0.00451602;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -150,12 +150,12 @@ library (rasinel_typ_1p20V_25C) {
       internal_power () {
         rise_power (clock_input_energy_template) {
           values ( \
-            "0.00703464, 0.00706519, 0.00694669, 0.00717515, 0.00782065" \
+            "0.0070064, 0.0070627, 0.00694569, 0.00717283, 0.00781969" \
           );
         }
         fall_power (clock_input_energy_template) {
           values ( \
-            "0.0132365, 0.012704, 0.0126822, 0.0131498, 0.014151" \
+            "0.0132277, 0.0127082, 0.0126844, 0.013152, 0.014152" \
           );
         }
       }
@@ -163,24 +163,24 @@ library (rasinel_typ_1p20V_25C) {
     pin (D) {
       direction : input;
       max_transition : 2.5;
-      capacitance : 0.00358396;
-      rise_capacitance : 0.00352204;
-      fall_capacitance : 0.00364587;
+      capacitance : 0.0035565;
+      rise_capacitance : 0.00346698;
+      fall_capacitance : 0.00364602;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.04, -0.153, -0.402", \
-            "0.205, 0.048, -0.19", \
-            "1.616, 1.205, 0.887" \
+            "-0.04, -0.154, -0.402", \
+            "0.204, 0.048, -0.19", \
+            "1.617, 1.207, 0.882" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.014, -0.101, -0.306", \
-            "0.155, 0.041, -0.198", \
-            "0.41, 0.266, 0.036" \
+            "0.014, -0.101, -0.304", \
+            "0.154, 0.041, -0.198", \
+            "0.409, 0.267, 0.032" \
           );
         }
       }
@@ -190,24 +190,24 @@ library (rasinel_typ_1p20V_25C) {
         rise_constraint (constraint_template) {
           values ( \
             "0.16, 0.279, 0.626", \
-            "0.192, 0.248, 0.592", \
-            "0.752, 0.411, 0.715" \
+            "0.191, 0.248, 0.592", \
+            "0.768, 0.41, 0.717" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.19, 0.298, 0.574", \
-            "0.442, 0.499, 0.745", \
-            "1.89, 1.657, 1.794" \
+            "0.19, 0.298, 0.573", \
+            "0.442, 0.498, 0.745", \
+            "1.888, 1.659, 1.796" \
           );
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.00327187");
+          values ("0.00333877");
         }
         fall_power (scalar) {
-          values ("0.00484518");
+          values ("0.00481459");
         }
       }
     }
@@ -216,15 +216,15 @@ library (rasinel_typ_1p20V_25C) {
       max_transition : 2.5;
       capacitance : 0.00238693;
       rise_capacitance : 0.00239054;
-      fall_capacitance : 0.00238331;
+      fall_capacitance : 0.00238332;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (constraint_template) {
           values ( \
             "-0.07, -0.201, -0.484", \
-            "0.066, -0.066, -0.349", \
-            "0.366, 0.213, -0.086" \
+            "0.067, -0.066, -0.349", \
+            "0.367, 0.213, -0.086" \
           );
         }
       }
@@ -233,9 +233,9 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : removal_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.131, 0.29, 0.605", \
+            "0.131, 0.291, 0.605", \
             "-0.012, 0.151, 0.465", \
-            "-0.265, -0.107, 0.204" \
+            "-0.266, -0.107, 0.203" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (rasinel_typ_1p20V_25C) {
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.00211765");
+          values ("0.00211772");
         }
         fall_power (scalar) {
-          values ("0.00432113");
+          values ("0.00432039");
         }
       }
     }
@@ -267,38 +267,38 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : rising_edge;
         cell_rise (clock_delay_template) {
           values ( \
-            "0.326924, 0.354524, 0.410196, 0.603316, 1.15458", \
-            "0.344267, 0.372025, 0.427809, 0.621162, 1.17203", \
-            "0.40704, 0.435275, 0.491441, 0.68514, 1.23626", \
-            "0.519394, 0.547515, 0.603645, 0.797344, 1.34853", \
-            "0.676022, 0.704025, 0.759987, 0.953636, 1.50483" \
+            "0.326919, 0.354503, 0.410271, 0.603312, 1.15423", \
+            "0.344269, 0.372008, 0.427806, 0.621149, 1.1725", \
+            "0.407038, 0.435273, 0.491431, 0.685148, 1.23631", \
+            "0.519394, 0.547512, 0.603629, 0.797332, 1.34849", \
+            "0.676029, 0.704016, 0.75998, 0.953634, 1.50466" \
           );
         }
         rise_transition (clock_delay_template) {
           values ( \
-            "0.027345, 0.055488, 0.131888, 0.410875, 1.21381", \
-            "0.024948, 0.054196, 0.131708, 0.410589, 1.21274", \
-            "0.022536, 0.053331, 0.130981, 0.410606, 1.21367", \
-            "0.02283, 0.053322, 0.131009, 0.410597, 1.2138", \
-            "0.023578, 0.053595, 0.131487, 0.410589, 1.21392" \
+            "0.027346, 0.055553, 0.132125, 0.410841, 1.21142", \
+            "0.024955, 0.054205, 0.131704, 0.410061, 1.21412", \
+            "0.022513, 0.053316, 0.131059, 0.410605, 1.21383", \
+            "0.022829, 0.053398, 0.131009, 0.410571, 1.21372", \
+            "0.023586, 0.053596, 0.131445, 0.410613, 1.21352" \
           );
         }
         cell_fall (clock_delay_template) {
           values ( \
-            "0.27872, 0.31682, 0.37073, 0.52687, 0.96508", \
-            "0.29641, 0.33269, 0.38568, 0.54183, 0.98027", \
-            "0.3775, 0.41028, 0.46164, 0.61766, 1.05645", \
-            "0.52996, 0.56243, 0.61379, 0.76967, 1.20827", \
-            "0.75551, 0.79118, 0.84435, 1.00015, 1.43806" \
+            "0.27867, 0.31681, 0.37073, 0.52692, 0.96518", \
+            "0.29644, 0.33269, 0.38567, 0.54181, 0.98034", \
+            "0.3775, 0.41027, 0.46163, 0.61765, 1.05646", \
+            "0.52996, 0.56243, 0.61379, 0.76973, 1.2082", \
+            "0.75551, 0.79121, 0.84432, 1.00018, 1.43817" \
           );
         }
         fall_transition (clock_delay_template) {
           values ( \
-            "0.03868, 0.06299, 0.11187, 0.30918, 0.90302", \
-            "0.03393, 0.05887, 0.10974, 0.30894, 0.90357", \
-            "0.02842, 0.05366, 0.1067, 0.30836, 0.90329", \
-            "0.02958, 0.05464, 0.10711, 0.30809, 0.90358", \
-            "0.04029, 0.06392, 0.11237, 0.30924, 0.90236" \
+            "0.03862, 0.06297, 0.1118, 0.30887, 0.90261", \
+            "0.03393, 0.05889, 0.10972, 0.30874, 0.90341", \
+            "0.02843, 0.05363, 0.10668, 0.30834, 0.90324", \
+            "0.0296, 0.05464, 0.1071, 0.30842, 0.90354", \
+            "0.04029, 0.06396, 0.11229, 0.30901, 0.90257" \
           );
         }
       }
@@ -308,20 +308,20 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : clear;
         cell_fall (delay_template) {
           values ( \
-            "0.220593, 0.252363, 0.302983, 0.458683, 0.897223", \
-            "0.252557, 0.284327, 0.334947, 0.490637, 0.929197", \
-            "0.309143, 0.340913, 0.391503, 0.547153, 0.985803", \
-            "0.373997, 0.405737, 0.456367, 0.612197, 1.05096", \
-            "0.428487, 0.460067, 0.510657, 0.666427, 1.10541" \
+            "0.220583, 0.252363, 0.302983, 0.458683, 0.897273", \
+            "0.252547, 0.284307, 0.334937, 0.490667, 0.929357", \
+            "0.309153, 0.340903, 0.391493, 0.547243, 0.985783", \
+            "0.373997, 0.405737, 0.456367, 0.612197, 1.05094", \
+            "0.428477, 0.460067, 0.510637, 0.666427, 1.10526" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.02631, 0.05111, 0.10471, 0.30779, 0.90353", \
-            "0.02632, 0.05111, 0.10472, 0.30764, 0.90356", \
-            "0.02627, 0.0511, 0.10478, 0.30768, 0.90335", \
-            "0.02643, 0.05121, 0.10482, 0.30791, 0.90352", \
-            "0.02672, 0.0514, 0.10492, 0.30781, 0.90248" \
+            "0.02628, 0.05112, 0.10469, 0.30768, 0.90358", \
+            "0.02631, 0.05111, 0.1048, 0.30764, 0.90359", \
+            "0.02628, 0.05111, 0.10475, 0.30789, 0.90339", \
+            "0.02642, 0.05122, 0.10483, 0.30792, 0.90373", \
+            "0.02677, 0.05141, 0.10487, 0.30797, 0.90319" \
           );
         }
       }
@@ -329,20 +329,20 @@ library (rasinel_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (clock_energy_template) {
           values ( \
-            "0.0165831, 0.0167509, 0.0169018, 0.0169433, 0.0164551", \
-            "0.0168743, 0.0170584, 0.0171956, 0.0172022, 0.0167765", \
-            "0.0180885, 0.01828, 0.0184003, 0.0184218, 0.0180647", \
-            "0.0194826, 0.0196435, 0.0197606, 0.0197746, 0.0195441", \
-            "0.0215959, 0.0217268, 0.0218396, 0.0219055, 0.0217266" \
+            "0.0165839, 0.0167512, 0.0169046, 0.0171222, 0.0164536", \
+            "0.0168574, 0.0170414, 0.017179, 0.0172355, 0.016769", \
+            "0.0180703, 0.018261, 0.018381, 0.0184158, 0.0180489", \
+            "0.0194644, 0.0196253, 0.0197418, 0.0197618, 0.019524", \
+            "0.0215773, 0.0217073, 0.0218204, 0.0218952, 0.0217024" \
           );
         }
         fall_power (clock_energy_template) {
           values ( \
-            "0.0125967, 0.0127431, 0.0129121, 0.0132478, 0.00973564", \
-            "0.0126717, 0.0128593, 0.0130275, 0.0131559, 0.0100592", \
-            "0.0138269, 0.0139885, 0.0141417, 0.0142752, 0.0116878", \
-            "0.0164229, 0.0164933, 0.0166074, 0.0167304, 0.0147337", \
-            "0.0204107, 0.0203412, 0.0204021, 0.0204757, 0.019215" \
+            "0.0126131, 0.0127877, 0.0129493, 0.013063, 0.00975719", \
+            "0.0126911, 0.0128777, 0.0130868, 0.0131674, 0.0100808", \
+            "0.013844, 0.0140063, 0.0141585, 0.0142924, 0.0117024", \
+            "0.0164404, 0.016511, 0.0166252, 0.016748, 0.0147522", \
+            "0.0204276, 0.0203581, 0.0204185, 0.0204911, 0.0192445" \
           );
         }
       }
@@ -353,11 +353,11 @@ library (rasinel_typ_1p20V_25C) {
         }
         fall_power (energy_template) {
           values ( \
-            "0.0107667, 0.0109753, 0.0111117, 0.0112007, 0.00834788", \
-            "0.0105521, 0.0107689, 0.0109037, 0.0109931, 0.00823375", \
-            "0.0105822, 0.0107868, 0.0109251, 0.0110149, 0.00873879", \
-            "0.0110526, 0.0112354, 0.0113756, 0.0114564, 0.0102977", \
-            "0.0125838, 0.0127248, 0.0128572, 0.0129465, 0.012922" \
+            "0.0107802, 0.0109954, 0.0111277, 0.0112157, 0.00836364", \
+            "0.0105694, 0.010786, 0.0109196, 0.0110106, 0.00825256", \
+            "0.0106, 0.0108043, 0.0109433, 0.0110317, 0.00876112", \
+            "0.0110704, 0.0112545, 0.0113938, 0.0114743, 0.0103126", \
+            "0.0126018, 0.012744, 0.0128753, 0.0129659, 0.0129518" \
           );
         }
       }
@@ -372,38 +372,38 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : rising_edge;
         cell_rise (clock_delay_template) {
           values ( \
-            "0.15322, 0.21731, 0.34028, 0.60656, 1.33732", \
-            "0.18024, 0.24087, 0.35011, 0.6155, 1.34642", \
-            "0.26707, 0.32768, 0.41733, 0.68048, 1.41165", \
-            "0.40877, 0.47702, 0.57016, 0.83376, 1.56492", \
-            "0.60886, 0.68716, 0.81216, 1.07839, 1.8091" \
+            "0.15322, 0.21731, 0.34028, 0.60658, 1.3373", \
+            "0.18024, 0.24087, 0.35011, 0.61556, 1.34655", \
+            "0.26707, 0.32768, 0.41733, 0.68051, 1.41164", \
+            "0.40875, 0.47702, 0.57016, 0.83382, 1.56483", \
+            "0.60886, 0.68718, 0.8121, 1.07845, 1.80902" \
           );
         }
         rise_transition (clock_delay_template) {
           values ( \
-            "0.04384, 0.11733, 0.2292, 0.5487, 1.6015", \
-            "0.04409, 0.10391, 0.21437, 0.54808, 1.60152", \
-            "0.04823, 0.09222, 0.19239, 0.5466, 1.6014", \
-            "0.05963, 0.10167, 0.19715, 0.54701, 1.60147", \
-            "0.07258, 0.13295, 0.23408, 0.54913, 1.60139" \
+            "0.04381, 0.11731, 0.22917, 0.54869, 1.60132", \
+            "0.04411, 0.1039, 0.21438, 0.54811, 1.60153", \
+            "0.04823, 0.09222, 0.19244, 0.54663, 1.60139", \
+            "0.05962, 0.10167, 0.19716, 0.54705, 1.60141", \
+            "0.07256, 0.133, 0.23401, 0.54914, 1.60141" \
           );
         }
         cell_fall (clock_delay_template) {
           values ( \
-            "0.261418, 0.335847, 0.436427, 0.716333, 1.51437", \
-            "0.284588, 0.350743, 0.445646, 0.723721, 1.52191", \
-            "0.354919, 0.412527, 0.499923, 0.773973, 1.57228", \
-            "0.466936, 0.525875, 0.613286, 0.887434, 1.68574", \
-            "0.621973, 0.683378, 0.772404, 1.04777, 1.84592" \
+            "0.261416, 0.335821, 0.436432, 0.716337, 1.51422", \
+            "0.284591, 0.35073, 0.445639, 0.723689, 1.52176", \
+            "0.354919, 0.412528, 0.499909, 0.773979, 1.57224", \
+            "0.466931, 0.52588, 0.613272, 0.887432, 1.68575", \
+            "0.621976, 0.683373, 0.772393, 1.04777, 1.84608" \
           );
         }
         fall_transition (clock_delay_template) {
           values ( \
-            "0.04577, 0.113981, 0.201463, 0.561936, 1.65448", \
-            "0.041622, 0.101959, 0.193446, 0.560499, 1.65455", \
-            "0.037788, 0.089014, 0.182215, 0.555384, 1.65396", \
-            "0.04013, 0.09024, 0.182261, 0.555584, 1.65394", \
-            "0.043332, 0.093652, 0.185231, 0.556335, 1.65377" \
+            "0.045767, 0.113978, 0.201356, 0.561935, 1.65478", \
+            "0.041608, 0.101948, 0.193452, 0.560235, 1.65409", \
+            "0.037806, 0.089, 0.182171, 0.555408, 1.6539", \
+            "0.04013, 0.090227, 0.182243, 0.555382, 1.65398", \
+            "0.043327, 0.093676, 0.185161, 0.556463, 1.6541" \
           );
         }
       }
@@ -413,20 +413,20 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : preset;
         cell_rise (delay_template) {
           values ( \
-            "0.122403, 0.172333, 0.251353, 0.508253, 1.23918", \
-            "0.154417, 0.204347, 0.283377, 0.540327, 1.27123", \
-            "0.210883, 0.261053, 0.340113, 0.597103, 1.32787", \
-            "0.275127, 0.326637, 0.405867, 0.662767, 1.39377", \
-            "0.324317, 0.380927, 0.461097, 0.718027, 1.44888" \
+            "0.122403, 0.172333, 0.251353, 0.508293, 1.23922", \
+            "0.154407, 0.204327, 0.283377, 0.540297, 1.27134", \
+            "0.210893, 0.261053, 0.340113, 0.597013, 1.32789", \
+            "0.275127, 0.326637, 0.405867, 0.662767, 1.39367", \
+            "0.324317, 0.380937, 0.461077, 0.717967, 1.44872" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.03164, 0.07833, 0.17629, 0.54129, 1.59973", \
-            "0.03164, 0.07835, 0.17629, 0.54138, 1.59972", \
-            "0.03226, 0.07856, 0.17636, 0.54135, 1.59971", \
-            "0.03473, 0.07982, 0.1765, 0.54111, 1.5996", \
-            "0.0419, 0.08451, 0.17758, 0.54129, 1.59947" \
+            "0.03162, 0.07835, 0.17626, 0.54137, 1.59968", \
+            "0.03165, 0.07835, 0.17636, 0.5414, 1.59965", \
+            "0.03227, 0.07861, 0.17634, 0.54134, 1.59974", \
+            "0.03473, 0.07982, 0.1765, 0.54112, 1.59958", \
+            "0.04191, 0.08453, 0.17758, 0.54123, 1.59938" \
           );
         }
       }
@@ -434,20 +434,20 @@ library (rasinel_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (clock_energy_template) {
           values ( \
-            "0.0125967, 0.0127431, 0.0129121, 0.0132478, 0.00973564", \
-            "0.0126717, 0.0128593, 0.0130275, 0.0131559, 0.0100592", \
-            "0.0138269, 0.0139885, 0.0141417, 0.0142752, 0.0116878", \
-            "0.0164229, 0.0164933, 0.0166074, 0.0167304, 0.0147337", \
-            "0.0204107, 0.0203412, 0.0204021, 0.0204757, 0.019215" \
+            "0.0126131, 0.0127877, 0.0129493, 0.013063, 0.00975719", \
+            "0.0126911, 0.0128777, 0.0130868, 0.0131674, 0.0100808", \
+            "0.013844, 0.0140063, 0.0141585, 0.0142924, 0.0117024", \
+            "0.0164404, 0.016511, 0.0166252, 0.016748, 0.0147522", \
+            "0.0204276, 0.0203581, 0.0204185, 0.0204911, 0.0192445" \
           );
         }
         fall_power (clock_energy_template) {
           values ( \
-            "0.0165831, 0.0167509, 0.0169018, 0.0169433, 0.0164551", \
-            "0.0168743, 0.0170584, 0.0171956, 0.0172022, 0.0167765", \
-            "0.0180885, 0.01828, 0.0184003, 0.0184218, 0.0180647", \
-            "0.0194826, 0.0196435, 0.0197606, 0.0197746, 0.0195441", \
-            "0.0215959, 0.0217268, 0.0218396, 0.0219055, 0.0217266" \
+            "0.0165839, 0.0167512, 0.0169046, 0.0171222, 0.0164536", \
+            "0.0168574, 0.0170414, 0.017179, 0.0172355, 0.016769", \
+            "0.0180703, 0.018261, 0.018381, 0.0184158, 0.0180489", \
+            "0.0194644, 0.0196253, 0.0197418, 0.0197618, 0.019524", \
+            "0.0215773, 0.0217073, 0.0218204, 0.0218952, 0.0217024" \
           );
         }
       }
@@ -455,11 +455,11 @@ library (rasinel_typ_1p20V_25C) {
         related_pin : "RESET_B";
         rise_power (energy_template) {
           values ( \
-            "0.0107667, 0.0109753, 0.0111117, 0.0112007, 0.00834788", \
-            "0.0105521, 0.0107689, 0.0109037, 0.0109931, 0.00823375", \
-            "0.0105822, 0.0107868, 0.0109251, 0.0110149, 0.00873879", \
-            "0.0110526, 0.0112354, 0.0113756, 0.0114564, 0.0102977", \
-            "0.0125838, 0.0127248, 0.0128572, 0.0129465, 0.012922" \
+            "0.0107802, 0.0109954, 0.0111277, 0.0112157, 0.00836364", \
+            "0.0105694, 0.010786, 0.0109196, 0.0110106, 0.00825256", \
+            "0.0106, 0.0108043, 0.0109433, 0.0110317, 0.00876112", \
+            "0.0110704, 0.0112545, 0.0113938, 0.0114743, 0.0103126", \
+            "0.0126018, 0.012744, 0.0128753, 0.0129659, 0.0129518" \
           );
         }
         fall_power (scalar) {

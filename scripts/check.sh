@@ -36,6 +36,7 @@ step "cell area" area_row
 step "router cases" router_cases
 step "pin access tests" bash tests/pin_access_test.sh
 step "pin access" make --no-print-directory pin-access JOBS="$jobs"
+step "routed block" make --no-print-directory block JOBS="$jobs"
 step "characterisation" make --no-print-directory liberty JOBS="$jobs"
 step "characteriser tests" bash tests/char_test.sh
 step "signoff" make --no-print-directory signoff JOBS="$jobs"

@@ -17,11 +17,11 @@ CLK to Q at a clock slew of 0.1 ns into 30 fF; setup and hold at slews of 20 ps.
      - 52.6176
      - um2
    * - CLK to Q rising
-     - 427.809
+     - 427.806
      - 271.832
      - ps
    * - CLK to Q falling
-     - 385.68
+     - 385.67
      - 259.53
      - ps
    * - Setup, D rising
@@ -41,23 +41,23 @@ CLK to Q at a clock slew of 0.1 ns into 30 fF; setup and hold at slews of 20 ps.
      - -31
      - ps
    * - D to Q (setup plus CLK to Q, worse edge)
-     - 399.68
+     - 399.67
      - 437.832
      - ps
    * - CLK pin capacitance
-     - 4.51197
+     - 4.5715
      - 3.47994
      - fF
    * - Energy per cycle, data activity 0
-     - 24.7724
+     - 24.7618
      - 24.1971
      - fJ
    * - Energy per cycle, data activity 0.5
-     - 44.4592
+     - 44.8585
      - 42.055
      - fJ
    * - Energy per cycle, data activity 1
-     - 63.4805
+     - 63.474
      - 58.9306
      - fJ
 
@@ -78,7 +78,7 @@ CLK to Q at a clock slew of 0.1 ns into 30 fF; setup and hold at slews of 20 ps.
      - 52.6176
      - um2
    * - CLK to Q rising
-     - 684.288
+     - 684.287
      - 410.362
      - ps
    * - CLK to Q falling
@@ -106,19 +106,19 @@ CLK to Q at a clock slew of 0.1 ns into 30 fF; setup and hold at slews of 20 ps.
      - 693.362
      - ps
    * - CLK pin capacitance
-     - 4.39069
+     - 4.38138
      - 3.33977
      - fF
    * - Energy per cycle, data activity 0
-     - 20.0625
+     - 20.0732
      - 19.5049
      - fJ
    * - Energy per cycle, data activity 0.5
-     - 35.8856
+     - 35.8471
      - 33.7318
      - fJ
    * - Energy per cycle, data activity 1
-     - 45.4276
+     - 45.3135
      - 47.5077
      - fJ
 
@@ -139,7 +139,7 @@ CLK to Q at a clock slew of 0.1 ns into 30 fF; setup and hold at slews of 20 ps.
      - 52.6176
      - um2
    * - CLK to Q rising
-     - 290.523
+     - 290.518
      - 184.09
      - ps
    * - CLK to Q falling
@@ -167,19 +167,19 @@ CLK to Q at a clock slew of 0.1 ns into 30 fF; setup and hold at slews of 20 ps.
      - 292.09
      - ps
    * - CLK pin capacitance
-     - 4.72641
+     - 4.59465
      - 3.5787
      - fF
    * - Energy per cycle, data activity 0
-     - 30.5063
+     - 30.4983
      - 29.7445
      - fJ
    * - Energy per cycle, data activity 0.5
-     - 55.348
+     - 55.3741
      - 51.4908
      - fJ
    * - Energy per cycle, data activity 1
-     - 78.8709
+     - 78.8486
      - 72.5775
      - fJ
 

@@ -57,10 +57,11 @@ void RowTemplate::derive(const Tech& tech) {
     nmos_max_width = nmos_contact_track - contact_to_active - nmos_bottom;
     pmos_max_width = pmos_top - pmos_contact_track - contact_to_active;
 
-    // well edge half-way between the widest NMOS and PMOS
+    // The well edge lies as close to the widest PMOS as the rules allow. Where the NWell overhangs a neighbour,
+    // a lower edge came within NW.d of the kit cells' NMOS, whose own wells end at 1.75 um.
     Coord nmos_top = nmos_bottom + nmos_max_width;
     Coord pmos_bottom = pmos_top - pmos_max_width;
-    well_bottom = snap_down((nmos_top + pmos_bottom) / 2, tech.grid());
+    well_bottom = snap_down(pmos_bottom - std::max(tech.rule("NW_c"), tech.rule("pSD_i")), tech.grid());
     if (well_bottom - nmos_top < std::max(tech.rule("NW_d"), tech.rule("pSD_j")) ||
         pmos_bottom - well_bottom < std::max(tech.rule("NW_c"), tech.rule("pSD_i")))
         throw PlaceError("row template: no room for the well edge between NMOS and PMOS");

@@ -243,11 +243,15 @@ std::string lef_text(const CellLayout& cell) {
         out << "    END\n  END " << port << "\n";
     }
 
+    // Every Via1 cut is an obstruction, a pin's own too: V1.b holds between cuts of one net, and a block router
+    // that does not see them drops its via beside them.
     auto other = [&](int n) { return !pin_nets.count(n); };
-    std::vector<Rect> metal1 = slabs("Metal1", other), metal2 = slabs("Metal2", other);
-    if (!metal1.empty() || !metal2.empty()) {
+    auto every = [](int) { return true; };
+    std::vector<Rect> metal1 = slabs("Metal1", other), via1 = slabs("Via1", every), metal2 = slabs("Metal2", other);
+    if (!metal1.empty() || !via1.empty() || !metal2.empty()) {
         out << "  OBS\n";
         if (!metal1.empty()) layer("    ", "Metal1", metal1);
+        if (!via1.empty()) layer("    ", "Via1", via1);
         if (!metal2.empty()) layer("    ", "Metal2", metal2);
         out << "  END\n";
     }

@@ -37,7 +37,7 @@ TEST_CASE("the stream starts with the GDSII header and ends with ENDLIB") {
     CHECK(gds.substr(gds.size() - 4) == std::string("\x00\x04\x04\x00", 4));
 }
 
-TEST_CASE("each merged slab of Metal1 and Metal2 is written once, a pin's Metal2 in its own PORT") {
+TEST_CASE("each merged slab of Metal1, Via1 and Metal2 is written once, a pin's Metal2 in its own PORT, every cut under OBS") {
     Stick stick = read_stick(case_path("buffer.stick"), kit_tech().grid());
     Placement placement = place(stick, kit_tech());
     Routing routing = route(placement, kit_tech());
@@ -48,10 +48,18 @@ TEST_CASE("each merged slab of Metal1 and Metal2 is written once, a pin's Metal2
     REQUIRE(pin != std::string::npos);
     REQUIRE(end != std::string::npos);
     CHECK(lef.substr(pin, end - pin).find("LAYER Metal2 ;") != std::string::npos);
+    CHECK(lef.substr(pin, end - pin).find("LAYER Via1 ;") == std::string::npos);
 
-    std::size_t slabs = 0;
-    for (const MergedShape& shape : cell.merged)
-        if (shape.layer == "Metal1.drawing" || shape.layer == "Metal2.drawing") slabs += shape.slabs.size();
+    std::size_t slabs = 0, cuts = 0;
+    for (const MergedShape& shape : cell.merged) {
+        if (shape.layer == "Metal1.drawing" || shape.layer == "Metal2.drawing" || shape.layer == "Via1.drawing")
+            slabs += shape.slabs.size();
+        if (shape.layer == "Via1.drawing") cuts += shape.slabs.size();
+    }
+    REQUIRE(cuts > 0);
+    std::size_t obstruction = lef.find("  OBS\n");
+    REQUIRE(obstruction != std::string::npos);
+    CHECK(lef.find("LAYER Via1 ;") > obstruction);
 
     std::istringstream lines(lef);
     std::set<std::string> seen;

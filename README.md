@@ -21,6 +21,26 @@ The areas are those of the LEF abstracts, the cell's as `make layouts` writes it
 
 `make liberty` extracts each cell with `signoff extract` and characterises the extracted netlist (doc/characterisation.rst). `make datasheet` runs the same benches on the kit's sg13g2_dfrbp_1 and writes the comparison in doc/cells.
 
+## Using the library in ORFS
+
+A design on the ihp-sg13g2 platform of ORFS takes the library through three variables of its config.mk.
+
+| Variable | Value |
+|---|---|
+| ADDITIONAL_LEFS | lef/rasinel_sccerrb_1.lef |
+| ADDITIONAL_TYP_LIBS | lib/rasinel_typ_1p20V_25C.lib |
+| ADDITIONAL_GDS | build/gds/rasinel_sccerrb_1.gds, written by `make layouts` |
+
+The platform builds its Liberty lists per corner, so the library's Liberty goes in ADDITIONAL_TYP_LIBS, and in ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS for a design that sets CORNERS. The generic ADDITIONAL_LIBS does not reach the platform's LIB_FILES in the installed ORFS. The library ships these corners, each matching a corner of the kit's sg13g2_stdcell Liberty.
+
+| Corner | Supply | Temperature | Liberty |
+|---|---|---|---|
+| typical | 1.20 V | 25 C | lib/rasinel_typ_1p20V_25C.lib |
+| slow | 1.08 V | 125 C | lib/rasinel_slow_1p08V_125C.lib |
+| fast | 1.32 V | -40 C | lib/rasinel_fast_1p32V_m40C.lib |
+
+The block in block/ is a worked example (doc/routed_block.rst). It instantiates the library's flip-flops by name and lays its routing tracks on the technology LEF's pitches.
+
 ## Build
 
     make
@@ -31,7 +51,7 @@ This installs the Debian packages that the tool builds with where they are missi
 
     make check
 
-This runs the tool's unit tests, rebuilds every layout, checks the cell area, builds the router regression cells of tests/cases and runs the kit's DRC on them with `signoff run signoff/cases.toml --only drc`, places every row cell at each Metal2 track offset of an ORFS block and runs OpenROAD's pin access on it (scripts/pin_access.sh), rebuilds the Liberty from the extracted netlists and tests the characteriser (tests/char_test.sh), and then runs the sign-off command over the whole library with `signoff run signoff/rasinel.toml`, which also runs the function bench of each cell on its extracted netlist at the three corners. It prints signoff/pending and each step's time, and fails when any step fails.
+This runs the tool's unit tests, rebuilds every layout, checks the cell area, builds the router regression cells of tests/cases and runs the kit's DRC on them with `signoff run signoff/cases.toml --only drc`, places every row cell at each Metal2 track offset of an ORFS block and runs OpenROAD's pin access on it (scripts/pin_access.sh), places and routes the block of block/ with ORFS (scripts/block.sh), rebuilds the Liberty from the extracted netlists and tests the characteriser (tests/char_test.sh), and then runs the sign-off command over the whole library with `signoff run signoff/rasinel.toml`, which also runs the function bench of each cell on its extracted netlist at the three corners. It prints signoff/pending and each step's time, and fails when any step fails.
 
 ## Sign-off
 
