@@ -157,11 +157,11 @@ Severity is high where the plan as written gives a wrong product or a false pass
        With these values the margin reaches 60 degrees only above about 56 fF, and the cell alone, with no converter attached, has less than those 20 fF.
        The case holds.
      - high
-     - Not built yet (rasinel_cmlbias).
-       The loop bench runs at the smallest permitted NBIAS load (the cell alone, no external cell) and at the largest stated load, and reports the lower margin against the 60 degree limit.
+     - The loop bench runs at no load on NBIAS (the cell alone) and at the largest stated load, 300 fF, and signoff holds each to the 60 degree limit.
        Start-up is shown at both loads from both supply ramps.
-       A miss at the light load is fixed in the circuit, for example with compensation on NBIAS inside the cell.
-     - Milestone 1 with rasinel_cmlbias: the loop and start-up benches at both loads, and the choice of the lower margin tested with unequal values in both orders.
+       rasinel_cmlbias carries about 42 fF of gate capacitance on NBIAS, which keeps its unloaded margin at 72 degrees or more in the schematic (doc/cells/rasinel_cmlbias.rst).
+     - signoff spec rows cmlbias_phase_margin and cmlbias_startup, on the schematic until the cell is drawn, and the bench tests of the test command.
+       The bench's choice of the lowest margin among several unity crossings is not yet tested with unequal margins in both orders.
    * - S3
      - About 16 registers (4 in the LFSR and about 12 in three pipeline stages) at about 3 fF of clock pin give 48 fF, and roughly 70 fF with wire.
        rasinel_cml2cmos_1 is rated for 30 fF, 1.9 fF a register.
