@@ -40,6 +40,14 @@ check "the loaded two-pole loop is measured" '[ $status -eq 0 ] && [ -n "$margin
 check "with cload on NBIAS its margin is 66.16 degrees within 1 degree" 'within "$margin" 66.16 1'
 check "with cload on NBIAS its crossover is 45.51 MHz within 2 %" 'near "$crossover" 45.51e6 0.02'
 
+# several unity crossings: the lowest margin is printed whether it comes last or first
+run late_worst cmlbias_loop
+check "of margins 89.3, 66.7 and -53.6 degrees the last is printed" \
+    '[ $status -eq 0 ] && [ "$(figure crossings)" = 3 ] && within "$(figure phase_margin_deg)" -53.6 1'
+run early_worst cmlbias_loop
+check "of margins 17.6, 159.9 and 110.1 degrees the first is printed" \
+    '[ $status -eq 0 ] && [ "$(figure crossings)" = 3 ] && within "$(figure phase_margin_deg)" 17.6 1'
+
 # loops that have no margin to measure
 run weak_loop cmlbias_loop
 check "a loop gain of 0.5 fails and prints no margin" \
