@@ -1,6 +1,6 @@
 CELLS := rasinel_sccerrb_1
 ROW_CELLS := rasinel_sccerrb_1
-CASES := slot_fill_notch two_flip_flops columns_17_straps columns_17 buffer
+CASES := slot_fill_notch two_flip_flops columns_17_straps columns_17 buffer resistor_divider differential_pair
 JOBS ?= $(shell nproc)
 TOOL := build/tool/rasinel
 

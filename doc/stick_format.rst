@@ -1,7 +1,7 @@
 Stick format
 ============
 
-A stick file describes one cell for the layout generator ``rasinel``. It lists the cell's devices and the order of their columns from left to right, each column holding at most one PMOS above one NMOS. The generator places the columns on the contacted gate pitch, shares diffusion between neighbouring devices where their nets allow, routes the nets on Metal1 and Metal2 and writes GDS, LEF and a route report::
+A stick file describes one cell for the layout generator ``rasinel``. It lists the cell's devices and the order of their columns from left to right, each column holding at most one PMOS above one NMOS, and the cell's resistors, which are drawn in a band right of the columns. The generator places the columns on the contacted gate pitch, shares diffusion between neighbouring devices where their nets allow, routes the nets on Metal1 and Metal2 and writes GDS, LEF and a route report::
 
     rasinel layout cells/NAME/NAME.stick --gds build/gds/NAME.gds --lef build/lef/NAME.lef --report build/route/NAME.txt
 
@@ -12,7 +12,7 @@ Device and net names are those of the hand-written schematic, so that LVS checks
 Syntax
 ------
 
-The file is read line by line. A ``#`` starts a comment, blank lines are ignored, and words are separated by white space. Names of the cell, its ports, nets and devices are ASCII letters, digits and underscores, and start with a letter, because they reach GDS, LEF and SPICE. Lengths are in micrometres and must lie on the kit's 5 nm manufacturing grid. A stick holds at most 200 columns. The last line is ``end``, so that a truncated file is recognised.
+The file is read line by line. A ``#`` starts a comment, blank lines are ignored, and words are separated by white space. Names of the cell, its ports, nets and devices are ASCII letters, digits and underscores, and start with a letter, because they reach GDS, LEF and SPICE. Lengths are in micrometres and must lie on the kit's 5 nm manufacturing grid. A stick holds at most 200 columns and 200 resistor bars. The last line is ``end``, so that a truncated file is recognised.
 
 .. list-table::
    :header-rows: 1
@@ -27,6 +27,12 @@ The file is read line by line. A ``#`` starts a comment, blank lines are ignored
    * - ``ports``
      - ``ports NAME ...``
      - The ports in schematic order, supplies included.
+   * - ``template``
+     - ``template NAME``
+     - The cell's template, ``row`` (the default) or ``differential`` (doc/differential_template.rst).
+   * - ``bias``
+     - ``bias NAME [DIRECTION]``
+     - The bias port of a differential cell, drawn on its Metal3 track. DIRECTION is ``input`` (the default) or ``output``. The bias port has no pin line.
    * - ``supply``
      - ``supply POWER GROUND``
      - The supply nets on the top and bottom rails (default ``VDD VSS``).
@@ -45,6 +51,9 @@ The file is read line by line. A ``#`` starts a comment, blank lines are ignored
    * - ``device``
      - ``device NAME TYPE gate=NET source=NET drain=NET w=W l=L``
      - A transistor. TYPE is ``nmos`` (sg13_lv_nmos) or ``pmos`` (sg13_lv_pmos). All five fields are required.
+   * - ``resistor``
+     - ``resistor NAME rppd plus=NET minus=NET w=W l=L series=S parallel=P``
+     - A resistor of rppd unit bars, each W wide and L long. S units in series form a string and P strings lie in parallel, so the resistor is S / P units. All six fields are required, and the counts are whole numbers from 1.
    * - ``column``
      - ``column PMOS NMOS``
      - The next column to the right: a PMOS device name and an NMOS device name, ``-`` for none.
@@ -75,7 +84,77 @@ Placement rules
 
 Every device has the minimum gate length, because the columns sit on the contacted gate pitch (Gat.a + Cnt.a + 2 x Cnt.f = 0.51 um). NMOS widths lie between 0.30 um and 0.77 um and PMOS widths between 0.30 um and 1.13 um in the row template. A wider device is written as parallel devices in separate columns. Each device is turned so that its left diffusion net equals the right diffusion net of its neighbour where possible. When two neighbouring devices of one row share no net, an empty column is inserted as a diffusion break, which costs one gate pitch.
 
+Resistor band
+-------------
+
+Resistors are drawn as upright rppd bars in a band right of the last column, in the order of their lines. Resistors whose values must keep a ratio are written with one unit bar and differ only in their counts, so that the ratio holds whatever the sheet and head resistance do. For example, a divider to a third of VDD::
+
+    resistor RTOP rppd plus=VDD minus=MID w=0.5 l=1.5 series=2 parallel=1
+    resistor RBOTTOM rppd plus=MID minus=VSS w=0.5 l=1.5 series=1 parallel=1
+
+Each bar is one GatPoly stripe with a contacted head at each end. The body between the heads lies under SalBlock and the kit's resistor marker PolyRes, and its length is the L of the entry. Every dimension follows from the rule values of the kit's rule deck:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Shape
+     - Extent
+     - Rule
+   * - GatPoly
+     - W wide, from head to head
+     - Rppd.a for W
+   * - SalBlock
+     - the body, 0.20 um past both sides
+     - Rppd.e for L, Sal.c
+   * - PolyRes
+     - the body, W by L
+     - the kit's rppd recognition
+   * - Head contacts
+     - 0.16 um squares on a 0.34 um pitch across the bar, 0.07 um inside the stripe, their inner edge 0.20 um from the SalBlock
+     - Cnt.a, Cnt.b, Cnt.d, Rppd.c
+   * - pSD and EXTBlock
+     - 0.18 um past the stripe's ends and 0.20 um past its sides
+     - Rppd.b, Rppd.d, Sal.c
+   * - Head Metal1
+     - 0.05 um past the contacts and at least 0.29 um wide, stretched to the nearest routing track and to M1.d
+     - M1.c1, M1.d
+   * - Band implants
+     - from y = 0.49 um up to at most 3.39 um
+     - pSD.b and EXTB.c from the substrate tie's pSD, NW.e below the well tie
+   * - Band sides
+     - implants 0.385 um from the last column and from the cell side
+     - pSD.b and EXTB.c from a PMOS pSD that overhangs a side by 0.075 um
+
+The bottom head's contacts therefore start at y = 0.74 um and the body at y = 1.10 um, and the longest unit is 1.68 um. Over the band the NWell keeps only its strip around the well tie, so that the bodies lie on the substrate, which the substrate tie holds at the ground net. In the hand-written schematic each unit bar is one ``rppd`` instance with the ground net as its third terminal, for example ``XRTOP_1 VDD RTOP_1 VSS rppd w=0.5u l=1.5u b=0 m=1``.
+
+Bars of one unit whose lines follow each other share one SalBlock, pSD and EXTBlock, and stand on a pitch of Gat.b past the bar or M1.b past its head Metal1, rounded up to the routing columns (0.765 um for a 0.5 um bar). A bar of another unit starts Sal.b plus twice Sal.c (0.82 um) past the last one. The bar centres lie on routing columns, so that each head reaches the router's nodes.
+
+A string starts at the plus end of its first unit, and the units run up and down in turn, their neighbouring heads joined by Metal1 on alternate ends. An odd count therefore ends at the other end of the band from its start, and an even one at the same end. A supply end lies at its own rail and its head Metal1 runs into the rail, so a string from VDD to VSS needs an odd count. The remaining ends are terminals of their nets, which the router joins like straps and gate contacts, on Metal1 across the bodies where it needs to.
+
+Resistance of a unit
+--------------------
+
+The kit's ``rppd`` subcircuit and its r3_cmc model widen the bar by 12 nm in all, and each head adds 35 ohm um / W, 70 ohm for a 0.5 um bar, at every corner. A unit is therefore R = Rs x L / (W + 0.012 um) + 2 x 35 ohm um / W. ngspice with the kit's models at 0.1 V gives these figures within 0.1 %:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Corner
+     - Rs (ohm per square)
+     - Unit of 0.5 by 1.5 um (ohm)
+   * - typical (res_typ)
+     - 260
+     - 902
+   * - best case (res_bcs)
+     - 234
+     - 826
+   * - worst case (res_wcs)
+     - 286
+     - 978
+
 Errors
 ------
 
-The reader stops at the first error with the file and line, and no layout is written. It rejects an unknown keyword, an unknown net, device or partner, a name that is not letters, digits and underscores after a letter, a missing or repeated device field, a value that is not a finite number or lies off the manufacturing grid, a device in the wrong row or in two columns, a device in no column, a column past the 200th, a port without a pin line, a pin that no device uses, a pair or self net that is not a mirror image, and a file without ``end``. The placer rejects, at the device's line, a gate length other than the minimum and a width outside the row's limits. The router stops, naming the cell and the net, when one net has been ripped up more often than its limit (200 by default, ``--ripups N``), and when a signal pin has no room for its access region.
+The reader stops at the first error with the file and line, and no layout is written. It rejects an unknown keyword, an unknown net, device or partner, a name that is not letters, digits and underscores after a letter, a missing or repeated device field, a value that is not a finite number or lies off the manufacturing grid, a device in the wrong row or in two columns, a device in no column, a column past the 200th, a port without a pin line, a pin that no device or resistor uses, an unknown template, a template or bias line given twice, a bias line in a row cell, a bias net that is not a port or is a supply, a pin line for the bias net, a bias net on a PMOS gate, a PMOS in the column of a bias gate, a pair or self net that is not a mirror image, and a file without ``end``. In a resistor entry it also rejects a type other than ``rppd``, a width below Rppd.a or a length below Rppd.e (both 0.50 um), a count that is not a whole number of at least 1, more than 200 bars in the cell, both ends on one net, and a name that a device already has. The placer rejects, at the device's line, a gate length other than the minimum and a width outside the row's limits, and at the resistor's line a unit longer than the band and a string between the supplies with an even count. The router stops, naming the cell and the net, when one net has been ripped up more often than its limit (200 by default, ``--ripups N``), and when a signal pin has no room for its access region.

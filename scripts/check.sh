@@ -24,9 +24,12 @@ area_row() {
     python3 scripts/cell_area.py build/lef/rasinel_sccerrb_1.lef rasinel_sccerrb_1 signoff/rasinel.limits.toml sccerrb_1_area
 }
 
-# router regression cells under the kit's DRC; a listed miss leaves signoff open, not failed
+# router regression cells under the kit's DRC, where a listed miss leaves signoff open, not failed, and the
+# template test cells under DRC, LVS and the LEF check
 router_cases() {
-    make --no-print-directory cases JOBS="$jobs" && signoff run signoff/cases.toml --only drc -j "$jobs"
+    make --no-print-directory cases JOBS="$jobs" &&
+        signoff run signoff/cases.toml --only drc -j "$jobs" &&
+        signoff run tests/cases/template_cases.toml --only drc,lvs,lef -j "$jobs"
 }
 
 step "build" make --no-print-directory tool JOBS="$jobs"

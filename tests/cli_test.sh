@@ -7,7 +7,8 @@ cells=$3
 source "$(dirname "$0")/checks.sh"
 
 # two runs on one stick
-for stick in "$cases/columns_17_straps.stick" "$cells/rasinel_sccerrb_1/rasinel_sccerrb_1.stick"; do
+for stick in "$cases/columns_17_straps.stick" "$cases/resistor_divider.stick" "$cases/differential_pair.stick" \
+    "$cells/rasinel_sccerrb_1/rasinel_sccerrb_1.stick"; do
     name=$(basename "$stick" .stick)
     "$tool" layout "$stick" --gds "$work/a.gds" --lef "$work/a.lef" --report "$work/a.txt" > /dev/null
     "$tool" layout "$stick" --gds "$work/b.gds" --lef "$work/b.lef" --report "$work/b.txt" > /dev/null
@@ -57,6 +58,14 @@ expect unused_pin "pin B is used by no device"
 expect unused_pin_net "pin B is used by no device"
 expect cell_name_bytes "cell name rasinel_case_.xff.xfe is not letters"
 expect net_name_bytes "net name N.xc3( is not letters"
+expect resistor_missing_length "resistor RBOTTOM has no l"
+expect resistor_off_grid "w = 0.502 is off the 5 nm grid"
+expect resistor_narrow "w = 0.45 um is below the rppd minimum width of 0.5 um"
+expect resistor_zero_series "series = 0 must be at least 1"
+expect resistor_unknown_net "unknown net VSSS on resistor RBOTTOM"
+expect differential_unknown_template "unknown template diff"
+expect differential_bias_not_port "bias net NBIAS is not a port"
+expect differential_bias_in_row "bias net NBIAS in a row cell"
 
 # a stick of 56,000 columns fails at the first column over the limit
 big=$work/big.stick

@@ -121,7 +121,7 @@ int layout(const std::vector<std::string>& args) {
     if (!pdk_root || !*pdk_root) throw TechError("PDK_ROOT is not set");
     Tech tech = Tech::from_kit(pdk_root);
 
-    Stick stick = read_stick(stick_path, tech.grid());
+    Stick stick = read_stick(stick_path, tech);
     Placement placement = place(stick, tech);
     Routing routing = route(placement, tech, route_options);
     CellLayout cell = assemble(stick, placement, routing);

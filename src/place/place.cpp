@@ -73,6 +73,16 @@ void RowTemplate::derive(const Tech& tech) {
     implant_overhang = std::max<Coord>(0, tech.rule("pSD_c") - first_active);
     well_overhang = tech.rule("NW_e");
 
+    // the resistor band's implants keep pSD.b and EXTB.c from the ties' pSD and the PMOS pSD, and stay out of NWell
+    Coord implant_space = std::max(tech.rule("pSD_b"), tech.rule("EXTB_c"));
+    band_implant_bottom = tap_implant_half + implant_space;
+    band_implant_top = height - tap_half - tech.rule("NW_e");
+    band_gap = std::max(implant_overhang + implant_space, well_overhang);
+
+    // the bias line of a differential cell lies on Metal3 track 2, wide enough to hold a Via2 with M3.c
+    bias_track = 2 * track_pitch;
+    bias_width = std::max(tech.rule("Mn_a"), tech.rule("Vn_a") + 2 * tech.rule("Mn_c"));
+
     // the template tracks below the NMOS gate contacts, then upwards from the PMOS gate contacts
     tracks.clear();
     for (Coord y = track_pitch / 2 + track_pitch; y <= nmos_contact_track; y += track_pitch) tracks.push_back(y);
@@ -80,6 +90,152 @@ void RowTemplate::derive(const Tech& tech) {
     for (Coord y = pmos_contact_track; y + pad_half + tech.rule("M1_b") <= rail_bottom; y += track_pitch)
         tracks.push_back(y);
 }
+
+namespace {
+
+// bars of one unit side by side under one SalBlock and one pSD and EXTBlock
+struct Run {
+    Rect salblock;
+    Rect implant;
+};
+
+// Bars stand upright right of the columns, centred on routing columns, and a run of bars of one unit shares its
+// SalBlock, pSD and EXTBlock. Each string starts at the plus end, and its units are joined head to head on
+// alternate ends.
+std::vector<Run> place_band(const Stick& stick, const Tech& tech, Placement& p, Coord left) {
+    const RowTemplate& row = p.row;
+    Coord grid = tech.grid();
+    Coord half = tech.gate_pitch() / 2;
+    Coord contact = tech.rule("Cnt_a");
+    Coord contact_space = tech.rule("Cnt_b");
+    Coord poly_enclosure = tech.rule("Cnt_d");
+    Coord salblock_to_contact = tech.rule("Rppd_c");
+    Coord end_implant = std::max(tech.rule("Rppd_b"), tech.rule("Rppd_d"));
+    Coord salblock_overhang = tech.rule("Sal_c");
+    Coord side_implant = std::max(end_implant, salblock_overhang);
+    Coord endcap = tech.rule("M1_c1");
+    Coord m1_space = tech.rule("M1_b");
+    Coord node_width = tech.rule("V1_a") + 2 * tech.rule("V1_c1");
+    Coord node_height = tech.rule("V1_a") + 2 * tech.rule("V1_c");
+    Coord run_gap = std::max(2 * salblock_overhang + tech.rule("Sal_b"),
+                             2 * side_implant + std::max(tech.rule("pSD_b"), tech.rule("EXTB_b")));
+
+    // from the implant bottom: the head contact, Rppd.c to the SalBlock, the body, and the same again above it
+    Coord poly_bottom = row.band_implant_bottom + end_implant;
+    Coord bottom_contact = poly_bottom + poly_enclosure;
+    Coord body_bottom = bottom_contact + contact + salblock_to_contact;
+    Coord longest = row.band_implant_top - end_implant - poly_enclosure - contact - salblock_to_contact - body_bottom;
+    Coord rail_clear = row.rail_width / 2 + m1_space;
+
+    auto nearest_track = [&](Coord y) {
+        return *std::min_element(row.tracks.begin(), row.tracks.end(),
+                                 [&](Coord a, Coord b) { return std::llabs(a - y) < std::llabs(b - y); });
+    };
+
+    // a head's Metal1 covers its contacts with M1.c1, reaches the nearest track's routing node and meets M1.d
+    auto head = [&](Coord centre, Coord contacts_x0, Coord contacts_x1, Coord contact_y, bool grow_up) {
+        Rect pad{contacts_x0 - endcap, contact_y - endcap, contacts_x1 + endcap, contact_y + contact + endcap};
+        if (pad.width() < node_width) {
+            pad.x0 = centre - node_width / 2;
+            pad.x1 = pad.x0 + node_width;
+        }
+        Coord track = nearest_track(contact_y + contact / 2);
+        pad.y0 = std::min(pad.y0, track - node_height / 2);
+        pad.y1 = std::max(pad.y1, track - node_height / 2 + node_height);
+        Coord least = round_up(static_cast<Coord>(std::ceil(tech.rule_value("M1_d") * 1e6 / pad.width())), grid);
+        if (pad.height() < least) {
+            if (grow_up) pad.y1 = pad.y0 + least;
+            else pad.y0 = pad.y1 - least;
+        }
+        return pad;
+    };
+
+    std::vector<const Resistor*> by_line;
+    for (const auto& [name, resistor] : stick.resistors) by_line.push_back(&resistor);
+    std::sort(by_line.begin(), by_line.end(), [](const Resistor* a, const Resistor* b) { return a->line < b->line; });
+
+    std::vector<Run> runs;
+    Coord centre = 0;
+    int link = 0;
+    for (const Resistor* resistor : by_line) {
+        std::string where = stick.file + ":" + std::to_string(resistor->line) + ": resistor " + resistor->name + ": ";
+        Coord w = resistor->width;
+        if (resistor->length > longest)
+            throw PlaceError(where + "l = " + microns(resistor->length) + " um is longer than the band's " + microns(longest) +
+                             " um; use series units");
+        Coord body_top = body_bottom + resistor->length;
+        Coord top_contact = body_top + salblock_to_contact;
+        Coord poly_top = top_contact + contact + poly_enclosure;
+
+        // contacts across the bar on the contact pitch, centred; a bar of odd width leans left by half a grid step
+        Coord count = std::max<Coord>(1, (w - 2 * poly_enclosure + contact_space) / (contact + contact_space));
+        Coord span = count * contact + (count - 1) * contact_space;
+        Coord inset = snap_down((w - span) / 2, grid);
+        Coord left_half = round_up((w + 1) / 2, grid);
+        Coord pitch = round_up(std::max(w + tech.rule("Gat_b"), std::max(span + 2 * endcap, node_width) + m1_space), half);
+
+        bool first = runs.empty() || p.bars.back().body.width() != w || p.bars.back().body.y1 != body_top;
+        if (first) {
+            Coord least = runs.empty() ? left + row.band_gap + side_implant : runs.back().implant.x1 + run_gap - side_implant;
+            runs.push_back({{0, body_bottom, 0, body_top}, {0, row.band_implant_bottom, 0, poly_top + end_implant}});
+            centre = round_up(least + left_half, half);
+            runs.back().salblock.x0 = centre - left_half - salblock_overhang;
+            runs.back().implant.x0 = centre - left_half - side_implant;
+        }
+
+        // a supply end lies at its own rail, so a string between the supplies needs an odd count
+        int plus = p.net(resistor->plus), minus = p.net(resistor->minus);
+        bool odd = resistor->series % 2 == 1;
+        bool up = true;
+        if (plus == p.power) up = false;
+        else if (plus != p.ground && minus == p.power) up = odd;
+        else if (plus != p.ground && minus == p.ground) up = !odd;
+        bool minus_top = odd ? up : !up;
+        if ((minus == p.power && !minus_top) || (minus == p.ground && minus_top))
+            throw PlaceError(where + "a string between the supplies needs an odd series count");
+
+        for (int string = 0; string < resistor->parallel; ++string) {
+            int end = plus;
+            for (int k = 0; k < resistor->series; ++k) {
+                if (!first) centre += pitch;
+                first = false;
+                Coord x0 = centre - left_half;
+                Bar bar;
+                bar.resistor = resistor->name;
+                bar.string = string;
+                bar.unit = k;
+                bar.poly = {x0, poly_bottom, x0 + w, poly_top};
+                bar.body = {x0, body_bottom, x0 + w, body_top};
+                for (Coord y : {bottom_contact, top_contact})
+                    for (Coord x = x0 + inset; x < x0 + inset + span; x += contact + contact_space)
+                        bar.contacts.push_back({x, y, x + contact, y + contact});
+                bar.bottom_head = head(centre, x0 + inset, x0 + inset + span, bottom_contact, true);
+                bar.top_head = head(centre, x0 + inset, x0 + inset + span, top_contact, false);
+                if (bar.bottom_head.y0 < rail_clear || bar.top_head.y1 > row.height - rail_clear)
+                    throw PlaceError(where + "internal: a head comes within M1.b of a rail");
+
+                // units run up and down in turn from the plus end
+                int next = minus;
+                if (k + 1 < resistor->series) {
+                    std::string name = resistor->name + "/" + std::to_string(++link);
+                    p.net_ids[name] = static_cast<int>(p.net_names.size());
+                    p.net_names.push_back(name);
+                    next = p.net(name);
+                }
+                bool rising = (k % 2 == 0) == up;
+                bar.bottom_net = rising ? end : next;
+                bar.top_net = rising ? next : end;
+                end = next;
+                runs.back().salblock.x1 = x0 + w + salblock_overhang;
+                runs.back().implant.x1 = x0 + w + side_implant;
+                p.bars.push_back(bar);
+            }
+        }
+    }
+    return runs;
+}
+
+}  // namespace
 
 Placement place(const Stick& stick, const Tech& tech) {
     Placement p;
@@ -100,8 +256,10 @@ Placement place(const Stick& stick, const Tech& tech) {
     for (const auto& [name, net] : stick.nets) add_net(name);
     p.power = p.net(stick.power);
     p.ground = p.net(stick.ground);
+    p.differential = stick.cell_template == CellTemplate::differential;
+    if (!stick.bias.empty()) p.bias = p.net(stick.bias);
     for (const auto& port : stick.ports)
-        if (!stick.is_supply(port)) p.pins.push_back(p.net(port));
+        if (!stick.is_supply(port) && !stick.is_bias(port)) p.pins.push_back(p.net(port));
 
     auto where = [&](int line) { return stick.file + ":" + std::to_string(line) + ": "; };
 
@@ -197,6 +355,14 @@ Placement place(const Stick& stick, const Tech& tech) {
     p.slots = slot + 1;
     p.width = round_up(pitch * (p.slots + 1), row.site);
 
+    // the resistor band starts where the columns end
+    Coord columns_right = stick.columns.empty() ? 0 : pitch * (p.slots + 1);
+    std::vector<Run> runs;
+    if (!stick.resistors.empty()) {
+        runs = place_band(stick, tech, p, columns_right);
+        p.width = round_up(runs.back().implant.x1 + row.band_gap, row.site);
+    }
+
     auto gate_x = [&](int s) { return pitch * (s + 1); };
 
     // straps
@@ -230,6 +396,10 @@ Placement place(const Stick& stick, const Tech& tech) {
     for (const auto& [key, strap] : straps)
         if (!merged.count(key)) reach[strap.net]++;
     for (const auto& port : stick.ports) reach[p.net(port)] += 2;
+    for (const Bar& bar : p.bars) {
+        reach[bar.bottom_net]++;
+        reach[bar.top_net]++;
+    }
 
     Coord contact_space = tech.rule("Cnt_b");
     Coord active_enclosure = tech.rule("Cnt_c");
@@ -318,10 +488,22 @@ Placement place(const Stick& stick, const Tech& tech) {
         else by_slot[d.slot].first = &d;
     }
 
+    // A bias gate's pad carries only the stack's Via1, so it grows upwards to M1.d on its own. The Metal3 track
+    // joins all bias gates already, and the router sees them as one terminal.
+    std::vector<Rect> bias_pads;
+    std::vector<Coord> bias_gates;
     auto gate_contact = [&](Coord x, Coord y, int net) {
         add("GatPoly.drawing", centred(x, y, gate_pad, gate_pad));
         add("Cont.drawing", centred(x, y, contact, contact));
         Rect metal = centred(x, y, pad_width, pad_height);
+        if (net == p.bias) {
+            Coord least = round_up(static_cast<Coord>(std::ceil(tech.rule_value("M1_d") * 1e6 / metal.width())), tech.grid());
+            metal.y1 = std::max(metal.y1, metal.y0 + least);
+            p.fixed_metal1.push_back({"Metal1.drawing", metal, net});
+            bias_pads.push_back(metal);
+            bias_gates.push_back(x);
+            return;
+        }
         p.fixed_metal1.push_back({"Metal1.drawing", metal, net});
         p.terminals[net].push_back({metal});
     };
@@ -346,6 +528,56 @@ Placement place(const Stick& stick, const Tech& tech) {
         }
     }
 
+    if (!bias_pads.empty()) p.terminals[p.bias].push_back(bias_pads);
+
+    // bias stacks: Via1 on the gate contact, Metal2 down to the track, Via2 into the Metal3 track
+    Coord via1 = tech.rule("V1_a"), via2 = tech.rule("Vn_a");
+    Coord stack_width = std::max({tech.rule("Mn_a"), via1 + 2 * tech.rule("Mn_c"), via2 + 2 * tech.rule("Vn_c")});
+    for (Coord x : bias_gates) {
+        Rect metal2{x - stack_width / 2, row.bias_track - via2 / 2 - tech.rule("Vn_c1"), x - stack_width / 2 + stack_width,
+                    row.nmos_contact_track - via1 / 2 + via1 + tech.rule("V1_c1")};
+        if (static_cast<double>(metal2.area()) < tech.rule_value("Mn_d") * 1e6)
+            throw PlaceError("differential template: the bias stack's Metal2 is under M2.d");
+        p.fixed_vias.push_back({"Via1.drawing", centred(x, row.nmos_contact_track, via1, via1), p.bias});
+        p.fixed_metal2.push_back({"Metal2.drawing", metal2, p.bias});
+        add("Via2.drawing", centred(x, row.bias_track, via2, via2), p.bias);
+    }
+
+    // resistor band: each head's Metal1 is a terminal of its net, and a string's inner heads are joined in pairs
+    for (const Run& run : runs) {
+        add("SalBlock.drawing", run.salblock);
+        add("pSD.drawing", run.implant);
+        add("EXTBlock.drawing", run.implant);
+    }
+
+    // inner nodes of a string are named after the resistor with a slash, which no stick name holds
+    std::map<int, Rect> links;
+    for (const Bar& bar : p.bars) {
+        add("GatPoly.drawing", bar.poly);
+        add("PolyRes.drawing", bar.body);
+        for (const Rect& cut : bar.contacts) add("Cont.drawing", cut);
+        for (const auto& [pad, net] : {std::pair{bar.bottom_head, bar.bottom_net}, std::pair{bar.top_head, bar.top_net}}) {
+            if (net == p.power || net == p.ground) {
+                Rect strap = pad;
+                if (net == p.ground) strap.y0 = 0;
+                else strap.y1 = row.height;
+                p.fixed_metal1.push_back({"Metal1.drawing", strap, net});
+                rail_straps[net].push_back(strap);
+            } else if (p.net_names[net].find('/') == std::string::npos) {
+                p.fixed_metal1.push_back({"Metal1.drawing", pad, net});
+                p.terminals[net].push_back({pad});
+            } else if (!links.count(net)) {
+                links[net] = pad;
+            } else {
+                const Rect& other = links[net];
+                p.fixed_metal1.push_back({"Metal1.drawing",
+                                          {std::min(other.x0, pad.x0), std::min(other.y0, pad.y0), std::max(other.x1, pad.x1),
+                                           std::max(other.y1, pad.y1)},
+                                          net});
+            }
+        }
+    }
+
     // rails, ties, wells and implants
     Coord rail_half = row.rail_width / 2;
     Rect ground_rail{0, -rail_half, p.width, rail_half};
@@ -364,10 +596,23 @@ Placement place(const Stick& stick, const Tech& tech) {
     }
     Coord overhang = row.implant_overhang;
     add("pSD.drawing", {-overhang, -row.tap_implant_half, p.width + overhang, row.tap_implant_half});
-    add("pSD.drawing", {-overhang, row.well_bottom, p.width + overhang, row.pmos_implant_top});
-    add("NWell.drawing", {-row.well_overhang, row.well_bottom, p.width + row.well_overhang,
-                          row.height + row.tap_half + row.well_overhang});
+    Coord well_top = row.height + row.tap_half + row.well_overhang;
+    if (p.bars.empty()) {
+        add("pSD.drawing", {-overhang, row.well_bottom, p.width + overhang, row.pmos_implant_top});
+        add("NWell.drawing", {-row.well_overhang, row.well_bottom, p.width + row.well_overhang, well_top});
+    } else {
+        // over the band only the well tie keeps its NWell, so that the bars lie on the substrate
+        if (!stick.columns.empty()) {
+            add("pSD.drawing", {-overhang, row.well_bottom, columns_right + overhang, row.pmos_implant_top});
+            add("NWell.drawing", {-row.well_overhang, row.well_bottom, columns_right + row.well_overhang, well_top});
+        }
+        add("NWell.drawing", {-row.well_overhang, row.band_implant_top, p.width + row.well_overhang, well_top});
+    }
     add("prBoundary.boundary", {0, 0, p.width, row.height});
+    if (p.bias >= 0) {
+        Coord bottom = row.bias_track - row.bias_width / 2;
+        add("Metal3.drawing", {0, bottom, p.width, bottom + row.bias_width}, p.bias);
+    }
 
     // routing grid and order
     for (Coord x = row.first_strap; x + row.first_strap <= p.width; x += half) p.xs.push_back(x);

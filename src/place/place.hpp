@@ -45,6 +45,11 @@ struct RowTemplate {
     Coord implant_overhang = 0;   // pSD past the cell sides
     Coord first_strap = 0;        // x of the first source/drain strap
     std::vector<Coord> tracks;    // horizontal routing tracks, rails included
+    Coord band_implant_bottom = 0;  // resistor pSD and EXTBlock bottom edge
+    Coord band_implant_top = 0;     // their highest top edge, the bottom of the well tie's NWell
+    Coord band_gap = 0;             // resistor implants from the transistor columns and the cell side
+    Coord bias_track = 0;           // centre of the differential template's Metal3 bias track
+    Coord bias_width = 0;
 
     void derive(const Tech& tech);
 };
@@ -56,6 +61,18 @@ struct Strap {
     Coord height = 0;             // diffusion height under the strap
     bool contacted = false;
     Rect metal;                   // Metal1 over the contacts
+};
+
+// one rppd unit bar: GatPoly from head to head, the body under SalBlock and PolyRes, a contacted head at each end
+struct Bar {
+    std::string resistor;
+    int string = 0;               // parallel string
+    int unit = 0;                 // place in the string from the plus end
+    Rect poly;
+    Rect body;
+    std::vector<Rect> contacts;   // of both heads
+    Rect bottom_head, top_head;   // Metal1 over the head contacts
+    int bottom_net = -1, top_net = -1;
 };
 
 struct PlacedDevice {
@@ -76,14 +93,19 @@ struct Placement {
     std::vector<std::string> net_names;
     std::map<std::string, int> net_ids;
     int power = -1, ground = -1;
-    std::vector<int> pins;                 // signal ports
+    int bias = -1;                         // the Metal3 bias net of a differential cell
+    bool differential = false;
+    std::vector<int> pins;                 // signal ports on Metal1
 
     std::vector<Shape> shapes;             // all geometry but routing
     std::vector<Shape> fixed_metal1;       // Metal1 with its net: rails, straps, gate contacts
+    std::vector<Shape> fixed_metal2;       // the bias stacks' Metal2, which the router keeps clear of
+    std::vector<Shape> fixed_vias;         // the bias stacks' Via1
     // per net, the groups of fixed Metal1 that are already joined; the router joins the groups
     std::map<int, std::vector<std::vector<Rect>>> terminals;
     std::vector<PlacedDevice> devices;
     std::vector<Strap> straps;
+    std::vector<Bar> bars;                 // resistor band, right of the columns
 
     std::vector<Coord> xs;                 // vertical routing tracks
     std::vector<Coord> ys;                 // horizontal routing tracks

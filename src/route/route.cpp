@@ -141,7 +141,7 @@ private:
         }
     }
 
-    // fixed Metal1 near each node: which nets touch its pad, which come within spacing
+    // fixed metal near each node: which nets touch its pad, which come within spacing
     void build_fixed() {
         near_.assign(layers * cells_, {});
         touch_.assign(layers * cells_, {});
@@ -160,8 +160,34 @@ private:
                     else notch_[n].insert(s.net);
                 }
             }
+
+            // the bias stacks' Metal2 takes no bridges: a node of its own net either touches it or stays clear
+            int m = n + cells_;
+            Rect pm = pad(m);
+            for (const Shape& s : p_.fixed_metal2) {
+                if (pm.touches(s.rect)) {
+                    touch_[m].insert(s.net);
+                    near_[m].insert(s.net);
+                } else if (too_close(pm, s.rect, rules_[1].space)) {
+                    near_[m].insert(s.net);
+                    notch_[m].insert(s.net);
+                }
+            }
+        }
+
+        // a Via1 of any net keeps V1.b from the stacks' cuts, and only their own net may stand on one
+        via_near_.assign(cells_, false);
+        via_on_.assign(cells_, -1);
+        for (int c = 0; c < cells_; ++c) {
+            Rect cut = centred(p_.xs[c % nx_], p_.ys[c / nx_], via_size_, via_size_);
+            for (const Shape& s : p_.fixed_vias) {
+                if (cut == s.rect) via_on_[c] = s.net;
+                else if (cut.overlaps(s.rect) || too_close(cut, s.rect, via_space_)) via_near_[c] = true;
+            }
         }
     }
+
+    bool via_allowed(int net, int cell) const { return !via_near_[cell] && (via_on_[cell] < 0 || via_on_[cell] == net); }
 
     // three Metal1 nodes of one track for each signal pin, whose bar takes a block's Via1 at every
     // track offset, and the Metal2 nodes that its keep-out covers
@@ -181,6 +207,10 @@ private:
 
                     // the keep-out reaches two columns past the bar and no other track
                     Candidate candidate{a, {net, metal, metal.grown(m2_space)}, {}};
+                    bool stacked = std::any_of(p_.fixed_metal2.begin(), p_.fixed_metal2.end(), [&](const Shape& s) {
+                        return !metal2_allowed(s.rect, s.net, {candidate.region});
+                    });
+                    if (stacked) continue;
                     for (int jj = std::max(0, j - 1); jj <= std::min(ny_ - 1, j + 1); ++jj)
                         for (int ii = std::max(0, i - 3); ii <= std::min(nx_ - 1, i + 5); ++ii)
                             if (!metal2_allowed(pad(node(1, ii, jj)), -1, {candidate.region}))
@@ -213,7 +243,11 @@ private:
     }
 
     bool fixed_allows(int net, int n) const {
-        if (layer_of(n) == 1) return true;
+        if (layer_of(n) == 1) {
+            for (int other : near_[n])
+                if (other != net) return false;
+            return !notch_[n].count(net);
+        }
         for (int other : near_[n])
             if (other != net) return false;
         if (notch_[n].count(net)) return false;
@@ -221,8 +255,12 @@ private:
     }
 
     bool edge_fixed_allows(int net, int a, int b) const {
-        if (layer_of(a) == 1) return true;
         Rect w = wire(a, b);
+        if (layer_of(a) == 1) {
+            for (const Shape& s : p_.fixed_metal2)
+                if (s.net != net && (w.touches(s.rect) || too_close(w, s.rect, rules_[1].space))) return false;
+            return true;
+        }
         for (const Shape& s : p_.fixed_metal1)
             if (s.net != net && (w.touches(s.rect) || too_close(w, s.rect, rules_[0].space))) return false;
         return true;
@@ -307,7 +345,7 @@ private:
         }
         int other = layer == 0 ? n + cells_ : n - cells_;
         int cell = cell_of(n);
-        if (fixed_allows(net, other) && !own_via_beside(net, cell) && !via_in_path(cell, n, parent))
+        if (fixed_allows(net, other) && via_allowed(net, cell) && !own_via_beside(net, cell) && !via_in_path(cell, n, parent))
             out.push_back({other, charge(via_columns * pitch_, other, crowd(net, other) + via_crowd(net, cell))});
         return out;
     }
@@ -554,12 +592,13 @@ private:
         return out;
     }
 
-    // rectangles of one net on one layer, fixed Metal1 included
+    const std::vector<Shape>& fixed(int layer) const { return layer == 0 ? p_.fixed_metal1 : p_.fixed_metal2; }
+
+    // rectangles of one net on one layer, fixed metal included
     std::vector<Rect> net_rects(int net, int layer) const {
         std::vector<Rect> out;
-        if (layer == 0)
-            for (const Shape& s : p_.fixed_metal1)
-                if (s.net == net) out.push_back(s.rect);
+        for (const Shape& s : fixed(layer))
+            if (s.net == net) out.push_back(s.rect);
         for (const Rect& r : routed_rects(net, layer)) out.push_back(r);
         return out;
     }
@@ -658,9 +697,8 @@ private:
             auto [net, layer] = key;
             Coord space = rules_[layer].space;
             std::vector<Rect> own = rects;
-            if (layer == 0)
-                for (const Shape& s : p_.fixed_metal1)
-                    if (s.net == net) own.push_back(s.rect);
+            for (const Shape& s : fixed(layer))
+                if (s.net == net) own.push_back(s.rect);
             std::set<Rect> fills;
             for (bool added = true; added;) {
                 added = false;
@@ -673,10 +711,9 @@ private:
                             if (other_key.second == layer && other_key.first != net)
                                 for (const Rect& r : other_rects)
                                     if (r.touches(fill) || too_close(r, fill, space)) slot_error(net, fill);
-                        if (layer == 0)
-                            for (const Shape& s : p_.fixed_metal1)
-                                if (s.net != net && (s.rect.touches(fill) || too_close(s.rect, fill, space)))
-                                    slot_error(net, fill);
+                        for (const Shape& s : fixed(layer))
+                            if (s.net != net && (s.rect.touches(fill) || too_close(s.rect, fill, space)))
+                                slot_error(net, fill);
                         fills.insert(fill);
                         own.push_back(fill);
                         rects.push_back(fill);
@@ -723,6 +760,8 @@ private:
     std::vector<std::set<int>> near_, touch_;
     std::vector<std::vector<Shape>> bridge_;
     std::vector<std::set<int>> notch_;     // own shapes that a pad here would leave a notch to
+    std::vector<bool> via_near_;           // per grid cell, a fixed Via1 within V1.b
+    std::vector<int> via_on_;              // per grid cell, the net of a fixed Via1 on it
     Routing result_;
 };
 

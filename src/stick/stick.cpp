@@ -1,6 +1,7 @@
 #include "stick.hpp"
 
 #include <algorithm>
+#include <charconv>
 #include <cmath>
 #include <fstream>
 #include <set>
@@ -21,7 +22,8 @@ std::vector<std::string> split(const std::string& line) {
 
 class Reader {
 public:
-    Reader(const std::string& file, Coord grid) : file_(file), grid_(grid) {}
+    Reader(const std::string& file, const Tech& tech)
+        : file_(file), grid_(tech.grid()), resistor_width_(tech.rule("Rppd_a")), resistor_length_(tech.rule("Rppd_e")) {}
 
     [[noreturn]] void fail(const std::string& message) const { throw StickError(file_, line_, message); }
 
@@ -73,6 +75,37 @@ public:
         return rounded;
     }
 
+    int count_value(const std::string& key, const std::string& text) const {
+        long long value = 0;
+        auto [end, error] = std::from_chars(text.data(), text.data() + text.size(), value);
+        if (text.empty() || error == std::errc::invalid_argument || end != text.data() + text.size())
+            fail("value of " + key + " is not a whole number: " + text);
+        if (error == std::errc::result_out_of_range || value > bar_limit)
+            fail(key + " = " + text + " is over the limit of " + std::to_string(bar_limit) + " bars");
+        if (value < 1) fail(key + " = " + text + " must be at least 1");
+        return static_cast<int>(value);
+    }
+
+    std::map<std::string, std::string> fields(const std::vector<std::string>& words, const std::string& kind,
+                                              const std::string& owner, const std::vector<std::string>& keys) const {
+        std::map<std::string, std::string> found;
+        for (std::size_t i = 3; i < words.size(); ++i) {
+            auto equals = words[i].find('=');
+            if (equals == std::string::npos || equals == 0) fail("expected key=value, found " + words[i]);
+            std::string key = words[i].substr(0, equals);
+            if (std::find(keys.begin(), keys.end(), key) == keys.end()) fail("unknown " + kind + " field " + key);
+            if (found.count(key)) fail("field " + key + " given twice");
+            found[key] = words[i].substr(equals + 1);
+        }
+        for (const std::string& key : keys)
+            if (!found.count(key)) fail(kind + " " + owner + " has no " + key);
+        return found;
+    }
+
+    void unique(const Stick& stick, const std::string& name) const {
+        if (stick.devices.count(name) || stick.resistors.count(name)) fail("device " + name + " defined twice");
+    }
+
     void device(Stick& stick, const std::vector<std::string>& words) {
         if (words.size() < 3) fail("device needs a name and a type");
         Device device;
@@ -82,26 +115,40 @@ public:
         else if (words[2] == "pmos") device.type = DeviceType::pmos;
         else fail("unknown device type " + words[2]);
 
-        std::map<std::string, std::string> fields;
-        for (std::size_t i = 3; i < words.size(); ++i) {
-            auto equals = words[i].find('=');
-            if (equals == std::string::npos || equals == 0) fail("expected key=value, found " + words[i]);
-            std::string key = words[i].substr(0, equals);
-            if (!std::set<std::string>{"gate", "source", "drain", "w", "l"}.count(key))
-                fail("unknown device field " + key);
-            if (fields.count(key)) fail("field " + key + " given twice");
-            fields[key] = words[i].substr(equals + 1);
-        }
-        for (const char* key : {"gate", "source", "drain", "w", "l"})
-            if (!fields.count(key)) fail("device " + device.name + " has no " + key);
-
-        device.gate = name(fields["gate"], "net");
-        device.source = name(fields["source"], "net");
-        device.drain = name(fields["drain"], "net");
-        device.width = length_value("w", fields["w"]);
-        device.length = length_value("l", fields["l"]);
-        if (stick.devices.count(device.name)) fail("device " + device.name + " defined twice");
+        auto values = fields(words, "device", device.name, {"gate", "source", "drain", "w", "l"});
+        device.gate = name(values["gate"], "net");
+        device.source = name(values["source"], "net");
+        device.drain = name(values["drain"], "net");
+        device.width = length_value("w", values["w"]);
+        device.length = length_value("l", values["l"]);
+        unique(stick, device.name);
         stick.devices[device.name] = device;
+    }
+
+    void resistor(Stick& stick, const std::vector<std::string>& words) {
+        if (words.size() < 3) fail("resistor needs a name and a type");
+        Resistor resistor;
+        resistor.name = name(words[1], "resistor");
+        resistor.line = line_;
+        if (words[2] != "rppd") fail("unknown resistor type " + words[2]);
+
+        auto values = fields(words, "resistor", resistor.name, {"plus", "minus", "w", "l", "series", "parallel"});
+        resistor.plus = name(values["plus"], "net");
+        resistor.minus = name(values["minus"], "net");
+        resistor.width = length_value("w", values["w"]);
+        resistor.length = length_value("l", values["l"]);
+        resistor.series = count_value("series", values["series"]);
+        resistor.parallel = count_value("parallel", values["parallel"]);
+        if (resistor.width < resistor_width_)
+            fail("w = " + values["w"] + " um is below the rppd minimum width of " + microns(resistor_width_) + " um");
+        if (resistor.length < resistor_length_)
+            fail("l = " + values["l"] + " um is below the rppd minimum length of " + microns(resistor_length_) + " um");
+        if (resistor.bars() > bar_limit)
+            fail("resistor " + resistor.name + " has " + std::to_string(resistor.bars()) + " bars, over the limit of " +
+                 std::to_string(bar_limit));
+        if (resistor.plus == resistor.minus) fail("resistor " + resistor.name + " has both ends on " + resistor.plus);
+        unique(stick, resistor.name);
+        stick.resistors[resistor.name] = resistor;
     }
 
     void net(Stick& stick, const std::vector<std::string>& words) {
@@ -179,6 +226,8 @@ public:
                 stick.order.insert(stick.order.end(), words.begin() + 1, words.end());
             } else if (key == "device") {
                 device(stick, words);
+            } else if (key == "resistor") {
+                resistor(stick, words);
             } else if (key == "column") {
                 column(stick, words);
             } else if (key == "axis") {
@@ -192,6 +241,22 @@ public:
                 if (std::fabs(value * 2 - std::round(value * 2)) > 1e-9)
                     fail("axis must lie on a column or half-way between two");
                 stick.axis = value;
+            } else if (key == "template") {
+                if (words.size() != 2) fail("template needs one name");
+                if (template_line_) fail("template given twice");
+                if (words[1] == "row") stick.cell_template = CellTemplate::row;
+                else if (words[1] == "differential") stick.cell_template = CellTemplate::differential;
+                else fail("unknown template " + printable(words[1]) + "; the templates are row and differential");
+                template_line_ = line_;
+            } else if (key == "bias") {
+                if (words.size() < 2 || words.size() > 3) fail("bias needs a net and may give its direction");
+                if (bias_line_) fail("bias given twice");
+                stick.bias = name(words[1], "bias net");
+                if (words.size() == 3) {
+                    if (!std::set<std::string>{"input", "output"}.count(words[2])) fail("bias direction must be input or output");
+                    stick.bias_direction = words[2];
+                }
+                bias_line_ = line_;
             } else if (key == "end") {
                 ended = true;
             } else {
@@ -221,6 +286,20 @@ public:
             for (const std::string* net : {&device.gate, &device.source, &device.drain})
                 if (!known(*net)) fail("unknown net " + *net + " on device " + name);
         }
+        for (const auto& [name, resistor] : stick.resistors) {
+            line_ = resistor.line;
+            for (const std::string* net : {&resistor.plus, &resistor.minus})
+                if (!known(*net)) fail("unknown net " + *net + " on resistor " + name);
+        }
+        std::map<int, const Resistor*> by_line;
+        for (const auto& [name, resistor] : stick.resistors) by_line[resistor.line] = &resistor;
+        int bars = 0;
+        for (const auto& [line, resistor] : by_line) {
+            bars += resistor->bars();
+            line_ = line;
+            if (bars > bar_limit)
+                fail("resistor " + resistor->name + " takes the cell over the limit of " + std::to_string(bar_limit) + " bars");
+        }
 
         for (const auto& [name, net] : stick.nets) {
             line_ = net.line;
@@ -240,7 +319,8 @@ public:
 
         for (const auto& port : stick.ports) {
             line_ = ports_line_;
-            if (!stick.is_supply(port) && !stick.pin_directions.count(port)) fail("port " + port + " has no pin line");
+            if (!stick.is_supply(port) && !stick.is_bias(port) && !stick.pin_directions.count(port))
+                fail("port " + port + " has no pin line");
         }
 
 
@@ -265,15 +345,44 @@ public:
             if (!placed.count(name)) fail("device " + name + " is in no column");
         }
 
+        check_bias(stick);
         check_mirror(stick);
 
         // a pin that no device uses would reach the LEF with no shape
         std::set<std::string> used;
         for (const auto& [name, device] : stick.devices) used.insert({device.gate, device.source, device.drain});
+        for (const auto& [name, resistor] : stick.resistors) used.insert({resistor.plus, resistor.minus});
         for (const auto& port : stick.ports) {
             if (stick.is_supply(port) || used.count(port)) continue;
             line_ = pin_lines_.count(port) ? pin_lines_.at(port) : ports_line_;
             fail("pin " + port + " is used by no device");
+        }
+    }
+
+    // The bias net is a signal port whose pin is the Metal3 track. Its stacks land on NMOS gate contacts, and the
+    // stack's Metal1 grows towards the PMOS contact track, so that track must be free in the column.
+    void check_bias(const Stick& stick) {
+        if (stick.bias.empty()) return;
+        line_ = bias_line_;
+        if (stick.cell_template != CellTemplate::differential)
+            fail("bias net " + stick.bias + " in a row cell; a bias line needs template differential");
+        if (std::find(stick.ports.begin(), stick.ports.end(), stick.bias) == stick.ports.end())
+            fail("bias net " + stick.bias + " is not a port");
+        if (stick.is_supply(stick.bias)) fail("bias net " + stick.bias + " is a supply");
+        if (pin_lines_.count(stick.bias)) {
+            line_ = pin_lines_.at(stick.bias);
+            fail("pin " + stick.bias + " is the bias net, whose pin is its Metal3 track and whose direction is on the bias line");
+        }
+        for (const auto& [name, device] : stick.devices) {
+            line_ = device.line;
+            if (device.gate == stick.bias && device.type == DeviceType::pmos)
+                fail("bias net " + stick.bias + " on the gate of PMOS " + name + "; bias stacks reach NMOS gates only");
+        }
+        for (const Column& column : stick.columns) {
+            line_ = column.line;
+            if (column.pmos && column.nmos && stick.device(*column.nmos).gate == stick.bias)
+                fail("column of bias device " + *column.nmos + " holds PMOS " + *column.pmos +
+                     ", whose gate contact leaves no room for the bias stack");
         }
     }
 
@@ -312,24 +421,28 @@ public:
 private:
     std::string file_;
     Coord grid_;
+    Coord resistor_width_;
+    Coord resistor_length_;
     int line_ = 0;
     int ports_line_ = 1;
+    int template_line_ = 0;
+    int bias_line_ = 0;
     std::map<std::string, int> pin_lines_;
 };
 
 }  // namespace
 
-Stick parse_stick(const std::string& text, const std::string& file, Coord grid) {
-    Reader reader(file, grid);
+Stick parse_stick(const std::string& text, const std::string& file, const Tech& tech) {
+    Reader reader(file, tech);
     return reader.read(text);
 }
 
-Stick read_stick(const std::string& path, Coord grid) {
+Stick read_stick(const std::string& path, const Tech& tech) {
     std::ifstream in(path);
     if (!in) throw StickError(path, 0, "cannot read the file");
     std::stringstream text;
     text << in.rdbuf();
-    return parse_stick(text.str(), path, grid);
+    return parse_stick(text.str(), path, tech);
 }
 
 }  // namespace rasinel

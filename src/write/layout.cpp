@@ -38,14 +38,25 @@ CellLayout assemble(const Stick& stick, const Placement& placement, const Routin
     cell.power = stick.power;
     cell.ground = stick.ground;
     cell.net_names = placement.net_names;
+    cell.block = placement.differential;
+    cell.bias = stick.bias;
+    cell.bias_direction = stick.bias_direction;
 
     cell.shapes = placement.shapes;
     for (const Shape& s : placement.fixed_metal1) cell.shapes.push_back(s);
+    for (const Shape& s : placement.fixed_metal2) cell.shapes.push_back(s);
+    for (const Shape& s : placement.fixed_vias) cell.shapes.push_back(s);
     for (const Shape& s : routing.shapes) cell.shapes.push_back(s);
 
-    // pins: the rails for the supplies, every Metal1 shape of a signal port
+    // pins: the rails for the supplies, the Metal3 track for the bias, every Metal1 shape of a signal port
     for (const std::string& port : stick.ports) {
         int net = placement.net(port);
+        if (stick.is_bias(port)) {
+            for (const Shape& s : placement.shapes)
+                if (s.layer == "Metal3.drawing" && s.net == net) cell.shapes.push_back({"Metal3.pin", s.rect, net});
+            cell.labels.push_back({"Metal3.text", placement.width / 2, placement.row.bias_track, port});
+            continue;
+        }
         std::vector<Rect> metal;
         for (const Shape& s : cell.shapes)
             if (s.layer == "Metal1.drawing" && s.net == net) metal.push_back(s.rect);
@@ -200,13 +211,16 @@ std::string lef_text(const CellLayout& cell) {
 
     out << "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
     out << "MACRO " << cell.name << "\n";
-    out << "  CLASS CORE ;\n  ORIGIN 0 0 ;\n";
+    out << "  CLASS " << (cell.block ? "BLOCK" : "CORE") << " ;\n  ORIGIN 0 0 ;\n";
     out << "  FOREIGN " << cell.name << " 0 0 ;\n";
     out << "  SIZE " << microns(cell.width) << " BY " << microns(cell.height) << " ;\n";
-    out << "  SYMMETRY X Y ;\n  SITE CoreSite ;\n";
+    out << "  SYMMETRY X Y ;\n";
+    if (!cell.block) out << "  SITE CoreSite ;\n";
 
+    // the bias net's pin is its Metal3 track alone, so its Metal1 and Metal2 are obstructions
     std::set<int> pin_nets;
-    for (const std::string& port : cell.ports) pin_nets.insert(ids.at(port));
+    for (const std::string& port : cell.ports)
+        if (port != cell.bias) pin_nets.insert(ids.at(port));
 
     auto slabs = [&](const std::string& layer, auto&& chosen) {
         std::vector<Rect> rects;
@@ -226,6 +240,14 @@ std::string lef_text(const CellLayout& cell) {
         int net = ids.at(port);
         bool supply = port == cell.power || port == cell.ground;
         out << "  PIN " << port << "\n";
+        if (port == cell.bias) {
+            out << "    DIRECTION " << (cell.bias_direction == "output" ? "OUTPUT" : "INPUT") << " ;\n";
+            out << "    USE SIGNAL ;\n";
+            out << "    PORT\n";
+            layer("      ", "Metal3", slabs("Metal3", [&](int n) { return n == net; }));
+            out << "    END\n  END " << port << "\n";
+            continue;
+        }
         if (supply) {
             out << "    DIRECTION INOUT ;\n";
             out << "    USE " << (port == cell.power ? "POWER" : "GROUND") << " ;\n";
@@ -243,16 +265,20 @@ std::string lef_text(const CellLayout& cell) {
         out << "    END\n  END " << port << "\n";
     }
 
-    // Every Via1 cut is an obstruction, a pin's own too: V1.b holds between cuts of one net, and a block router
-    // that does not see them drops its via beside them.
+    // Every Via1 and Via2 cut is an obstruction, a pin's own too: V1.b and V2.b hold between cuts of one net, and a
+    // block router that does not see them drops its via beside them.
+    int bias = cell.bias.empty() ? -1 : ids.at(cell.bias);
     auto other = [&](int n) { return !pin_nets.count(n); };
+    auto off_track = [&](int n) { return n != bias; };
     auto every = [](int) { return true; };
-    std::vector<Rect> metal1 = slabs("Metal1", other), via1 = slabs("Via1", every), metal2 = slabs("Metal2", other);
-    if (!metal1.empty() || !via1.empty() || !metal2.empty()) {
+    std::vector<std::pair<std::string, std::vector<Rect>>> obstructions = {
+        {"Metal1", slabs("Metal1", other)}, {"Via1", slabs("Via1", every)}, {"Metal2", slabs("Metal2", other)},
+        {"Via2", slabs("Via2", every)}, {"Metal3", slabs("Metal3", off_track)}};
+    bool obstructed = std::any_of(obstructions.begin(), obstructions.end(), [](const auto& o) { return !o.second.empty(); });
+    if (obstructed) {
         out << "  OBS\n";
-        if (!metal1.empty()) layer("    ", "Metal1", metal1);
-        if (!via1.empty()) layer("    ", "Via1", via1);
-        if (!metal2.empty()) layer("    ", "Metal2", metal2);
+        for (const auto& [name, rects] : obstructions)
+            if (!rects.empty()) layer("    ", name, rects);
         out << "  END\n";
     }
     out << "END " << cell.name << "\n\nEND LIBRARY\n";

@@ -33,6 +33,9 @@ struct CellLayout {
     std::map<std::string, std::string> directions;
     std::string power, ground;
     std::vector<std::string> net_names;
+    bool block = false;              // a differential cell: LEF CLASS BLOCK without a site
+    std::string bias;                // its Metal3 bias pin, empty for none
+    std::string bias_direction;
 };
 
 CellLayout assemble(const Stick& stick, const Placement& placement, const Routing& routing);

@@ -130,7 +130,7 @@ TEST_CASE("no shapes in, no shapes out") {
 }
 
 TEST_CASE("the merged cell covers what the placer and router drew, net by net") {
-    Stick stick = read_stick(case_path("buffer.stick"), kit_tech().grid());
+    Stick stick = read_stick(case_path("buffer.stick"), kit_tech());
     Placement placement = place(stick, kit_tech());
     Routing routing = route(placement, kit_tech());
     CellLayout cell = assemble(stick, placement, routing);

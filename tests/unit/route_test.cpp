@@ -55,7 +55,7 @@ struct Routed {
 
 Routed routed(const std::string& path, const RouteOptions& options = {}) {
     Routed r;
-    r.stick = read_stick(path, kit_tech().grid());
+    r.stick = read_stick(path, kit_tech());
     r.placement = place(r.stick, kit_tech());
     r.routing = route(r.placement, kit_tech(), options);
     return r;
@@ -90,7 +90,7 @@ TEST_CASE("seventeen contacted columns route with the Metal1 spacing kept") {
 }
 
 TEST_CASE("a rip-up limit of zero stops a congested cell naming the net") {
-    Stick stick = read_stick(case_path("congested.stick"), kit_tech().grid());
+    Stick stick = read_stick(case_path("congested.stick"), kit_tech());
     Placement placement = place(stick, kit_tech());
     RouteOptions options;
     options.ripup_limit = 0;
@@ -200,4 +200,23 @@ TEST_CASE("every pin of the flip-flop has an access region clear of other nets' 
 
 TEST_CASE("a cell too narrow for its pins' access regions is refused") {
     CHECK_THROWS_AS(routed(case_path("inverter_pair.stick")), RouteError);
+}
+
+TEST_CASE("routes keep their spacing from the bias stacks, and the pins' access regions stay clear of them") {
+    Routed r = routed(case_path("differential_pair.stick"));
+    const Placement& p = r.placement;
+    REQUIRE(p.fixed_metal2.size() == 3);
+    for (int net = 0; net < static_cast<int>(p.net_names.size()); ++net) {
+        if (net == p.bias || !p.terminals.count(net) || p.terminals.at(net).size() < 2) continue;
+        CHECK_MESSAGE(connected(p, r.routing, net), p.net_names[net]);
+    }
+    for (const Shape& stack : p.fixed_metal2) {
+        for (const Shape& s : r.routing.shapes)
+            if (s.layer == "Metal2.drawing" && s.net != stack.net) CHECK(distance_squared(s.rect, stack.rect) >= 210 * 210);
+        CHECK(metal2_allowed(stack.rect, stack.net, r.routing.access));
+    }
+    for (const Shape& cut : p.fixed_vias)
+        for (const Shape& s : r.routing.shapes)
+            if (s.layer == "Via1.drawing" && !(s.rect == cut.rect)) CHECK(distance_squared(s.rect, cut.rect) >= 220 * 220);
+    CHECK(r.routing.access.size() == p.pins.size());
 }

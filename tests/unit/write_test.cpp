@@ -1,5 +1,6 @@
 #include <doctest/doctest.h>
 
+#include <algorithm>
 #include <set>
 #include <sstream>
 
@@ -17,7 +18,7 @@ TEST_CASE("lengths print in microns without trailing zeros") {
 }
 
 TEST_CASE("the LEF abstract carries size, site and pins") {
-    Stick stick = read_stick(case_path("buffer.stick"), kit_tech().grid());
+    Stick stick = read_stick(case_path("buffer.stick"), kit_tech());
     Placement placement = place(stick, kit_tech());
     Routing routing = route(placement, kit_tech());
     std::string lef = lef_text(assemble(stick, placement, routing));
@@ -28,7 +29,7 @@ TEST_CASE("the LEF abstract carries size, site and pins") {
 }
 
 TEST_CASE("the stream starts with the GDSII header and ends with ENDLIB") {
-    Stick stick = read_stick(case_path("buffer.stick"), kit_tech().grid());
+    Stick stick = read_stick(case_path("buffer.stick"), kit_tech());
     Placement placement = place(stick, kit_tech());
     Routing routing = route(placement, kit_tech());
     std::string gds = gds_stream(assemble(stick, placement, routing), kit_tech());
@@ -38,7 +39,7 @@ TEST_CASE("the stream starts with the GDSII header and ends with ENDLIB") {
 }
 
 TEST_CASE("each merged slab of Metal1, Via1 and Metal2 is written once, a pin's Metal2 in its own PORT, every cut under OBS") {
-    Stick stick = read_stick(case_path("buffer.stick"), kit_tech().grid());
+    Stick stick = read_stick(case_path("buffer.stick"), kit_tech());
     Placement placement = place(stick, kit_tech());
     Routing routing = route(placement, kit_tech());
     CellLayout cell = assemble(stick, placement, routing);
@@ -98,4 +99,46 @@ TEST_CASE("a block track exactly at the Metal2 spacing is free, 5 nm closer it i
     CHECK(clear.free == 1);
     CHECK(clear.total == 1);
     CHECK(close.free == 0);
+}
+
+TEST_CASE("a differential cell's LEF is a block with its bias pin on Metal3 and every cut obstructed") {
+    Stick stick = read_stick(case_path("differential_pair.stick"), kit_tech());
+    Placement placement = place(stick, kit_tech());
+    Routing routing = route(placement, kit_tech());
+    CellLayout cell = assemble(stick, placement, routing);
+    std::string lef = lef_text(cell);
+    CHECK(lef.find("  CLASS BLOCK ;\n") != std::string::npos);
+    CHECK(lef.find("SITE") == std::string::npos);
+
+    std::size_t pin = lef.find("  PIN NBIAS\n"), end = lef.find("  END NBIAS\n");
+    REQUIRE(pin != std::string::npos);
+    REQUIRE(end != std::string::npos);
+    CHECK(lef.substr(pin, end - pin) ==
+          "  PIN NBIAS\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal3 ;\n        RECT 0 0.74 3.84 0.94 ;\n"
+          "    END\n");
+
+    // the stacks below the track are obstructions, both cuts of each among them
+    std::size_t obstruction = lef.find("  OBS\n");
+    REQUIRE(obstruction != std::string::npos);
+    std::string obs = lef.substr(obstruction);
+    for (const Shape& s : placement.fixed_metal2) {
+        std::string rect = "RECT " + microns(s.rect.x0) + ' ' + microns(s.rect.y0) + ' ' + microns(s.rect.x1) + ' ' +
+                           microns(s.rect.y1) + " ;";
+        CHECK(obs.find(rect) != std::string::npos);
+    }
+    std::size_t via2 = obs.find("LAYER Via2 ;"), metal2 = obs.find("LAYER Metal2 ;");
+    REQUIRE(via2 != std::string::npos);
+    CHECK(metal2 < via2);
+    CHECK(obs.find("LAYER Metal3 ;") == std::string::npos);
+    std::size_t cuts = 0;
+    for (std::size_t at = obs.find("RECT", via2); at != std::string::npos; at = obs.find("RECT", at + 1)) ++cuts;
+    CHECK(cuts == 3);
+
+    // the stream labels the track on Metal3 and draws its pin shape there
+    auto label = std::find_if(cell.labels.begin(), cell.labels.end(), [](const Label& l) { return l.text == "NBIAS"; });
+    REQUIRE(label != cell.labels.end());
+    CHECK(label->layer == "Metal3.text");
+    CHECK(label->y == 840);
+    std::size_t pins = std::count_if(cell.shapes.begin(), cell.shapes.end(), [](const Shape& s) { return s.layer == "Metal3.pin"; });
+    CHECK(pins == 1);
 }
