@@ -1,5 +1,6 @@
-CELLS := rasinel_sccerrb_1
+CELLS := rasinel_sccerrb_1 rasinel_cmlbias
 ROW_CELLS := rasinel_sccerrb_1
+TIMED_CELLS := rasinel_sccerrb_1
 CASES := slot_fill_notch two_flip_flops columns_17_straps columns_17 buffer resistor_divider differential_pair
 JOBS ?= $(shell nproc)
 TOOL := build/tool/rasinel
@@ -55,7 +56,7 @@ block: layouts
 views: layouts liberty
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
-	@for cell in $(CELLS); do \
+	@for cell in $(TIMED_CELLS); do \
 	  python3 scripts/specify_from_liberty.py lib/rasinel_typ_1p20V_25C.lib cells/$$cell/$$cell.v || exit 1; \
 	done
 

@@ -8,7 +8,7 @@ Cases B1 and B2 were found while the first cell was built and signed off.
 After the first cell could not be routed in a block, the plan was changed, and one reviewer who had no part in the change got the requirements, the whole plan and the change (R13 to R16).
 Cases B3 to B7 were found while the cell was made routable in a block.
 Cases C1 to C6 were found while rasinel_sccerrb_1 was characterised.
-Cases B8 to B10 were found while the routed block was built, and B11 while the differential template was built.
+Cases B8 to B10 were found while the routed block was built, B11 while the differential template was built, and B12 while rasinel_cmlbias was drawn.
 
 A test that exists is named as covering its case.
 A test that a later step adds is given with its milestone: 1 for the rest of the first release (rasinel_cml2cmos_1, rasinel_cmlbias, the characterisation of rasinel_sccerrb_1, the routed block and the planted faults), 2 for the remaining cells, 3 for the demonstrator.
@@ -289,6 +289,13 @@ Severity is high where the plan as written gives a wrong product or a false pass
      - Not fixed yet.
        rasinel_term is a milestone 2 cell; its stick is to carry the track with no stack, or a block joins the pieces.
      - Milestone 2 with rasinel_term: signoff routed on a block that abuts it between two CML cells.
+   * - B12
+     - In the first layout of rasinel_cmlbias the router joined a Via1 pad to a resistor head whose corner it overlapped by 35 nm by 5 nm, which left a Metal1 neck under M1.a.
+       The router took any touch of a pad and a fixed shape as a join.
+     - high
+     - A pad joins a fixed shape of its net only where they share at least the minimum wire width along one side; a thinner touch is refused like a notch.
+       rasinel_sccerrb_1 and every router case came out byte-identical.
+     - signoff drc on rasinel_cmlbias.
    * - C1
      - rasinel_sccerrb_1 stores no 0 when its clock edge takes 2.2 ns or more from 20 % to 80 %, at the typical and fast corners.
        The window closes while CLK is still low on the evaluation transistor, which cannot then pull S down against the latch.

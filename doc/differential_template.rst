@@ -101,14 +101,38 @@ The LEF is written from the same merged geometry as the GDS.
 
 The cuts of pin nets are obstructions too, because V1.b and V2.b hold between cuts of one net. The stacks' Metal2 is obstructed and not part of the bias pin, so that a block router reaches the bias net on Metal3 only.
 
+Resistors
+---------
+
+Resistors are rppd unit bars in a band right of the device columns, drawn as the stick format describes them. All resistors of a differential cell are built from one unit, so that the ratios of the cell hold at every corner.
+
+The kit's ``rppd`` subcircuit and its r3_cmc model widen the bar by 12 nm in all, and each head adds 35 ohm um / W, 70 ohm for a 0.5 um bar, at every corner. A unit is therefore R = Rs x L / (W + 0.012 um) + 2 x 35 ohm um / W. ngspice with the kit's models at 0.1 V gives these figures within 0.1 %:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Corner
+     - Rs (ohm per square)
+     - Unit of 0.5 by 1.5 um (ohm)
+   * - typical (res_typ)
+     - 260
+     - 902
+   * - best case (res_bcs)
+     - 234
+     - 826
+   * - worst case (res_wcs)
+     - 286
+     - 978
+
 Verification
 ------------
 
-The test cell rasinel_case_differential_pair (tests/cases/differential_pair.stick) holds a pair on a tail of two bias devices and a diode-connected device that sets the bias, with a hand-written schematic beside its stick. Its configuration tests/cases/differential.toml reads the layout from build/cases, or from another folder given with ``-D cases=FOLDER``::
+The test cell rasinel_case_differential_pair (tests/cases/differential_pair.stick) holds a pair on a tail of two bias devices and a diode-connected device that sets the bias, with a hand-written schematic beside its stick. The configuration tests/cases/template_cases.toml, which also holds the resistor band's test cell, reads the layout from build/cases, or from another folder given with ``-D cases=FOLDER``::
 
     rasinel layout tests/cases/differential_pair.stick --gds build/cases/gds/rasinel_case_differential_pair.gds \
         --lef build/cases/lef/rasinel_case_differential_pair.lef
-    signoff run tests/cases/differential.toml --only drc,lvs,lef
+    signoff run tests/cases/template_cases.toml --only drc,lvs,lef
 
 The tail devices' gates meet only through the track, so LVS fails if a stack is broken. The unit tests check the reader's template and bias errors, the track and every stack against the values above, the routes' spacing from the stacks, and the LEF.
 

@@ -126,33 +126,11 @@ Each bar is one GatPoly stripe with a contacted head at each end. The body betwe
      - implants 0.385 um from the last column and from the cell side
      - pSD.b and EXTB.c from a PMOS pSD that overhangs a side by 0.075 um
 
-The bottom head's contacts therefore start at y = 0.74 um and the body at y = 1.10 um, and the longest unit is 1.68 um. Over the band the NWell keeps only its strip around the well tie, so that the bodies lie on the substrate, which the substrate tie holds at the ground net. In the hand-written schematic each unit bar is one ``rppd`` instance with the ground net as its third terminal, for example ``XRTOP_1 VDD RTOP_1 VSS rppd w=0.5u l=1.5u b=0 m=1``.
+The bottom head's contacts therefore start at y = 0.74 um and the body at y = 1.10 um, and the longest unit is 1.68 um. Over the band the NWell keeps only its strip around the well tie, so that the bodies lie on the substrate, which the substrate tie holds at the ground net. The unit's resistance at each corner is given in the differential template's page, under Resistors. In the hand-written schematic each unit bar is one ``rppd`` instance with the ground net as its third terminal, for example ``XRTOP_1 VDD RTOP_1 VSS rppd w=0.5u l=1.5u b=0 m=1``.
 
 Bars of one unit whose lines follow each other share one SalBlock, pSD and EXTBlock, and stand on a pitch of Gat.b past the bar or M1.b past its head Metal1, rounded up to the routing columns (0.765 um for a 0.5 um bar). A bar of another unit starts Sal.b plus twice Sal.c (0.82 um) past the last one. The bar centres lie on routing columns, so that each head reaches the router's nodes.
 
 A string starts at the plus end of its first unit, and the units run up and down in turn, their neighbouring heads joined by Metal1 on alternate ends. An odd count therefore ends at the other end of the band from its start, and an even one at the same end. A supply end lies at its own rail and its head Metal1 runs into the rail, so a string from VDD to VSS needs an odd count. The remaining ends are terminals of their nets, which the router joins like straps and gate contacts, on Metal1 across the bodies where it needs to.
-
-Resistance of a unit
---------------------
-
-The kit's ``rppd`` subcircuit and its r3_cmc model widen the bar by 12 nm in all, and each head adds 35 ohm um / W, 70 ohm for a 0.5 um bar, at every corner. A unit is therefore R = Rs x L / (W + 0.012 um) + 2 x 35 ohm um / W. ngspice with the kit's models at 0.1 V gives these figures within 0.1 %:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 25 45
-
-   * - Corner
-     - Rs (ohm per square)
-     - Unit of 0.5 by 1.5 um (ohm)
-   * - typical (res_typ)
-     - 260
-     - 902
-   * - best case (res_bcs)
-     - 234
-     - 826
-   * - worst case (res_wcs)
-     - 286
-     - 978
 
 Errors
 ------

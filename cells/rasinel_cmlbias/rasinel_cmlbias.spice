@@ -67,30 +67,34 @@ XMP3 NBIAS MIR OSTACK VDD sg13_lv_pmos w=0.77u l=0.13u ng=1 m=1
 XMP4 OSTACK MIR VDD VDD sg13_lv_pmos w=0.77u l=0.13u ng=1 m=1
 
 * compensation on NBIAS
+* NMOS only, because the differential template takes the bias net to NMOS gates alone
 XMC1 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
 XMC2 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
 XMC3 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
 XMC4 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
 XMC5 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
 XMC6 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
-XMC7 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC8 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC9 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC10 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC11 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC12 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC13 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC14 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC15 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC16 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC17 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC18 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC19 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC20 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC21 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC22 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC23 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC24 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC25 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
-XMC26 VDD NBIAS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
+XMC7 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC8 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC9 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC10 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC11 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC12 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC13 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC14 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC15 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC16 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC17 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC18 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC19 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC20 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC21 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC22 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC23 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC24 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC25 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC26 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC27 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC28 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
+XMC29 VSS NBIAS VSS VSS sg13_lv_nmos w=0.77u l=0.13u ng=1 m=1
 .ends

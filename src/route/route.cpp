@@ -141,6 +141,14 @@ private:
         }
     }
 
+    // A pad joins a shape only where they share a minimum wire width along a side. A thinner touch, such as
+    // two corners overlapping by a few nanometres, leaves a neck under the width rule.
+    static bool joins(const Rect& a, const Rect& b, Coord width) {
+        Coord shared_x = std::min(a.x1, b.x1) - std::max(a.x0, b.x0);
+        Coord shared_y = std::min(a.y1, b.y1) - std::max(a.y0, b.y0);
+        return a.touches(b) && std::max(shared_x, shared_y) >= width;
+    }
+
     // fixed metal near each node: which nets touch its pad, which come within spacing
     void build_fixed() {
         near_.assign(layers * cells_, {});
@@ -151,9 +159,12 @@ private:
             int n = node(0, c % nx_, c / nx_);
             Rect pn = pad(n);
             for (const Shape& s : p_.fixed_metal1) {
-                if (pn.touches(s.rect)) {
+                if (joins(pn, s.rect, rules_[0].wire)) {
                     touch_[n].insert(s.net);
                     near_[n].insert(s.net);
+                } else if (pn.touches(s.rect)) {
+                    near_[n].insert(s.net);
+                    notch_[n].insert(s.net);
                 } else if (too_close(pn, s.rect, rules_[0].space)) {
                     near_[n].insert(s.net);
                     if (s.rect.x0 <= pn.x0 && pn.x1 <= s.rect.x1) bridge_[n].push_back(s);
@@ -165,10 +176,10 @@ private:
             int m = n + cells_;
             Rect pm = pad(m);
             for (const Shape& s : p_.fixed_metal2) {
-                if (pm.touches(s.rect)) {
+                if (joins(pm, s.rect, rules_[1].wire)) {
                     touch_[m].insert(s.net);
                     near_[m].insert(s.net);
-                } else if (too_close(pm, s.rect, rules_[1].space)) {
+                } else if (pm.touches(s.rect) || too_close(pm, s.rect, rules_[1].space)) {
                     near_[m].insert(s.net);
                     notch_[m].insert(s.net);
                 }

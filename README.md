@@ -7,8 +7,9 @@ Rasinel is a small high-speed cell library for IHP SG13G2 at 1.2 V. It holds ene
 | Cell | Function | Area | Nearest kit cell |
 |---|---|---|---|
 | rasinel_sccerrb_1 | SCCER flip-flop, rising edge, active-low asynchronous reset | 12.96 x 3.78 um, 27 sites | sg13g2_dfrbp_1, 13.92 x 3.78 um, 29 sites |
+| rasinel_cmlbias | replica bias of the CML cells' tails, drives NBIAS | 44.64 x 3.78 um, 93 sites, differential template | none |
 
-The areas are those of the LEF abstracts, the cell's as `make layouts` writes it. The reference manual is in doc/: the cell pages in doc/cells, the stick format, the row and differential templates, the characterisation, the routed block and the design review. rasinel_cmlbias, the replica bias of the CML cells, is designed at schematic level (doc/cells/rasinel_cmlbias.rst) and not drawn yet.
+The areas are those of the LEF abstracts, the cell's as `make layouts` writes it. The reference manual is in doc/: the cell pages in doc/cells, the stick format, the row and differential templates, the characterisation, the routed block and the design review.
 
 ## Views
 
