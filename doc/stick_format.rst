@@ -79,6 +79,8 @@ Symmetry classes
 
 The reader compares the pins of every pair and self net column by column. A pin is the column, the row (PMOS or NMOS) and the terminal kind (gate or diffusion). The pins of a pair net mirrored about the axis must be exactly its partner's pins, and those of a self net its own.
 
+The routed shapes of pair nets are checked against the axis by ``rasinel symmetry --geometry``, described in doc/symmetry_check.rst.
+
 Placement rules
 ---------------
 

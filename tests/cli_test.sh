@@ -110,6 +110,44 @@ for value in abc 5x -1 ""; do
         '[ $status -ne 0 ] && grep -q -- "--ripups needs a whole number" "$work/o.err" && [ ! -e "$work/o.gds" ]'
 done
 
+# pair geometry from hand-written route reports of symmetry_pair.stick
+geometry() {
+    "$tool" symmetry "${2:-$cases/symmetry_pair.stick}" --geometry "$1" > "$work/s.out" 2> "$work/s.err"
+}
+measured() { [ $status -eq 0 ] && grep -qx "worst pair $1" "$work/s.out" && grep -qx "difference_um2 = $2" "$work/s.out"; }
+refused() { [ $status -ne 0 ] && grep -q "$1" "$work/s.err" && ! grep -q difference_um2 "$work/s.out"; }
+geometry "$cases/symmetry_mirrored.txt"
+status=$?
+check "mirrored pairs differ by nothing" 'measured "INN INP" 0'
+geometry "$cases/symmetry_notch.txt"
+status=$?
+check "one shape 5 nm wider gives its strip as the difference" 'measured "OUTN OUTP" 0.0055'
+geometry "$cases/symmetry_worst_first.txt"
+status=$?
+check "the worst pair is found when it comes first" 'measured "INN INP" 0.0105'
+geometry "$cases/symmetry_worst_second.txt"
+status=$?
+check "the worst pair is found when it comes second" 'measured "OUTN OUTP" 0.0055'
+geometry "$cases/symmetry_missing.txt"
+status=$?
+check "a pair net missing from the report fails at its stick line" \
+    'refused "symmetry_pair.stick:10: pair net OUTP has no shapes in .*symmetry_missing.txt"'
+geometry "$cases/symmetry_garbled.txt"
+status=$?
+check "a garbled report line fails with its file and line" 'refused "symmetry_garbled.txt:10: expected NET LAYER"'
+geometry "$work/absent.txt"
+status=$?
+check "a missing report fails naming it" 'refused "absent.txt:0: cannot read the file"'
+geometry "$cases/symmetry_mirrored.txt" "$work/absent.stick"
+status=$?
+check "a missing stick fails naming it" 'refused "absent.stick:0: cannot read the file"'
+geometry "$cases/symmetry_mirrored.txt" "$cases/buffer.stick"
+status=$?
+check "a stick without pair nets fails" 'refused "buffer.stick:1: no mirror axis and no pair nets"'
+"$tool" symmetry "$cases/symmetry_pair.stick" > "$work/s.out" 2> "$work/s.err"
+status=$?
+check "symmetry without --geometry is refused" 'refused "usage: "'
+
 # missing kit
 PDK_ROOT= "$tool" layout "$cases/inverter_pair.stick" --gds "$work/k.gds" 2> "$work/k.err"
 status=$?

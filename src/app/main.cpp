@@ -18,6 +18,7 @@
 #include "place/place.hpp"
 #include "route/route.hpp"
 #include "stick/stick.hpp"
+#include "symmetry/symmetry.hpp"
 #include "tech/tech.hpp"
 #include "write/layout.hpp"
 
@@ -29,7 +30,8 @@ namespace {
 int usage() {
     std::cerr << "usage: rasinel layout STICK --gds FILE [--lef FILE] [--report FILE] [--shapes FILE] [--ripups N]\n"
                  "       rasinel char DESCRIPTION [--corner NAME] [--cell NAME] [--out FOLDER] [--netlists FOLDER]\n"
-                 "                    [--work FOLDER] [--jobs N] [--plan] [--sweep]\n";
+                 "                    [--work FOLDER] [--jobs N] [--plan] [--sweep]\n"
+                 "       rasinel symmetry STICK --geometry REPORT\n";
     return 2;
 }
 
@@ -134,6 +136,34 @@ int layout(const std::vector<std::string>& args) {
     write_all(files);
     std::cout << cell.name << ": " << placement.slots << " columns, " << microns(cell.width) << " x "
               << microns(cell.height) << " um, " << routing.ripups << " rip-ups\n";
+    return 0;
+}
+
+// A difference is a measurement, printed for the bench's row to judge, so it exits 0; only a check that cannot
+// run exits non-zero.
+int symmetry_command(const std::vector<std::string>& args) {
+    if (args.size() != 3 || args[1] != "--geometry") return usage();
+    const std::string& stick_path = args[0];
+    const std::string& report_path = args[2];
+
+    const char* pdk_root = std::getenv("PDK_ROOT");
+    if (!pdk_root || !*pdk_root) throw TechError("PDK_ROOT is not set");
+    Tech tech = Tech::from_kit(pdk_root);
+
+    Stick stick = read_stick(stick_path, tech);
+    RouteShapes shapes = read_route_report(report_path);
+    Coord axis2 = doubled_axis(stick, tech);
+    std::vector<PairDifference> pairs = pair_differences(stick, shapes, axis2, report_path);
+
+    for (const PairDifference& pair : pairs) {
+        std::cout << "pair " << pair.net << " " << pair.partner << ": " << square_microns(pair.area) << " um2";
+        for (const auto& [layer, area] : pair.layers)
+            if (area > 0) std::cout << ", " << layer << " " << square_microns(area);
+        std::cout << "\n";
+    }
+    const PairDifference& worst = worst_pair(pairs);
+    std::cout << "worst pair " << worst.net << " " << worst.partner << "\n";
+    std::cout << "difference_um2 = " << square_microns(worst.area) << "\n";
     return 0;
 }
 
@@ -300,6 +330,7 @@ int main(int argc, char** argv) {
     try {
         if (command == "layout") return layout(args);
         if (command == "char") return characterise_command(args);
+        if (command == "symmetry") return symmetry_command(args);
     } catch (const std::exception& error) {
         std::cerr << "rasinel: " << error.what() << "\n";
         return 1;
