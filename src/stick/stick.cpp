@@ -10,15 +10,15 @@
 
 namespace rasinel {
 
-namespace {
-
-std::vector<std::string> split(const std::string& line) {
+std::vector<std::string> split_words(const std::string& line) {
     std::istringstream stream(line);
     std::vector<std::string> words;
     std::string word;
     while (stream >> word) words.push_back(word);
     return words;
 }
+
+namespace {
 
 class Reader {
 public:
@@ -194,7 +194,7 @@ public:
             ++line_;
             auto hash = line.find('#');
             if (hash != std::string::npos) line.erase(hash);
-            auto words = split(line);
+            auto words = split_words(line);
             if (words.empty()) continue;
             if (ended) fail("text after end");
             const std::string& key = words[0];

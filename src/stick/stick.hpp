@@ -85,6 +85,9 @@ public:
 constexpr std::size_t column_limit = 200;
 constexpr int bar_limit = 200;
 
+// the white-space separated words of one line of a stick or route report
+std::vector<std::string> split_words(const std::string& line);
+
 // the manufacturing grid and the rppd minimum width and length come from the rule deck
 Stick read_stick(const std::string& path, const Tech& tech);
 Stick parse_stick(const std::string& text, const std::string& file, const Tech& tech);

@@ -9,14 +9,6 @@ namespace rasinel {
 
 namespace {
 
-std::vector<std::string> split(const std::string& line) {
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    std::string word;
-    while (stream >> word) words.push_back(word);
-    return words;
-}
-
 bool is_number(const std::string& text) {
     std::size_t used = 0;
     try {
@@ -62,7 +54,7 @@ public:
         std::string line;
         while (std::getline(lines, line)) {
             ++line_;
-            auto words = split(line);
+            auto words = split_words(line);
             if (words.empty()) fail("empty line");
             const std::string& key = words[0];
 
