@@ -335,4 +335,5 @@ Severity is high where the plan as written gives a wrong product or a false pass
      - Not fixed yet.
        Searches now start from a plane through three neighbours, which cut the setup and hold deck from 141 to 121 transients, and the delay decks measure the clear in one state, whose being the slowest the pin deck checks.
        Two cuts were measured and not taken: a secant step on the CLK-Q push-out inside the bracket took 133 transients where halving took 121, and constraint slews up to 1.0 ns in place of 2.5 ns saved 16 % of the setup and hold deck.
+       Two looser tolerances were measured on one corner's decks and not taken either: a charge tolerance of 1e-15 or 1e-14 in place of 1e-16 ran the setup and hold deck 1.4 or 2.0 times faster but moved constraint results by up to 0.3 ns or 6.2 ns, and a truncation error tolerance of 1 in place of 0.15 saved 36 to 43 % of a delay deck with delay and slew errors up to 2 %, against the 5 % that the arcs check allows.
      - The characterisation step's time in the test command's log.
