@@ -93,6 +93,11 @@ void RowTemplate::derive(const Tech& tech) {
 
 namespace {
 
+// the height at which Metal1 of this width meets M1.d, on the grid
+Coord least_metal1_height(const Tech& tech, Coord width) {
+    return round_up(static_cast<Coord>(std::ceil(tech.rule_value("M1_d") * 1e6 / width)), tech.grid());
+}
+
 // bars of one unit side by side under one SalBlock and one pSD and EXTBlock
 struct Run {
     Rect salblock;
@@ -142,7 +147,7 @@ std::vector<Run> place_band(const Stick& stick, const Tech& tech, Placement& p, 
         Coord track = nearest_track(contact_y + contact / 2);
         pad.y0 = std::min(pad.y0, track - node_height / 2);
         pad.y1 = std::max(pad.y1, track - node_height / 2 + node_height);
-        Coord least = round_up(static_cast<Coord>(std::ceil(tech.rule_value("M1_d") * 1e6 / pad.width())), grid);
+        Coord least = least_metal1_height(tech, pad.width());
         if (pad.height() < least) {
             if (grow_up) pad.y1 = pad.y0 + least;
             else pad.y0 = pad.y1 - least;
@@ -451,7 +456,7 @@ Placement place(const Stick& stick, const Tech& tech) {
         if (contact_bottoms.size() == 1) {
             // a lone contact gets a pad as wide as the straps' spacing allows, tall enough for the minimum area
             Coord width = pitch - m1_space;
-            Coord height = round_up(static_cast<Coord>(std::ceil(tech.rule_value("M1_d") * 1e6 / width)), tech.grid());
+            Coord height = least_metal1_height(tech, width);
             Coord centre = (low + high) / 2;
             metal = {strap.x - width / 2, centre - height / 2, strap.x + width / 2, centre - height / 2 + height};
             if (!strap.pmos && metal.y1 > nmos_metal_limit) metal = {metal.x0, nmos_metal_limit - height, metal.x1, nmos_metal_limit};
@@ -497,7 +502,7 @@ Placement place(const Stick& stick, const Tech& tech) {
         add("Cont.drawing", centred(x, y, contact, contact));
         Rect metal = centred(x, y, pad_width, pad_height);
         if (net == p.bias) {
-            Coord least = round_up(static_cast<Coord>(std::ceil(tech.rule_value("M1_d") * 1e6 / metal.width())), tech.grid());
+            Coord least = least_metal1_height(tech, metal.width());
             metal.y1 = std::max(metal.y1, metal.y0 + least);
             p.fixed_metal1.push_back({"Metal1.drawing", metal, net});
             bias_pads.push_back(metal);
