@@ -4,6 +4,7 @@ TIMED_CELLS := rasinel_sccerrb_1
 CASES := slot_fill_notch two_flip_flops columns_17_straps columns_17 buffer resistor_divider differential_pair
 JOBS ?= $(shell nproc)
 TOOL := build/tool/rasinel
+STARTS ?= lib
 
 .PHONY: all packages tool layouts extract liberty datasheet cases pin-access block views test unit signoff check clean
 
@@ -26,8 +27,9 @@ layouts: tool
 extract: layouts
 	@for cell in $(CELLS); do signoff extract signoff/rasinel.toml $$cell > /dev/null || exit 1; done
 
+# each search starts from the committed Liberty; STARTS= characterises from the neighbours' results alone
 liberty: tool extract
-	$(TOOL) char char/rasinel.char --out build/lib --work build/char --jobs $(JOBS)
+	$(TOOL) char char/rasinel.char --out build/lib --work build/char --jobs $(JOBS) $(if $(STARTS),--starts $(STARTS))
 
 # the kit's flip-flop through the same benches, beside the library's cells
 datasheet: liberty

@@ -51,7 +51,8 @@ pulse                     searched           CLK high, CLK low and RESET_B low
 ========================= ================= =====================================================================
 
 Delays and slews run with the truncation error tolerance of signoff's arcs check (trtol 0.15).
-The searches run with ngspice's default, which is 2.5 times faster and moves a settled CLK-Q by about 1 %.
+The searches run with ngspice's default, which is 2.5 times faster and moves a settled CLK-Q by about 1 %, and with a largest time step of 0.2 ns.
+With the 1 ns step that the other decks take, the CLK-Q after a 1.5 ns clock edge moved by up to 19 ps with the gap of an earlier event in the same transient, and by 2.4 ps with 0.2 ns, which costs 8 % more time (design review C7).
 
 Definitions
 -----------
@@ -65,12 +66,41 @@ Recovery is defined as setup, with the rising clear in place of the data edge, a
 A minimum pulse width is the shortest pulse after which Q is captured as for setup, or cleared, and is never shorter than the pulse's own edges.
 
 A search starts from the results of the neighbouring points, takes a bracket of 16 ps, widens it by doubling on a miss and halves it down to 1 ps.
+The searches of one table point share their transients, one event each.
 Internal energy is the supply's charge times VDD over the event, less the current at the event's end over the same time and less the rising output load's C V^2.
 The clock's idle energy is written on CLK, and each capture's remainder is shared equally by Q and Q_N.
 Leakage is an operating point of a copy of the cell for each state, started from the nets of the pin deck's transient in that state.
 
 The plan allows 300 transients for a flip-flop at each corner and 80 for a differential cell.
-``rasinel char DESCRIPTION --plan`` prints the planned count and fails above the cap, and a run that takes more transients fails.
+``rasinel char DESCRIPTION --plan`` prints the planned count of a run without committed results and fails above the cap, and a run that takes more transients fails.
+
+Committed results
+-----------------
+
+``make liberty`` runs the characteriser with ``--starts lib``, and each constraint and pulse search of a flop then starts from its own point's value in the committed Liberty.
+A table is taken only where the Liberty holds the cell and the table's template has the description's axes.
+A Liberty that cannot be read stops the run.
+
+A search with a committed start runs alone, one event in each transient, with its bracket 1 ps below the start.
+Where the flip-flop passes at the start and fails 1 ps below it, the value is kept in two transients.
+Otherwise the bracket widens and halves as in any search.
+The search runs alone because in a shared transient its outcome at a gap moves with the gaps of the other events, by several picoseconds where the push-out of CLK-Q is flat (design review C7).
+A result found in shared transients is therefore not reproduced by a later run, while the outcome of a transient with one event is the same in every run.
+An unchanged cell keeps every result, and its three corners take 156 transients each.
+
+A cell without committed results, or one whose results moved by tens of picoseconds, is characterised faster without them (``make liberty STARTS=``), because a search that walks alone from far away takes more transients than the shared searches from the neighbours' results.
+The next run from those results moves some of them by a few picoseconds and the one after keeps them all.
+For each corner the characteriser prints how many searches started from the committed Liberty and how many of them moved, and the Liberty is ready to commit when none moved.
+
+========================================== ============ ==================== ====================
+Run (rasinel_sccerrb_1, two pinned cores)  Transients   Results moved        Time
+========================================== ============ ==================== ====================
+from the neighbours' results               254 to 262                        8 min 16 s
+from a Liberty of such a run               263 to 282   26 to 30 of 63       5 min 15 s
+from a Liberty that the run above wrote    156          none                 2 min 58 s
+========================================== ============ ==================== ====================
+
+Each time is one run of ``rasinel char char/rasinel.char --jobs 2`` under ``taskset -c 0,1``, with other jobs on the machine's other cores.
 
 Limits of the cell
 ------------------

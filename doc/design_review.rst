@@ -7,7 +7,7 @@ A second set of cases (S1 to S3) came from reading the plan and the specificatio
 Cases B1 and B2 were found while the first cell was built and signed off.
 After the first cell could not be routed in a block, the plan was changed, and one reviewer who had no part in the change got the requirements, the whole plan and the change (R13 to R16).
 Cases B3 to B7 were found while the cell was made routable in a block.
-Cases C1 to C6 were found while rasinel_sccerrb_1 was characterised.
+Cases C1 to C8 were found while rasinel_sccerrb_1 was characterised.
 Cases B8 to B10 were found while the routed block was built, B11 while the differential template was built, and B12 while rasinel_cmlbias was drawn.
 
 A test that exists is named as covering its case.
@@ -332,8 +332,26 @@ Severity is high where the plan as written gives a wrong product or a false pass
      - The characterisation of one cell at three corners takes 14.6 CPU minutes, and took 503 s in CI on two pinned cores, against a plan of 4 minutes.
        Each Newton iteration costs about 0.34 ms in the PSP models, and the searches run 4 events a transient for 121 transients at each corner.
      - medium
-     - Not fixed yet.
+     - Each search starts from its own point's result in the committed Liberty and, where the cell has not changed, keeps it in two transients (doc/characterisation.rst, Committed results).
+       Starts from the neighbours alone cannot meet the plan: a model of the searches on the measured tables gave at best 100 transients a corner for setup and hold alone, because a miss of d picoseconds costs about 5 + 2 log2(d / 8) transients and the starts miss by 20 ps to 150 ps even when taken from another corner's tables.
        Searches now start from a plane through three neighbours, which cut the setup and hold deck from 141 to 121 transients, and the delay decks measure the clear in one state, whose being the slowest the pin deck checks.
        Two cuts were measured and not taken: a secant step on the CLK-Q push-out inside the bracket took 133 transients where halving took 121, and constraint slews up to 1.0 ns in place of 2.5 ns saved 16 % of the setup and hold deck.
-       Two looser tolerances were measured on one corner's decks and not taken either: a charge tolerance of 1e-15 or 1e-14 in place of 1e-16 ran the setup and hold deck 1.4 or 2.0 times faster but moved constraint results by up to 0.3 ns or 6.2 ns, and a truncation error tolerance of 1 in place of 0.15 saved 36 to 43 % of a delay deck with delay and slew errors up to 2 %, against the 5 % that the arcs check allows.
-     - The characterisation step's time in the test command's log.
+       Looser tolerances were measured on one corner's decks and not taken either: a charge tolerance of 1e-15 or 1e-14 in place of 1e-16 ran the setup and hold deck 1.4 or 2.0 times faster but moved constraint results by up to 0.3 ns or 6.2 ns, a truncation error tolerance of 1 in place of 0.15 saved 36 to 43 % of a delay deck with delay and slew errors up to 2 %, against the 5 % that the arcs check allows, and the trapezoidal method in place of Gear used 25 % fewer iterations in a transient but moved setup by up to 29 ps and removal by up to 45 ps at the 2.5 ns data slew.
+     - The characterisation step's time in the test command's log, and the characteriser test that keeps committed results and returns starts 20 ps off to them.
+   * - C7
+     - The four searches of a table point share each transient, and the outcome of one at a fixed gap moves with the gaps of the others.
+       Hold with Q rising at typ (0.5 ns data, 0.02 ns clock) failed at 191 ps and 192 ps with the other three searches at their results and passed at both with them one step lower.
+       With the 1 ns largest time step, the CLK-Q of setup with D falling at typ (0.02 ns data, 1.5 ns clock) moved by up to 19 ps, 2 % of its settled value, as the gap of the earlier event in the transient moved by a few picoseconds.
+       A result confirmed in a shared transient was therefore not kept by the next run, and a pair of shared transients that confirmed every search 2 ps above and below its result did not settle within 40 transients at the point of 0.02 ns data and 1.5 ns clock.
+     - medium
+     - The searches take a largest time step of 0.2 ns, which cut that CLK-Q spread to 2.4 ps for 8 % more time and moved results by up to 15 ps.
+       A search that starts from a committed result runs alone, one event a transient, where the outcome at a gap is the same in every run, so that an unchanged cell keeps its results exactly.
+       A transient run alone gave the same waveform, to 16 digits, after different transients in the same ngspice run.
+       The first run from a Liberty made with shared transients moves about 30 of its 63 results by a few picoseconds and takes up to 282 transients a corner, under the cap of 300, and the next run keeps them.
+     - The characteriser test that keeps committed results and returns starts 20 ps off to them, and signoff's rebuilt check on lib/.
+   * - C8
+     - A nutmeg vector made after a transient and read after the next one is gone, and nutmeg only warns ("is not available or has zero length") and takes the condition that reads it as false.
+       The log reader did not stop on that warning, so a deck that read such a vector would have finished with wrong results.
+     - medium
+     - The log reader fails the deck on that warning.
+     - The unit test of the log reader.

@@ -1,5 +1,5 @@
 library (rasinel_fast_1p32V_m40C) {
-  comment : "made by rasinel char char/rasinel.char (corner fast_1p32V_m40C)";
+  comment : "made by rasinel char char/rasinel.char --starts lib (corner fast_1p32V_m40C)";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -143,7 +143,7 @@ library (rasinel_fast_1p32V_m40C) {
         }
         fall_constraint (pulse_template) {
           values ( \
-            "0.03625, 0.585333, 2.502" \
+            "0.0371667, 0.585333, 2.502" \
           );
         }
       }
@@ -172,15 +172,15 @@ library (rasinel_fast_1p32V_m40C) {
         rise_constraint (constraint_template) {
           values ( \
             "-0.025, -0.112, -0.294", \
-            "0.284, 0.109, -0.053", \
-            "1.737, 1.224, 1.008" \
+            "0.283, 0.109, -0.053", \
+            "1.735, 1.222, 1.015" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.013, -0.075, -0.22", \
-            "0.112, 0.023, -0.148", \
-            "0.566, 0.196, 0.035" \
+            "0.013, -0.075, -0.223", \
+            "0.123, 0.026, -0.146", \
+            "0.564, 0.207, 0.036" \
           );
         }
       }
@@ -189,16 +189,16 @@ library (rasinel_fast_1p32V_m40C) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.112, 0.214, 0.503", \
-            "0.21, 0.208, 0.502", \
-            "0.929, 0.384, 0.799" \
+            "0.115, 0.216, 0.502", \
+            "0.225, 0.21, 0.51", \
+            "1.001, 0.39, 0.795" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.132, 0.219, 0.43", \
+            "0.132, 0.218, 0.43", \
             "0.427, 0.433, 0.614", \
-            "1.955, 1.551, 1.68" \
+            "1.953, 1.554, 1.68" \
           );
         }
       }
@@ -223,8 +223,8 @@ library (rasinel_fast_1p32V_m40C) {
         rise_constraint (constraint_template) {
           values ( \
             "-0.04, -0.147, -0.353", \
-            "0.069, -0.047, -0.252", \
-            "0.335, 0.173, -0.047" \
+            "0.07, -0.047, -0.252", \
+            "0.336, 0.173, -0.046" \
           );
         }
       }
@@ -233,9 +233,9 @@ library (rasinel_fast_1p32V_m40C) {
         timing_type : removal_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.071, 0.21, 0.47", \
-            "-0.034, 0.106, 0.365", \
-            "-0.241, -0.095, 0.161" \
+            "0.079, 0.212, 0.471", \
+            "-0.021, 0.113, 0.369", \
+            "-0.224, -0.081, 0.172" \
           );
         }
       }
@@ -244,7 +244,7 @@ library (rasinel_fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         fall_constraint (pulse_template) {
           values ( \
-            "0.05825, 0.585333, 2.502" \
+            "0.0583333, 0.585333, 2.502" \
           );
         }
       }

@@ -1,5 +1,5 @@
 library (rasinel_slow_1p08V_125C) {
-  comment : "made by rasinel char char/rasinel.char (corner slow_1p08V_125C)";
+  comment : "made by rasinel char char/rasinel.char --starts lib (corner slow_1p08V_125C)";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -171,16 +171,16 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.065, -0.196, -0.531", \
-            "0.147, 0.006, -0.328", \
-            "1.615, 1.294, 0.818" \
+            "-0.065, -0.197, -0.531", \
+            "0.146, 0.006, -0.329", \
+            "1.616, 1.291, 0.819" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.023, -0.109, -0.433", \
-            "0.199, 0.075, -0.269", \
-            "0.576, 0.403, 0.054" \
+            "0.025, -0.107, -0.437", \
+            "0.21, 0.08, -0.27", \
+            "0.575, 0.424, 0.067" \
           );
         }
       }
@@ -189,16 +189,16 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.271, 0.401, 0.824", \
-            "0.248, 0.342, 0.75", \
-            "0.852, 0.587, 0.796" \
+            "0.275, 0.403, 0.825", \
+            "0.25, 0.345, 0.753", \
+            "0.872, 0.596, 0.797" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.31, 0.432, 0.791", \
-            "0.532, 0.623, 0.944", \
-            "1.978, 1.906, 2.036" \
+            "0.31, 0.431, 0.79", \
+            "0.531, 0.623, 0.945", \
+            "1.975, 1.906, 2.036" \
           );
         }
       }
@@ -222,9 +222,9 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : recovery_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.119, -0.269, -0.646", \
-            "0.063, -0.088, -0.473", \
-            "0.475, 0.304, -0.097" \
+            "-0.118, -0.269, -0.647", \
+            "0.06, -0.088, -0.476", \
+            "0.478, 0.306, -0.097" \
           );
         }
       }
@@ -233,9 +233,9 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : removal_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.219, 0.395, 0.825", \
-            "0.035, 0.211, 0.645", \
-            "-0.331, -0.161, 0.271" \
+            "0.235, 0.402, 0.831", \
+            "0.058, 0.226, 0.654", \
+            "-0.295, -0.127, 0.295" \
           );
         }
       }

@@ -1,5 +1,5 @@
 library (rasinel_typ_1p20V_25C) {
-  comment : "made by rasinel char char/rasinel.char (corner typ_1p20V_25C)";
+  comment : "made by rasinel char char/rasinel.char --starts lib (corner typ_1p20V_25C)";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -171,16 +171,16 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.04, -0.154, -0.402", \
-            "0.204, 0.048, -0.19", \
-            "1.617, 1.207, 0.882" \
+            "-0.04, -0.154, -0.403", \
+            "0.203, 0.048, -0.189", \
+            "1.616, 1.207, 0.882" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.014, -0.101, -0.304", \
-            "0.154, 0.041, -0.198", \
-            "0.409, 0.267, 0.032" \
+            "0.017, -0.101, -0.311", \
+            "0.163, 0.044, -0.198", \
+            "0.434, 0.281, 0.038" \
           );
         }
       }
@@ -189,16 +189,16 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.16, 0.279, 0.626", \
-            "0.191, 0.248, 0.592", \
-            "0.768, 0.41, 0.717" \
+            "0.163, 0.28, 0.625", \
+            "0.198, 0.25, 0.593", \
+            "0.79, 0.416, 0.719" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.19, 0.298, 0.573", \
-            "0.442, 0.498, 0.745", \
-            "1.888, 1.659, 1.796" \
+            "0.19, 0.298, 0.574", \
+            "0.444, 0.498, 0.745", \
+            "1.885, 1.658, 1.796" \
           );
         }
       }
@@ -222,9 +222,9 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : recovery_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.07, -0.201, -0.484", \
+            "-0.071, -0.201, -0.484", \
             "0.067, -0.066, -0.349", \
-            "0.367, 0.213, -0.086" \
+            "0.372, 0.214, -0.086" \
           );
         }
       }
@@ -233,9 +233,9 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : removal_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.131, 0.291, 0.605", \
-            "-0.012, 0.151, 0.465", \
-            "-0.266, -0.107, 0.203" \
+            "0.139, 0.294, 0.608", \
+            "0.006, 0.161, 0.471", \
+            "-0.242, -0.085, 0.221" \
           );
         }
       }

@@ -63,6 +63,25 @@ if [ -s "$root/build/extracted/rasinel_sccerrb_1.spice" ]; then
     run "$cases/char_sweep.char" --netlists "$root/build/extracted" --out "$work/sweep" --work "$work/sweep-runs" --sweep
     check "the searched setup and hold equal the least passing gaps of a 1 ps sweep" '[ $status -eq 0 ] &&
         [ "$(grep -c "^sweep .*: search" "$work/out")" -eq 4 ]'
+
+    # the same point from the committed results of a run from those results, and again with two of them moved
+    # off by 20 ps in either sense
+    run "$cases/char_sweep.char" --netlists "$root/build/extracted" --out "$work/settled" --work "$work/settled-runs" --starts "$work/sweep"
+    check "a run from committed results finishes" '[ $status -eq 0 ] && grep -q "searches from the committed Liberty" "$work/out"'
+    mkdir -p "$work/moved"
+    python3 - "$work/settled/sweep_typ_1p20V_25C.lib" "$work/moved/sweep_typ_1p20V_25C.lib" <<'PY'
+import re, sys
+text = open(sys.argv[1]).read()
+for kind, table, shift in (("setup_rising", "rise_constraint", 0.020), ("hold_rising", "fall_constraint", -0.020)):
+    at = text.index(table, text.index("timing_type : " + kind))
+    found = re.compile(r'"([-\d.e+]+)"').search(text, at)
+    text = text[:found.start()] + '"%.6g"' % (float(found[1]) + shift) + text[found.end():]
+open(sys.argv[2], "w").write(text)
+PY
+    run "$cases/char_sweep.char" --netlists "$root/build/extracted" --out "$work/again" --work "$work/again-runs" --starts "$work/moved"
+    check "committed results are kept, and starts 20 ps off return to them" '[ $status -eq 0 ] &&
+        grep -q "9 searches from the committed Liberty, 2 of them moved" "$work/out" &&
+        python3 "$root/tests/constraint_tables.py" "$work/settled/sweep_typ_1p20V_25C.lib" "$work/again/sweep_typ_1p20V_25C.lib"'
 else
     check "the extracted SCCER netlist is there for the sweep" false
 fi

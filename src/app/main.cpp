@@ -30,7 +30,7 @@ namespace {
 int usage() {
     std::cerr << "usage: rasinel layout STICK --gds FILE [--lef FILE] [--report FILE] [--shapes FILE] [--ripups N]\n"
                  "       rasinel char DESCRIPTION [--corner NAME] [--cell NAME] [--out FOLDER] [--netlists FOLDER]\n"
-                 "                    [--work FOLDER] [--jobs N] [--plan] [--sweep]\n"
+                 "                    [--starts FOLDER] [--work FOLDER] [--jobs N] [--plan] [--sweep]\n"
                  "       rasinel symmetry STICK --geometry REPORT\n";
     return 2;
 }
@@ -200,7 +200,7 @@ int characterise_command(const std::vector<std::string>& args) {
     if (args.empty()) return usage();
     std::string description_path = args[0];
     std::vector<std::string> corners, cells;
-    std::string out = "build/lib", netlists = "build/extracted", work = "build/char";
+    std::string out = "build/lib", netlists = "build/extracted", work = "build/char", starts;
     int jobs = usable_cores();
     bool plan = false, sweep = false;
     for (std::size_t i = 1; i < args.size(); ++i) {
@@ -225,6 +225,8 @@ int characterise_command(const std::vector<std::string>& args) {
             netlists = value;
         else if (option == "--work")
             work = value;
+        else if (option == "--starts")
+            starts = value;
         else if (option == "--jobs")
             jobs = std::max(1, whole_number("jobs", value));
         else
@@ -270,9 +272,20 @@ int characterise_command(const std::vector<std::string>& args) {
         entry.area = cell->lef.empty() ? cell->area : ch::lef_area(cell->lef, cell->name);
         prepared.push_back(entry);
     }
+    // the searches of a flop start from its committed Liberty where that has the description's axes
+    std::map<std::pair<const ch::Corner*, std::size_t>, ch::DeckOptions> options;
+    for (const auto* corner : chosen_corners) {
+        ch::LibertyGroup committed;
+        std::string path = (fs::path(starts) / (description.library + "_" + corner->name + ".lib")).string();
+        if (!starts.empty()) committed = ch::read_liberty(path);
+        for (std::size_t k = 0; k < prepared.size(); ++k) {
+            ch::DeckOptions& chosen = options[{corner, k}];
+            chosen.sweep = sweep;
+            if (!starts.empty()) chosen.starts = ch::committed_starts(committed, path, description, *prepared[k].cell);
+        }
+    }
+
     // the delay decks first, whose settled CLK-Q the constraint decks take; each phase shares one pool of workers
-    ch::DeckOptions options;
-    options.sweep = sweep;
     std::map<std::pair<const ch::Corner*, std::size_t>, ch::Results> gathered;
     for (int phase = 0; phase < 2; ++phase) {
         std::vector<ch::Deck> decks;
@@ -280,7 +293,8 @@ int characterise_command(const std::vector<std::string>& args) {
         for (const auto* corner : chosen_corners)
             for (std::size_t k = 0; k < prepared.size(); ++k) {
                 const ch::Results* first = phase ? &gathered[{corner, k}] : nullptr;
-                for (ch::Deck deck : ch::make_decks(description, *prepared[k].cell, *corner, prepared[k].netlist, pdk_root, options, first)) {
+                for (ch::Deck deck : ch::make_decks(description, *prepared[k].cell, *corner, prepared[k].netlist, pdk_root,
+                                                    options[{corner, k}], first)) {
                     deck.name = corner->name + "/" + prepared[k].cell->name + "/" + deck.name;
                     decks.push_back(deck);
                     owner.push_back({corner, k});
@@ -298,7 +312,12 @@ int characterise_command(const std::vector<std::string>& args) {
             cell_results.results = gathered[{corner, k}];
             const ch::CellDescription& cell = *cell_results.cell;
             ch::check_results(description, cell, cell_results.results);
-            std::cout << cell.name << " " << corner->name << ": " << cell_results.results.transients << " transients\n";
+            const auto& starts_taken = options[{corner, k}].starts;
+            int moved = 0;
+            for (const auto& [key, start] : starts_taken) moved += std::abs(cell_results.results.at(key) - start) > 0.5e-12;
+            std::cout << cell.name << " " << corner->name << ": " << cell_results.results.transients << " transients";
+            if (!starts.empty()) std::cout << ", " << starts_taken.size() << " searches from the committed Liberty, " << moved << " of them moved";
+            std::cout << "\n";
             if (sweep && cell.kind == ch::Kind::flop)
                 for (const char* kind : {"setup_rise", "setup_fall", "hold_rise", "hold_fall"}) {
                     std::string key = std::string("constraint_0_0_") + kind;
@@ -312,7 +331,8 @@ int characterise_command(const std::vector<std::string>& args) {
                              ch::datasheet_text(description, *corner, cell_results)});
             done.push_back(cell_results);
         }
-        std::string command = "rasinel char " + description_path + " (corner " + corner->name + ")";
+        std::string command = "rasinel char " + description_path + (starts.empty() ? "" : " --starts " + starts) + " (corner " +
+                              corner->name + ")";
         files.push_back({(fs::path(out) / (description.library + "_" + corner->name + ".lib")).string(),
                          ch::liberty_text(description, *corner, done, command)});
     }

@@ -64,6 +64,21 @@ struct Netlist {
 Netlist read_netlist(const std::string& path, const std::string& cell);
 double lef_area(const std::string& path, const std::string& cell);
 
+// a Liberty file as nested groups; a simple attribute has one value, a complex one its arguments
+struct LibertyGroup {
+    std::string kind;
+    std::vector<std::string> names;
+    std::map<std::string, std::vector<std::string>> attributes;
+    std::vector<LibertyGroup> groups;
+    int line = 0;
+};
+
+LibertyGroup read_liberty(const std::string& path);
+
+// the constraint and pulse tables of a flop in a Liberty whose axes are the description's, by search key
+std::map<std::string, double> committed_starts(const LibertyGroup& library, const std::string& path, const Description& description,
+                                               const CellDescription& cell);
+
 // transients allowed for one cell at one corner (design review R6)
 int transient_cap(Kind kind);
 
@@ -77,6 +92,7 @@ struct Deck {
 
 struct DeckOptions {
     bool sweep = false;  // a 1 ps sweep around the first setup and hold point after its search
+    std::map<std::string, double> starts;  // committed results by search key, in seconds
 };
 
 // the delay, pin and cycle decks, or with their results the constraint decks

@@ -19,6 +19,9 @@ constexpr double wait = 2.5e-9;           // after the edges that set a state, b
 constexpr double settle = 2.0e-9;        // after an edge at the lightest load, at least three settled CLK-Q at every corner
 constexpr double bracket = 16e-12;       // first search bracket (design review R6)
 constexpr double resolution = 1e-12;
+// The searches take a largest time step of 0.2 ns, because with 1 ns the CLK-Q after a slow clock ramp moved by up
+// to 19 ps with the gap of an earlier event in the same transient (design review C7); 0.2 ns cut that to 2.4 ps.
+const std::string search_step = "0.2n";
 constexpr int steps_per_point = 40;
 constexpr int sweep_half = 12;           // the sweep covers the found value +/- 12 ps in 1 ps steps
 
@@ -225,9 +228,9 @@ public:
         return text;
     }
 
-    // the time step follows the local truncation error; only the print step is given
-    std::string tran(double stop) const {
-        return "tran 10p " + num(stop) + " 0 1n\nlet ntran = ntran + 1\n";
+    // the time step follows the local truncation error up to the largest step given
+    std::string tran(double stop, const std::string& largest = "1n") const {
+        return "tran 10p " + num(stop) + " 0 " + largest + "\nlet ntran = ntran + 1\n";
     }
 
     double vdd() const { return vdd_; }
@@ -400,46 +403,62 @@ struct Search {
     bool confirm = false;  // a pass at the start ends the search there
 };
 
-// nutmeg for one table point: bracket around the start, widen on a miss, halve to 1 ps
-std::string search_point(const std::vector<Search>& searches, const std::string& body, bool sweep,
-                         const std::vector<std::string>& starts) {
+struct Start {
+    std::string at;          // a number or the neighbours' results
+    bool committed = false;  // this point's result in the committed Liberty
+};
+
+// Each search starts from its point's result in the committed Liberty, else from the expression that the caller
+// gives (the neighbours' results), else from its own guess.
+std::vector<Start> place_starts(const std::vector<Search>& searches, const std::vector<std::string>& neighbours,
+                                const std::map<std::string, double>& committed) {
+    std::vector<Start> starts;
+    for (std::size_t m = 0; m < searches.size(); ++m) {
+        auto found = committed.find(searches[m].key);
+        if (found != committed.end())
+            starts.push_back({num(found->second), true});
+        else
+            starts.push_back({m < neighbours.size() ? neighbours[m] : num(searches[m].guess), false});
+    }
+    return starts;
+}
+
+// Nutmeg for one table point: bracket around the start, widen on a miss and halve to 1 ps. The searches without a
+// committed start share each transient, one event apiece. A search's outcome at a flat point moves by a few
+// picoseconds with the gaps of the other events in its transient (design review C7), so a search that starts from
+// its committed result runs alone, one event a transient, from a bracket of one step below that result: there
+// the outcome at a gap is the same in every run, and an unchanged cell keeps its results in two transients each.
+std::string search_point(const std::vector<Search>& searches, const std::vector<Start>& starts, const std::string& body,
+                         const std::vector<std::string>& alone, bool sweep) {
     std::ostringstream out;
     auto each = [&](const std::function<void(std::size_t, const Search&)>& emit) {
         for (std::size_t m = 0; m < searches.size(); ++m) emit(m, searches[m]);
     };
     each([&](std::size_t m, const Search& search) {
         std::string s = std::to_string(m);
-        out << "let gs_" << s << " = " << (m < starts.size() ? starts[m] : num(search.guess)) << "\n";
-        if (search.confirm) {
+        double width = starts[m].committed ? resolution : bracket;
+        out << "let gs_" << s << " = " << starts[m].at << "\n";
+        if (search.confirm || starts[m].committed) {
             out << "let hi_" << s << " = gs_" << s << "\n";
         } else {
             out << "let hi_" << s << " = gs_" << s << " + " << num(bracket / 2) << "\n";
         }
-        out << "let lo_" << s << " = hi_" << s << " - " << num(bracket) << "\n";
+        out << "let lo_" << s << " = hi_" << s << " - " << num(width) << "\n";
         out << "if lo_" << s << " lt " << num(search.low) << "\nlet lo_" << s << " = " << num(search.low) << "\nend\n";
         out << "if hi_" << s << " lt " << num(search.low) << "\nlet hi_" << s << " = " << num(search.low) << "\nend\n";
         out << "if hi_" << s << " gt " << num(search.high) << "\necho @error " << search.key << " starts past "
             << num(search.high) << " s\nend\n";
-        out << "let w_" << s << " = " << num(bracket) << "\nlet ph_" << s << " = 0\nlet kl_" << s << " = 0\n";
+        out << "let w_" << s << " = " << num(width) << "\nlet ph_" << s << " = 0\nlet kl_" << s << " = 0\n";
     });
-    out << "let busy = 1\nlet steps = 0\nwhile busy gt 0\n";
-    each([&](std::size_t m, const Search&) {
-        std::string s = std::to_string(m);
-        out << "if ph_" << s << " eq 2\nif (hi_" << s << " - lo_" << s << ") le " << num(resolution * 1.0001) << "\nlet ph_"
-            << s << " = 3\nend\nend\n";
-    });
-    out << "let busy = 0";
-    each([&](std::size_t m, const Search&) { out << " + (ph_" << m << " lt 3)"; });
-    out << "\nif busy gt 0\n";
-    each([&](std::size_t m, const Search&) {
+
+    // the gap that a search tries next, and what its outcome there tells
+    auto choose = [&](std::size_t m) {
         std::string s = std::to_string(m);
         out << "let g_" << s << " = hi_" << s << "\n";
         out << "if ph_" << s << " eq 1\nlet g_" << s << " = lo_" << s << "\nend\n";
         out << "if ph_" << s << " eq 2\nlet g_" << s << " = (lo_" << s << " + hi_" << s << ") / 2\nend\n";
-    });
-    out << body;
-    out << "let steps = steps + 1\n";
-    each([&](std::size_t m, const Search& search) {
+    };
+    auto learn = [&](std::size_t m, const Search& search) {
         std::string s = std::to_string(m);
         std::string floor = num(search.low + 0.5 * resolution);
         out << "if ph_" << s << " eq 0\n";
@@ -467,12 +486,40 @@ std::string search_point(const std::vector<Search>& searches, const std::string&
         out << "if ph_" << s << " eq 2\n";
         out << "if ps_" << s << " gt 0\nlet hi_" << s << " = g_" << s << "\nelse\nlet lo_" << s << " = g_" << s << "\nend\n";
         out << "end\nend\nend\n";
+        out << "if ph_" << s << " eq 2\nif (hi_" << s << " - lo_" << s << ") le " << num(resolution * 1.0001) << "\nlet ph_" << s
+            << " = 3\nend\nend\n";
+    };
+    auto limit = [&](const std::string& stop) {
+        out << "if steps ge " << steps_per_point << "\necho @error the search took " << steps_per_point
+            << " transients at one point\n" << stop;
+        each([&](std::size_t m, const Search&) { out << "let ph_" << m << " = 3\n"; });
+        out << "end\n";
+    };
+
+    // the searches from committed results, each alone
+    out << "let steps = 0\n";
+    each([&](std::size_t m, const Search& search) {
+        if (!starts[m].committed) return;
+        out << "while ph_" << m << " lt 3\n";
+        choose(m);
+        out << alone[m] << "let steps = steps + 1\n";
+        learn(m, search);
+        out << "destroy all\n";
+        limit("");
+        out << "end\n";
+    });
+
+    // the others together; a finished search stays at its result
+    out << "let busy = 1\nwhile busy gt 0\nlet busy = 0";
+    each([&](std::size_t m, const Search&) { out << " + (ph_" << m << " lt 3)"; });
+    out << "\nif busy gt 0\n";
+    each([&](std::size_t m, const Search&) { choose(m); });
+    out << body << "let steps = steps + 1\n";
+    each([&](std::size_t m, const Search& search) {
+        if (!starts[m].committed) learn(m, search);
     });
     out << "destroy all\n";
-    out << "if steps ge " << steps_per_point << "\necho @error the search took " << steps_per_point
-        << " transients at one point\nlet busy = 0\n";
-    each([&](std::size_t m, const Search&) { out << "let ph_" << m << " = 3\n"; });
-    out << "end\n";
+    limit("let busy = 0\n");
     out << "end\nend\n";
     each([&](std::size_t m, const Search& search) { out << Bench::result(search.key, "hi_" + std::to_string(m)); });
 
@@ -622,15 +669,37 @@ std::vector<std::string> starts_of(const ConstraintPoint& point, const std::vect
     return starts;
 }
 
-// the nutmeg of one point's searches over the events drawn in waves and slots
-std::string searched(const Bench& bench, const Waves& waves, const Slots& slots, const std::vector<Search>& searches,
-                     const std::string& where, bool sweep, const std::vector<std::string>& starts) {
-    waves.check_order(bounds_of(searches), where);
-    return search_point(searches, waves.alter(bench.vdd()) + bench.tran(slots.end()) + slots.measures(), sweep, starts);
+// the events of one table point; each draws its search's edges and measures, with the search's index
+struct PointEvents {
+    std::vector<Search> searches;
+    std::vector<std::function<void(Waves&, Slots&, int)>> events;
+    std::function<void(Slots&)> prepare;  // the state before the first event
+};
+
+// one transient of the given events, in their order
+std::string drawn(const Bench& bench, const PointEvents& point, const std::vector<int>& which, const std::string& where) {
+    Waves waves;
+    Slots slots(bench, waves);
+    if (point.prepare) point.prepare(slots);
+    for (int m : which) point.events[static_cast<std::size_t>(m)](waves, slots, m);
+    waves.check_order(bounds_of(point.searches), where);
+    return waves.alter(bench.vdd()) + bench.tran(slots.end(), search_step) + slots.measures();
+}
+
+// the nutmeg of one point's searches
+std::string searched(const Bench& bench, const PointEvents& point, const std::string& where, bool sweep,
+                     const std::vector<std::string>& neighbours, const std::map<std::string, double>& committed) {
+    std::vector<int> every;
+    for (std::size_t m = 0; m < point.events.size(); ++m) every.push_back(static_cast<int>(m));
+    auto starts = place_starts(point.searches, neighbours, committed);
+    std::vector<std::string> alone(point.searches.size());
+    for (std::size_t m = 0; m < alone.size(); ++m)
+        if (starts[m].committed) alone[m] = drawn(bench, point, {static_cast<int>(m)}, where);
+    return search_point(point.searches, starts, drawn(bench, point, every, where), alone, sweep);
 }
 
 // setup, and hold with Q changing, at every point; then the kept state once at the hold found
-Deck flop_setup_hold(const Bench& bench, const Settled& settled, bool sweep) {
+Deck flop_setup_hold(const Bench& bench, const Settled& settled, bool sweep, const std::map<std::string, double>& committed) {
     const auto& description = bench.description();
     const Pins& pin = bench.pins();
     std::ostringstream out;
@@ -645,46 +714,41 @@ Deck flop_setup_hold(const Bench& bench, const Settled& settled, bool sweep) {
         auto key = [&](const std::string& name) { return point.key(name); };
 
         // one event; captured is the level that the clock edge must store
-        auto event = [&](Waves& waves, Slots& slots, std::vector<Search>& searches, const std::string& name, bool setup,
-                         int captured, bool kept, double guess) {
-            int m = static_cast<int>(searches.size());
-            searches.push_back({key(name), -reach + 1e-12, reach - 1e-12, guess, kept});
-            int old_data = setup ? 1 - captured : captured;
-            int q_before = kept ? captured : 1 - captured;
-            slots.clean_capture(q_before);
-            slots.sequence().set(pin.data, old_data);
-            slots.sequence().now += wait;
-            double start = slots.sequence().now;
-            double clock = start + 0.1e-9 + data_edge / 2 + reach + clock_edge / 2;
-            waves.edge(pin.data, moving(clock, m, setup ? -1 : 1), data_slew, 1 - old_data);
-            waves.edge(pin.clock, fixed(clock), clock_slew, 1);
-            waves.edge(pin.clock, fixed(clock + high), clock_slew, 0);
-            double end = clock + std::max(reach + data_edge / 2, high + clock_edge / 2) + after;
-            if (kept)
-                slots.stays(m, captured, clock - clock_edge / 2, end);
-            else
-                slots.captures(m, captured, fixed(clock), start, end, captured ? rise : fall);
-            slots.sequence().now = end + 0.1e-9;
+        auto event = [&](PointEvents& events, const std::string& name, bool setup, int captured, bool kept, double guess) {
+            events.searches.push_back({key(name), -reach + 1e-12, reach - 1e-12, guess, kept});
+            events.events.push_back([=, &pin](Waves& waves, Slots& slots, int m) {
+                int old_data = setup ? 1 - captured : captured;
+                int q_before = kept ? captured : 1 - captured;
+                slots.clean_capture(q_before);
+                slots.sequence().set(pin.data, old_data);
+                slots.sequence().now += wait;
+                double start = slots.sequence().now;
+                double clock = start + 0.1e-9 + data_edge / 2 + reach + clock_edge / 2;
+                waves.edge(pin.data, moving(clock, m, setup ? -1 : 1), data_slew, 1 - old_data);
+                waves.edge(pin.clock, fixed(clock), clock_slew, 1);
+                waves.edge(pin.clock, fixed(clock + high), clock_slew, 0);
+                double end = clock + std::max(reach + data_edge / 2, high + clock_edge / 2) + after;
+                if (kept)
+                    slots.stays(m, captured, clock - clock_edge / 2, end);
+                else
+                    slots.captures(m, captured, fixed(clock), start, end, captured ? rise : fall);
+                slots.sequence().now = end + 0.1e-9;
+            });
         };
 
-        Waves waves;
-        Slots slots(bench, waves);
-        std::vector<Search> searches;
-        event(waves, slots, searches, "setup_rise", true, 1, false, 0);
-        event(waves, slots, searches, "setup_fall", true, 0, false, 0);
-        event(waves, slots, searches, "hold_fall", false, 1, false, 0.15e-9);
-        event(waves, slots, searches, "hold_rise", false, 0, false, 0.15e-9);
-        out << searched(bench, waves, slots, searches, "the setup and hold deck", sweep && index == 0,
-                        starts_of(point, {"setup_rise", "setup_fall", "hold_fall", "hold_rise"}));
+        PointEvents changing;
+        event(changing, "setup_rise", true, 1, false, 0);
+        event(changing, "setup_fall", true, 0, false, 0);
+        event(changing, "hold_fall", false, 1, false, 0.15e-9);
+        event(changing, "hold_rise", false, 0, false, 0.15e-9);
+        out << searched(bench, changing, "the setup and hold deck", sweep && index == 0,
+                        starts_of(point, {"setup_rise", "setup_fall", "hold_fall", "hold_rise"}), committed);
 
         // the kept state starts at the hold with Q changing, and moves only if it fails there
-        Waves kept_waves;
-        Slots kept_slots(bench, kept_waves);
-        std::vector<Search> kept;
-        event(kept_waves, kept_slots, kept, "hold_rise_kept", false, 0, true, 0);
-        event(kept_waves, kept_slots, kept, "hold_fall_kept", false, 1, true, 0);
-        out << searched(bench, kept_waves, kept_slots, kept, "the kept state deck", false,
-                        {"r_" + key("hold_rise"), "r_" + key("hold_fall")});
+        PointEvents kept;
+        event(kept, "hold_rise_kept", false, 0, true, 0);
+        event(kept, "hold_fall_kept", false, 1, true, 0);
+        out << searched(bench, kept, "the kept state deck", false, {"r_" + key("hold_rise"), "r_" + key("hold_fall")}, committed);
         planned += 7;
     }
     out << Bench::footer();
@@ -692,7 +756,7 @@ Deck flop_setup_hold(const Bench& bench, const Settled& settled, bool sweep) {
 }
 
 // recovery and removal of the clear at every point
-Deck flop_recovery_removal(const Bench& bench, const Settled& settled) {
+Deck flop_recovery_removal(const Bench& bench, const Settled& settled, const std::map<std::string, double>& committed) {
     const auto& description = bench.description();
     const Pins& pin = bench.pins();
     std::ostringstream out;
@@ -705,30 +769,29 @@ Deck flop_recovery_removal(const Bench& bench, const Settled& settled) {
         const double reach = point.reach, high = point.high, after = point.after;
         double rise = settled.at(settled.rise, clock_slew);
         auto key = [&](const std::string& name) { return point.key(name); };
-        Waves waves;
-        Slots slots(bench, waves);
-        slots.sequence().set(pin.data, 1);
-        std::vector<Search> searches;
+        PointEvents events;
+        events.prepare = [&pin](Slots& slots) { slots.sequence().set(pin.data, 1); };
         auto event = [&](const std::string& name, bool recovery, double guess) {
-            int m = static_cast<int>(searches.size());
-            searches.push_back({key(name), -reach + 1e-12, reach - 1e-12, guess, false});
-            slots.sequence().set(pin.clear, 0);
-            slots.sequence().now += wait;
-            double start = slots.sequence().now;
-            double clock = start + 0.1e-9 + clear_edge / 2 + reach + clock_edge / 2;
-            waves.edge(pin.clear, moving(clock, m, recovery ? -1 : 1), clear_slew, 1);
-            waves.edge(pin.clock, fixed(clock), clock_slew, 1);
-            waves.edge(pin.clock, fixed(clock + high), clock_slew, 0);
-            double end = clock + std::max(reach + clear_edge / 2, high + clock_edge / 2) + after;
-            if (recovery)
-                slots.captures(m, 1, fixed(clock), start, end, rise);
-            else
-                slots.stays(m, 0, clock - clock_edge / 2, end);
-            slots.sequence().now = end + 0.1e-9;
+            events.searches.push_back({key(name), -reach + 1e-12, reach - 1e-12, guess, false});
+            events.events.push_back([=, &pin](Waves& waves, Slots& slots, int m) {
+                slots.sequence().set(pin.clear, 0);
+                slots.sequence().now += wait;
+                double start = slots.sequence().now;
+                double clock = start + 0.1e-9 + clear_edge / 2 + reach + clock_edge / 2;
+                waves.edge(pin.clear, moving(clock, m, recovery ? -1 : 1), clear_slew, 1);
+                waves.edge(pin.clock, fixed(clock), clock_slew, 1);
+                waves.edge(pin.clock, fixed(clock + high), clock_slew, 0);
+                double end = clock + std::max(reach + clear_edge / 2, high + clock_edge / 2) + after;
+                if (recovery)
+                    slots.captures(m, 1, fixed(clock), start, end, rise);
+                else
+                    slots.stays(m, 0, clock - clock_edge / 2, end);
+                slots.sequence().now = end + 0.1e-9;
+            });
         };
         event("recovery", true, 0);
         event("removal", false, 0.15e-9);
-        out << searched(bench, waves, slots, searches, "the recovery and removal deck", false, starts_of(point, {"recovery", "removal"}));
+        out << searched(bench, events, "the recovery and removal deck", false, starts_of(point, {"recovery", "removal"}), committed);
         planned += 6;
     }
     out << Bench::footer();
@@ -736,7 +799,7 @@ Deck flop_recovery_removal(const Bench& bench, const Settled& settled) {
 }
 
 // shortest CLK high, CLK low and clear pulses at each pulse slew
-Deck flop_pulses(const Bench& bench, const Settled& settled) {
+Deck flop_pulses(const Bench& bench, const Settled& settled, const std::map<std::string, double>& committed) {
     const auto& description = bench.description();
     const Pins& pin = bench.pins();
     std::ostringstream out;
@@ -748,58 +811,60 @@ Deck flop_pulses(const Bench& bench, const Settled& settled) {
         double reach = 1.0e-9 + 2 * edge;
         double after = settle + edge / 2;
         double rise = settled.at(settled.rise, slew);
-        Waves waves;
-        Slots slots(bench, waves);
-        std::vector<Search> searches;
         auto key = [&](const std::string& name) { return "pulse_" + std::to_string(point) + "_" + name; };
         double least = edge + 2e-12;
+        PointEvents events;
+        for (const char* name : {"clock_high", "clock_low", "clear_low"}) events.searches.push_back({key(name), least, reach, 0.15e-9, false});
 
         // CLK high
-        searches.push_back({key("clock_high"), least, reach, 0.15e-9, false});
-        slots.clean_capture(0);
-        slots.sequence().set(pin.data, 1);
-        slots.sequence().now += wait;
-        double start = slots.sequence().now;
-        double rising = start + 0.1e-9 + edge / 2;
-        waves.edge(pin.clock, fixed(rising), slew, 1);
-        waves.edge(pin.clock, moving(rising, 0, 1), slew, 0);
-        double end = rising + reach + edge / 2 + after;
-        slots.captures(0, 1, fixed(rising), start, end, rise);
-        slots.sequence().now = end + 0.1e-9;
+        events.events.push_back([=, &pin](Waves& waves, Slots& slots, int m) {
+            slots.clean_capture(0);
+            slots.sequence().set(pin.data, 1);
+            slots.sequence().now += wait;
+            double start = slots.sequence().now;
+            double rising = start + 0.1e-9 + edge / 2;
+            waves.edge(pin.clock, fixed(rising), slew, 1);
+            waves.edge(pin.clock, moving(rising, m, 1), slew, 0);
+            double end = rising + reach + edge / 2 + after;
+            slots.captures(m, 1, fixed(rising), start, end, rise);
+            slots.sequence().now = end + 0.1e-9;
+        });
 
         // CLK low, after D changed while CLK was high
-        searches.push_back({key("clock_low"), least, reach, 0.15e-9, false});
-        slots.sequence().set(pin.data, 0);
-        slots.sequence().set(pin.clock, 1);
-        slots.sequence().now += 0.6e-9;
-        slots.sequence().set(pin.data, 1);
-        slots.sequence().now += wait;
-        start = slots.sequence().now;
-        double falling = start + 0.1e-9 + edge / 2;
-        waves.edge(pin.clock, fixed(falling), slew, 0);
-        waves.edge(pin.clock, moving(falling, 1, 1), slew, 1);
-        end = falling + reach + edge / 2 + after;
-        slots.captures(1, 1, moving(falling, 1, 1), start, end, rise);
-        waves.edge(pin.clock, fixed(end + 0.1e-9 + edge / 2), slew, 0);
-        slots.sequence().now = end + edge + 0.2e-9;
+        events.events.push_back([=, &pin](Waves& waves, Slots& slots, int m) {
+            slots.sequence().set(pin.data, 0);
+            slots.sequence().set(pin.clock, 1);
+            slots.sequence().now += 0.6e-9;
+            slots.sequence().set(pin.data, 1);
+            slots.sequence().now += wait;
+            double start = slots.sequence().now;
+            double falling = start + 0.1e-9 + edge / 2;
+            waves.edge(pin.clock, fixed(falling), slew, 0);
+            waves.edge(pin.clock, moving(falling, m, 1), slew, 1);
+            double end = falling + reach + edge / 2 + after;
+            slots.captures(m, 1, moving(falling, m, 1), start, end, rise);
+            waves.edge(pin.clock, fixed(end + 0.1e-9 + edge / 2), slew, 0);
+            slots.sequence().now = end + edge + 0.2e-9;
+        });
 
         // clear low, from Q = 1
-        searches.push_back({key("clear_low"), least, reach, 0.15e-9, false});
-        slots.clean_capture(1);
-        slots.sequence().now += wait;
-        start = slots.sequence().now;
-        double clear = start + 0.1e-9 + edge / 2;
-        waves.edge(pin.clear, fixed(clear), slew, 0);
-        waves.edge(pin.clear, moving(clear, 2, 1), slew, 1);
-        end = clear + reach + edge / 2 + after;
-        slots.ends(2, 0, end);
-        slots.sequence().now = end + 0.1e-9;
+        events.events.push_back([=, &pin](Waves& waves, Slots& slots, int m) {
+            slots.clean_capture(1);
+            slots.sequence().now += wait;
+            double start = slots.sequence().now;
+            double clear = start + 0.1e-9 + edge / 2;
+            waves.edge(pin.clear, fixed(clear), slew, 0);
+            waves.edge(pin.clear, moving(clear, m, 1), slew, 1);
+            double end = clear + reach + edge / 2 + after;
+            slots.ends(m, 0, end);
+            slots.sequence().now = end + 0.1e-9;
+        });
 
         std::vector<std::string> starts;
         if (point > 0)
             for (const char* name : {"clock_high", "clock_low", "clear_low"})
                 starts.push_back("r_pulse_" + std::to_string(point - 1) + "_" + name);
-        out << searched(bench, waves, slots, searches, "the pulse deck", false, starts);
+        out << searched(bench, events, "the pulse deck", false, starts, committed);
         planned += 6;
     }
     out << Bench::footer();
@@ -1111,9 +1176,9 @@ std::vector<Deck> make_decks_in_phase(const Description& description, const Cell
         settled.rise[description.clock_slews[row]] = first->at(key_of("delay", row, 0, "clk_q_rise"));
         settled.fall[description.clock_slews[row]] = first->at(key_of("delay", row, 0, "clk_q_fall"));
     }
-    decks.push_back(flop_setup_hold(bench, settled, options.sweep));
-    decks.push_back(flop_recovery_removal(bench, settled));
-    decks.push_back(flop_pulses(bench, settled));
+    decks.push_back(flop_setup_hold(bench, settled, options.sweep, options.starts));
+    decks.push_back(flop_recovery_removal(bench, settled, options.starts));
+    decks.push_back(flop_pulses(bench, settled, options.starts));
     return decks;
 }
 

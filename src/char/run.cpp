@@ -61,7 +61,7 @@ Results parse_log(const std::string& text, const std::string& log_name) {
     static const std::regex sweep(R"(^s_(\w+)_(gap|pass) = (\S+)\s*$)");
     static const std::regex failed_measure(R"(^\s*(Error: measure\s+\S+|\.?meas(ure)?\s+\w+\s+\S+.*failed!))", std::regex::icase);
     static const std::regex fatal(R"(^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|)"
-                                  R"(no such command|is not a valid|^Undefined parameter|Unable to open|no such vector|)"
+                                  R"(no such command|is not a valid|^Undefined parameter|Unable to open|no such vector|is not available or has zero length|)"
                                   R"(^Too (few|many) parameters)");
     Results results;
     bool done = false;

@@ -1,4 +1,9 @@
 #include <doctest/doctest.h>
+#include <unistd.h>
+
+#include <filesystem>
+#include <fstream>
+#include <iterator>
 
 #include "char/char.hpp"
 #include "support.hpp"
@@ -62,6 +67,11 @@ TEST_CASE("a failed measure of a search is no error") {
     std::string text = "Error: measure  c_0  when(WHEN) : out of interval\n meas tran c_0 when v(q)=0.6 rise=1 td=1e-9 failed!\n"
                        "r_constraint_0_0_setup_rise = -4e-11\n@done\n";
     CHECK(parse_log(text, "deck.log").at("constraint_0_0_setup_rise") == doctest::Approx(-4e-11));
+}
+
+TEST_CASE("a vector that nutmeg cannot find fails the deck") {
+    CHECK(parse_failure("Warning from checkvalid: vector at_0 is not available or has zero length.\n@done\n")
+              .find("is not available") != std::string::npos);
 }
 
 TEST_CASE("a log that ngspice did not finish, or that holds an error, fails") {
@@ -150,4 +160,111 @@ double written_hold(double hold_changing, double hold_kept) {
 TEST_CASE("the written hold is the larger of Q changing and Q kept, in either order") {
     CHECK(written_hold(160e-12, 120e-12) == doctest::Approx(0.16));
     CHECK(written_hold(120e-12, 160e-12) == doctest::Approx(0.16));
+}
+
+namespace {
+
+Description starts_description() {
+    Description description;
+    description.constraint_slews = {20e-12, 500e-12};
+    description.clock_constraint_slews = {20e-12, 350e-12};
+    description.pulse_slews = {20e-12, 350e-12};
+    return description;
+}
+
+CellDescription starts_flop() {
+    CellDescription cell = flop();
+    cell.roles = {{"clock", "CLK"}, {"data", "D"}, {"clear", "RESET_B"}, {"output", "Q"}, {"inverted_output", "Q_N"}};
+    return cell;
+}
+
+std::map<std::string, double> starts_of(const std::string& path) {
+    return committed_starts(read_liberty(path), path, starts_description(), starts_flop());
+}
+
+// a copy of the starts case with one piece of text replaced, in a file of its own
+std::string starts_variant(const std::string& name, const std::string& from, const std::string& to) {
+    std::ifstream in(case_path("char_starts.lib"));
+    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    auto at = text.find(from);
+    REQUIRE(at != std::string::npos);
+    text.replace(at, from.size(), to);
+    std::string path = (std::filesystem::temp_directory_path() / ("rasinel_" + std::to_string(getpid()) + "_" + name)).string();
+    std::ofstream(path) << text;
+    return path;
+}
+
+std::string starts_failure(const std::string& path) {
+    try {
+        starts_of(path);
+    } catch (const CharError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+}  // namespace
+
+TEST_CASE("committed starts come from each constraint and pulse table whose axes are the description's") {
+    auto starts = starts_of(case_path("char_starts.lib"));
+    CHECK(starts.at("constraint_0_0_setup_rise") == doctest::Approx(-0.04e-9));
+    CHECK(starts.at("constraint_1_0_setup_rise") == doctest::Approx(0.204e-9));
+    CHECK(starts.at("constraint_0_1_setup_rise") == doctest::Approx(-0.154e-9));
+    CHECK(starts.at("constraint_0_1_setup_fall") == doctest::Approx(-0.101e-9));
+    CHECK(starts.at("constraint_1_1_hold_fall") == doctest::Approx(0.498e-9));
+    CHECK(starts.at("constraint_1_0_recovery") == doctest::Approx(0.067e-9));
+    CHECK(starts.at("pulse_0_clock_high") == doctest::Approx(0.165e-9));
+    CHECK(starts.at("pulse_1_clock_high") == doctest::Approx(0.585333e-9));
+    CHECK(starts.at("pulse_0_clock_low") == doctest::Approx(0.051e-9));
+    CHECK(starts.count("constraint_0_0_hold_rise") == 0);
+    CHECK(starts.count("constraint_0_0_removal") == 0);
+    CHECK(starts.count("pulse_0_clear_low") == 0);
+    CHECK(starts.size() == 4 * 4 + 4);
+}
+
+TEST_CASE("a cell that the committed Liberty does not hold starts from its neighbours") {
+    CellDescription other = starts_flop();
+    other.name = "rasinel_other_flop";
+    std::string path = case_path("char_starts.lib");
+    CHECK(committed_starts(read_liberty(path), path, starts_description(), other).empty());
+}
+
+TEST_CASE("the Liberty that the characteriser writes reads back as the starts of its searches") {
+    Description description;
+    description.library = "test";
+    description.slews = description.clock_slews = description.constraint_slews = {20e-12};
+    description.clock_constraint_slews = description.pulse_slews = {20e-12};
+    description.loads = {1e-15};
+    description.max_capacitance = 1e-15;
+    Corner corner;
+    corner.name = "typ_1p20V_25C";
+    corner.vdd = 1.2;
+    CellDescription cell = starts_flop();
+    CellResults cell_results;
+    cell_results.cell = &cell;
+    cell_results.area = 1;
+    cell_results.results = one_point_flop(160e-12, 120e-12);
+    std::string path = (std::filesystem::temp_directory_path() / ("rasinel_" + std::to_string(getpid()) + "_written.lib")).string();
+    std::ofstream(path) << liberty_text(description, corner, {cell_results}, "a test");
+    auto starts = committed_starts(read_liberty(path), path, description, cell);
+    std::filesystem::remove(path);
+    CHECK(starts.size() == 9);
+    CHECK(starts.at("constraint_0_0_setup_rise") == doctest::Approx(10e-12));
+    CHECK(starts.at("constraint_0_0_hold_fall") == doctest::Approx(160e-12));
+    CHECK(starts.at("pulse_0_clear_low") == doctest::Approx(150e-12));
+}
+
+TEST_CASE("a committed Liberty that cannot be read fails with its file and line") {
+    CHECK(starts_failure(case_path("absent.lib")).find("cannot read the Liberty") != std::string::npos);
+    std::string garbled = starts_variant("garbled.lib", "timing_type : setup_rising;", "timing_type : setup_rising");
+    CHECK(starts_failure(garbled).find("garbled.lib:42: expected ';'") != std::string::npos);
+    std::string short_row = starts_variant("short.lib", "\"0.154, 0.041\"", "\"0.154\"");
+    CHECK(starts_failure(short_row).find("short.lib:48: a row of fall_constraint has 1 values") != std::string::npos);
+    std::string word = starts_variant("word.lib", "\"0.204, 0.048\"", "\"0.204, 48p\"");
+    CHECK(starts_failure(word).find("word.lib:42: '48p' is not a number") != std::string::npos);
+    std::string unit = starts_variant("unit.lib", "time_unit : \"1ns\";", "time_unit : \"1ps\";");
+    CHECK(starts_failure(unit).find("the time unit is not 1ns") != std::string::npos);
+    std::string cut = starts_variant("cut.lib", "  }\n}\n", "");
+    CHECK(starts_failure(cut).find("cut.lib:21: group cell is not closed") != std::string::npos);
+    for (const auto& path : {garbled, short_row, word, unit, cut}) std::filesystem::remove(path);
 }

@@ -17,10 +17,10 @@ The areas are those of the LEF abstracts, the cell's as `make layouts` writes it
 |---|---|---|
 | GDS, route report | build/gds, build/route | `make layouts` |
 | LEF | lef/ | `make views`, from build/lef |
-| Liberty, three corners | lib/ | `make views`, from build/lib, which `make liberty` writes with `rasinel char char/rasinel.char` |
+| Liberty, three corners | lib/ | `make views`, from build/lib, which `make liberty` writes with `rasinel char char/rasinel.char --starts lib` |
 | Verilog model | cells/CELL/CELL.v | by hand, with its specify block from the typical Liberty by `make views` |
 
-`make liberty` extracts each cell with `signoff extract` and characterises the extracted netlist (doc/characterisation.rst). `make datasheet` runs the same benches on the kit's sg13g2_dfrbp_1 and writes the comparison in doc/cells.
+`make liberty` extracts each cell with `signoff extract` and characterises the extracted netlist (doc/characterisation.rst). Its searches start from the committed Liberty, so that an unchanged cell keeps its constraint tables, and `make liberty STARTS=` characterises a new or much changed cell from scratch. `make datasheet` runs the same benches on the kit's sg13g2_dfrbp_1 and writes the comparison in doc/cells.
 
 ## Using the library in ORFS
 
