@@ -63,6 +63,7 @@ Hold is searched with Q changing, and then run once from the state in which Q al
 There Q must stay within 10 % of its rail and the latch net on its side of VDD/2.
 Where that run fails, the kept state is searched, and the larger hold is written.
 Recovery is defined as setup, with the rising clear in place of the data edge, and removal as the kept state.
+Each recovery and removal event first stores a 1, so that the clear always clears a stored 1, whatever ran before it in the transient.
 A minimum pulse width is the shortest pulse after which Q is captured as for setup, or cleared, and is never shorter than the pulse's own edges.
 
 A search starts from the results of the neighbouring points, takes a bracket of 16 ps, widens it by doubling on a miss and halves it down to 1 ps.
@@ -82,15 +83,19 @@ A table is taken only where the Liberty holds the cell and the table's template 
 A Liberty that cannot be read stops the run.
 
 A search with a committed start runs alone, one event in each transient, with its bracket 1 ps below the start.
+The start moves by as much as the same search at the previous point moved from its own committed result, because a change to the cell moves whole tables.
 Where the flip-flop passes at the start and fails 1 ps below it, the value is kept in two transients.
 Otherwise the bracket widens and halves as in any search.
 The search runs alone because in a shared transient its outcome at a gap moves with the gaps of the other events, by several picoseconds where the push-out of CLK-Q is flat (design review C7).
 A result found in shared transients is therefore not reproduced by a later run, while the outcome of a transient with one event is the same in every run.
 An unchanged cell keeps every result, and its three corners take 156 transients each.
+Where the outcome is not monotonic in the gap, a search that walks alone can stop at another boundary from another start: setup with D falling at typ (2.5 ns data, 1.5 ns clock) passes at 36 ps, fails at 37 ps and passes at 38 ps.
 
-A cell without committed results, or one whose results moved by tens of picoseconds, is characterised faster without them (``make liberty STARTS=``), because a search that walks alone from far away takes more transients than the shared searches from the neighbours' results.
-The next run from those results moves some of them by a few picoseconds and the one after keeps them all.
+A cell without committed results is characterised from the neighbours' results (``make liberty STARTS=``), because a search that walks alone from far away takes more transients than the shared searches.
+The next run from those results moves some of them, by up to 63 ps where the hold depends on the events that ran before it in the shared transient (design review C9), and the one after keeps them all.
 For each corner the characteriser prints how many searches started from the committed Liberty and how many of them moved, and the Liberty is ready to commit when none moved.
+A run in which most results move can exceed the cap of 300 transients (design review C10).
+The run after recovery and removal were made to clear a stored 1 moved 18 results at each corner by up to 27 ps and took 229 to 268 transients a corner.
 
 ========================================== ============ ==================== ====================
 Run (rasinel_sccerrb_1, two pinned cores)  Transients   Results moved        Time

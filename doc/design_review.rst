@@ -7,7 +7,7 @@ A second set of cases (S1 to S3) came from reading the plan and the specificatio
 Cases B1 and B2 were found while the first cell was built and signed off.
 After the first cell could not be routed in a block, the plan was changed, and one reviewer who had no part in the change got the requirements, the whole plan and the change (R13 to R16).
 Cases B3 to B7 were found while the cell was made routable in a block.
-Cases C1 to C8 were found while rasinel_sccerrb_1 was characterised.
+Cases C1 to C12 were found while rasinel_sccerrb_1 was characterised, C9 to C12 by a reviewer who had no part in the change that starts the searches from the committed Liberty.
 Cases B8 to B10 were found while the routed block was built, B11 while the differential template was built, and B12 while rasinel_cmlbias was drawn.
 
 A test that exists is named as covering its case.
@@ -347,7 +347,7 @@ Severity is high where the plan as written gives a wrong product or a false pass
      - The searches take a largest time step of 0.2 ns, which cut that CLK-Q spread to 2.4 ps for 8 % more time and moved results by up to 15 ps.
        A search that starts from a committed result runs alone, one event a transient, where the outcome at a gap is the same in every run, so that an unchanged cell keeps its results exactly.
        A transient run alone gave the same waveform, to 16 digits, after different transients in the same ngspice run.
-       The first run from a Liberty made with shared transients moves about 30 of its 63 results by a few picoseconds and takes up to 282 transients a corner, under the cap of 300, and the next run keeps them.
+       The first run from a Liberty made with shared transients moved 26 to 30 of its 63 results at each corner and took up to 282 transients a corner, and the next run kept them all.
      - The characteriser test that keeps committed results and returns starts 20 ps off to them, and signoff's rebuilt check on lib/.
    * - C8
      - A nutmeg vector made after a transient and read after the next one is gone, and nutmeg only warns ("is not available or has zero length") and takes the condition that reads it as false.
@@ -355,3 +355,33 @@ Severity is high where the plan as written gives a wrong product or a false pass
      - medium
      - The log reader fails the deck on that warning.
      - The unit test of the log reader.
+   * - C9
+     - A constraint depends on the events that ran earlier in its transient, beyond the clean capture and 2.5 ns wait before each event.
+       At 2.5 ns data and 0.02 ns clock, hold with D rising was 938 ps in the shared transient of the neighbours' search and 1001 ps alone at fast (753 and 790 ps at typ, 852 and 872 ps at slow), and removal moved by 17 ps to 39 ps.
+       Neither path is known to hold the worst state, so a written hold can be below what a reachable state needs.
+     - high
+     - Not fixed.
+       Committed results are kept from transients with one event, which gave the larger hold at that point, and recovery and removal now clear a stored 1 in every event (C11).
+       The history that sets the worst constraint is not searched; it belongs with the history work on pin charge and recovery (M3).
+     - Not covered yet (milestone 1, the characterisation that a second simulation confirms).
+   * - C10
+     - The cap counts a transient with one event as it counts one with four.
+       A run from committed results that are each 2 ps off took 341 transients at typ, above the cap of 300, and a run from the Liberty of the neighbours' searches with the 1 ns step took 304 at slow.
+       After a small change to a cell, ``make liberty`` can therefore fail on the cap, although such a run takes less time than a run from the neighbours' results (5 min 15 s against 8 min 16 s on two cores).
+     - medium
+     - Not fixed.
+       A committed start now moves by as much as the same search at the previous point moved, so that a change that moves a whole table is followed after its first point: the run after recovery and removal were made to clear a stored 1 moved 18 results a corner by up to 27 ps and took 229 to 268 transients, where the same run without that took 283 at typ and 305 at slow.
+       ``make liberty STARTS=`` and then ``make liberty`` settled a changed cell within the cap in the runs measured (254 to 262, then 263 to 282 transients a corner).
+     - The characteriser's printed count in the test command's log.
+   * - C11
+     - A removal search that ran alone cleared a stored 0, because nothing captured a 1 before the clear in its transient, while in the shared transient it followed the recovery event.
+       At typ (2.5 ns RESET_B, 0.02 ns clock) it passed from -242 ps, and from -269 ps with a stored 1 cleared first.
+       Recovery, the first event of its transient, always cleared a stored 0, which the plan rules out because it is 15 ps to 24 ps optimistic.
+     - high
+     - Each recovery and removal event captures a 1 before it asserts the clear.
+     - signoff arcs on the recovery and removal tables.
+   * - C12
+     - The searches that run alone shared one count of transients at a point, so four results that each moved by 16 ps to 31 ps stopped the run at the limit of 40 although all four had finished.
+     - medium
+     - Each search that runs alone has the limit of 40 to itself, and the limit applies only to a search that has not finished.
+     - Not covered by a test; the count that hit it is in the design review only.

@@ -222,9 +222,9 @@ library (rasinel_fast_1p32V_m40C) {
         timing_type : recovery_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.04, -0.147, -0.353", \
-            "0.07, -0.047, -0.252", \
-            "0.336, 0.173, -0.046" \
+            "-0.018, -0.141, -0.347", \
+            "0.088, -0.036, -0.243", \
+            "0.355, 0.187, -0.028" \
           );
         }
       }
@@ -233,9 +233,9 @@ library (rasinel_fast_1p32V_m40C) {
         timing_type : removal_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.079, 0.212, 0.471", \
-            "-0.021, 0.113, 0.369", \
-            "-0.224, -0.081, 0.172" \
+            "0.07, 0.21, 0.469", \
+            "-0.035, 0.106, 0.365", \
+            "-0.241, -0.095, 0.161" \
           );
         }
       }

@@ -222,9 +222,9 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : recovery_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.118, -0.269, -0.647", \
-            "0.06, -0.088, -0.476", \
-            "0.478, 0.306, -0.097" \
+            "-0.085, -0.251, -0.638", \
+            "0.102, -0.062, -0.455", \
+            "0.514, 0.335, -0.065" \
           );
         }
       }
@@ -233,9 +233,9 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : removal_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.235, 0.402, 0.831", \
-            "0.058, 0.226, 0.654", \
-            "-0.295, -0.127, 0.295" \
+            "0.22, 0.396, 0.827", \
+            "0.036, 0.211, 0.645", \
+            "-0.334, -0.162, 0.274" \
           );
         }
       }

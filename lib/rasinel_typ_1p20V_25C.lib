@@ -222,9 +222,9 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : recovery_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.071, -0.201, -0.484", \
-            "0.067, -0.066, -0.349", \
-            "0.372, 0.214, -0.086" \
+            "-0.052, -0.191, -0.477", \
+            "0.092, -0.049, -0.337", \
+            "0.393, 0.233, -0.063" \
           );
         }
       }
@@ -233,9 +233,9 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : removal_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.139, 0.294, 0.608", \
-            "0.006, 0.161, 0.471", \
-            "-0.242, -0.085, 0.221" \
+            "0.128, 0.29, 0.605", \
+            "-0.012, 0.151, 0.465", \
+            "-0.269, -0.107, 0.203" \
           );
         }
       }

@@ -23,7 +23,7 @@ module rasinel_sccerrb_1 (Q, Q_N, CLK, D, RESET_B);
 		(posedge CLK => (Q_N -: D)) = (0.4173, 0.4999);
 		(negedge RESET_B => (Q_N -: 1'b0)) = (0.3401, 0.3401);
 		$setuphold(posedge CLK, D, 0.0480, 0.4980);
-		$recrem(posedge RESET_B, posedge CLK, -0.0660, 0.1610);
+		$recrem(posedge RESET_B, posedge CLK, -0.0490, 0.1510);
 		$width(posedge CLK, 0.5853);
 		$width(negedge CLK, 0.5853);
 	endspecify

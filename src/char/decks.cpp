@@ -409,16 +409,22 @@ struct Start {
 };
 
 // Each search starts from its point's result in the committed Liberty, else from the expression that the caller
-// gives (the neighbours' results), else from its own guess.
+// gives (the neighbours' results), else from its own guess. A committed start moves by as much as the same search
+// at the previous point moved from its own committed result, because a change to the cell moves whole tables.
 std::vector<Start> place_starts(const std::vector<Search>& searches, const std::vector<std::string>& neighbours,
-                                const std::map<std::string, double>& committed) {
+                                const std::vector<std::string>& previous, const std::map<std::string, double>& committed) {
     std::vector<Start> starts;
     for (std::size_t m = 0; m < searches.size(); ++m) {
         auto found = committed.find(searches[m].key);
-        if (found != committed.end())
+        if (found == committed.end()) {
+            starts.push_back({m < neighbours.size() ? neighbours[m] : num(searches[m].guess), false});
+            continue;
+        }
+        auto before = m < previous.size() ? committed.find(previous[m]) : committed.end();
+        if (before == committed.end())
             starts.push_back({num(found->second), true});
         else
-            starts.push_back({m < neighbours.size() ? neighbours[m] : num(searches[m].guess), false});
+            starts.push_back({"(" + num(found->second) + " + (r_" + before->first + " - " + num(before->second) + "))", true});
     }
     return starts;
 }
@@ -496,18 +502,18 @@ std::string search_point(const std::vector<Search>& searches, const std::vector<
         out << "end\n";
     };
 
-    // the searches from committed results, each alone
-    out << "let steps = 0\n";
+    // the searches from committed results, each alone and each within the limit of a point
     each([&](std::size_t m, const Search& search) {
         if (!starts[m].committed) return;
-        out << "while ph_" << m << " lt 3\n";
+        out << "let steps = 0\nwhile ph_" << m << " lt 3\n";
         choose(m);
         out << alone[m] << "let steps = steps + 1\n";
         learn(m, search);
-        out << "destroy all\n";
+        out << "destroy all\nif ph_" << m << " lt 3\n";
         limit("");
-        out << "end\n";
+        out << "end\nend\n";
     });
+    out << "let steps = 0\n";
 
     // the others together; a finished search stays at its result
     out << "let busy = 1\nwhile busy gt 0\nlet busy = 0";
@@ -661,6 +667,16 @@ struct ConstraintPoint {
     std::string key(const std::string& name) const { return key_of("constraint", column, row, name); }
 };
 
+// the keys of the same searches at the point before this one in the table's order
+std::vector<std::string> previous_of(const ConstraintPoint& point, const std::vector<std::string>& names) {
+    std::vector<std::string> keys;
+    if (point.column == 0 && point.row == 0) return keys;
+    for (const auto& name : names)
+        keys.push_back(point.column > 0 ? key_of("constraint", point.column - 1, point.row, name)
+                                        : key_of("constraint", 0, point.row - 1, name));
+    return keys;
+}
+
 // where each named search of a constraint point starts; the first point starts from the searches' own guesses
 std::vector<std::string> starts_of(const ConstraintPoint& point, const std::vector<std::string>& names) {
     std::vector<std::string> starts;
@@ -673,14 +689,12 @@ std::vector<std::string> starts_of(const ConstraintPoint& point, const std::vect
 struct PointEvents {
     std::vector<Search> searches;
     std::vector<std::function<void(Waves&, Slots&, int)>> events;
-    std::function<void(Slots&)> prepare;  // the state before the first event
 };
 
 // one transient of the given events, in their order
 std::string drawn(const Bench& bench, const PointEvents& point, const std::vector<int>& which, const std::string& where) {
     Waves waves;
     Slots slots(bench, waves);
-    if (point.prepare) point.prepare(slots);
     for (int m : which) point.events[static_cast<std::size_t>(m)](waves, slots, m);
     waves.check_order(bounds_of(point.searches), where);
     return waves.alter(bench.vdd()) + bench.tran(slots.end(), search_step) + slots.measures();
@@ -688,10 +702,11 @@ std::string drawn(const Bench& bench, const PointEvents& point, const std::vecto
 
 // the nutmeg of one point's searches
 std::string searched(const Bench& bench, const PointEvents& point, const std::string& where, bool sweep,
-                     const std::vector<std::string>& neighbours, const std::map<std::string, double>& committed) {
+                     const std::vector<std::string>& neighbours, const std::vector<std::string>& previous,
+                     const std::map<std::string, double>& committed) {
     std::vector<int> every;
     for (std::size_t m = 0; m < point.events.size(); ++m) every.push_back(static_cast<int>(m));
-    auto starts = place_starts(point.searches, neighbours, committed);
+    auto starts = place_starts(point.searches, neighbours, previous, committed);
     std::vector<std::string> alone(point.searches.size());
     for (std::size_t m = 0; m < alone.size(); ++m)
         if (starts[m].committed) alone[m] = drawn(bench, point, {static_cast<int>(m)}, where);
@@ -741,14 +756,15 @@ Deck flop_setup_hold(const Bench& bench, const Settled& settled, bool sweep, con
         event(changing, "setup_fall", true, 0, false, 0);
         event(changing, "hold_fall", false, 1, false, 0.15e-9);
         event(changing, "hold_rise", false, 0, false, 0.15e-9);
-        out << searched(bench, changing, "the setup and hold deck", sweep && index == 0,
-                        starts_of(point, {"setup_rise", "setup_fall", "hold_fall", "hold_rise"}), committed);
+        std::vector<std::string> names = {"setup_rise", "setup_fall", "hold_fall", "hold_rise"};
+        out << searched(bench, changing, "the setup and hold deck", sweep && index == 0, starts_of(point, names),
+                        previous_of(point, names), committed);
 
         // the kept state starts at the hold with Q changing, and moves only if it fails there
         PointEvents kept;
         event(kept, "hold_rise_kept", false, 0, true, 0);
         event(kept, "hold_fall_kept", false, 1, true, 0);
-        out << searched(bench, kept, "the kept state deck", false, {"r_" + key("hold_rise"), "r_" + key("hold_fall")}, committed);
+        out << searched(bench, kept, "the kept state deck", false, {"r_" + key("hold_rise"), "r_" + key("hold_fall")}, {}, committed);
         planned += 7;
     }
     out << Bench::footer();
@@ -770,10 +786,11 @@ Deck flop_recovery_removal(const Bench& bench, const Settled& settled, const std
         double rise = settled.at(settled.rise, clock_slew);
         auto key = [&](const std::string& name) { return point.key(name); };
         PointEvents events;
-        events.prepare = [&pin](Slots& slots) { slots.sequence().set(pin.data, 1); };
         auto event = [&](const std::string& name, bool recovery, double guess) {
             events.searches.push_back({key(name), -reach + 1e-12, reach - 1e-12, guess, false});
+            // each event clears a stored 1, whatever ran before it in the transient
             events.events.push_back([=, &pin](Waves& waves, Slots& slots, int m) {
+                slots.clean_capture(1);
                 slots.sequence().set(pin.clear, 0);
                 slots.sequence().now += wait;
                 double start = slots.sequence().now;
@@ -791,7 +808,8 @@ Deck flop_recovery_removal(const Bench& bench, const Settled& settled, const std
         };
         event("recovery", true, 0);
         event("removal", false, 0.15e-9);
-        out << searched(bench, events, "the recovery and removal deck", false, starts_of(point, {"recovery", "removal"}), committed);
+        out << searched(bench, events, "the recovery and removal deck", false, starts_of(point, {"recovery", "removal"}),
+                        previous_of(point, {"recovery", "removal"}), committed);
         planned += 6;
     }
     out << Bench::footer();
@@ -860,11 +878,13 @@ Deck flop_pulses(const Bench& bench, const Settled& settled, const std::map<std:
             slots.sequence().now = end + 0.1e-9;
         });
 
-        std::vector<std::string> starts;
+        std::vector<std::string> starts, previous;
         if (point > 0)
-            for (const char* name : {"clock_high", "clock_low", "clear_low"})
-                starts.push_back("r_pulse_" + std::to_string(point - 1) + "_" + name);
-        out << searched(bench, events, "the pulse deck", false, starts, committed);
+            for (const char* name : {"clock_high", "clock_low", "clear_low"}) {
+                previous.push_back("pulse_" + std::to_string(point - 1) + "_" + name);
+                starts.push_back("r_" + previous.back());
+            }
+        out << searched(bench, events, "the pulse deck", false, starts, previous, committed);
         planned += 6;
     }
     out << Bench::footer();

@@ -229,7 +229,11 @@ private:
                 if (std::abs(values[k] * 1e-9 - axis[k]) > 1e-6 * axis[k]) return false;
             return true;
         };
-        return same("index_1", rows) && same("index_2", columns);
+        // the writer's constraint templates: the constrained pin's transition across the rows
+        bool variables = attribute(*form, "variable_1") == "constrained_pin_transition" &&
+                         (columns.empty() ? attribute(*form, "variable_2").empty()
+                                          : attribute(*form, "variable_2") == "related_pin_transition");
+        return variables && same("index_1", rows) && same("index_2", columns);
     }
 
     const LibertyGroup& library_;

@@ -222,6 +222,18 @@ TEST_CASE("committed starts come from each constraint and pulse table whose axes
     CHECK(starts.size() == 4 * 4 + 4);
 }
 
+TEST_CASE("a template whose axis or variables differ from the description's gives no starts") {
+    std::string within = starts_variant("within.lib", "index_1 (\"0.02, 0.5\");", "index_1 (\"0.02, 0.5000004\");");
+    std::string past = starts_variant("past.lib", "index_1 (\"0.02, 0.5\");", "index_1 (\"0.02, 0.5000006\");");
+    std::string swapped = starts_variant("swapped.lib", "variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;",
+                                         "variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;");
+    CHECK(starts_of(within).count("constraint_1_0_setup_rise") == 1);
+    CHECK(starts_of(past).count("constraint_1_0_setup_rise") == 0);
+    CHECK(starts_of(past).count("pulse_1_clock_high") == 1);
+    CHECK(starts_of(swapped).count("constraint_1_0_setup_rise") == 0);
+    for (const auto& path : {within, past, swapped}) std::filesystem::remove(path);
+}
+
 TEST_CASE("a cell that the committed Liberty does not hold starts from its neighbours") {
     CellDescription other = starts_flop();
     other.name = "rasinel_other_flop";
