@@ -80,7 +80,7 @@ Committed results
 
 ``make liberty`` runs the characteriser with ``--starts lib``, and each constraint and pulse search of a flop then starts from its own point's value in the committed Liberty.
 A table is taken only where the Liberty holds the cell and the table's template has the description's axes.
-A Liberty that cannot be read stops the run.
+A Liberty that cannot be read stops the run, and so does an output folder that is the folder of the starts.
 
 A search with a committed start runs alone, one event in each transient, with its bracket 1 ps below the start.
 The start moves by as much as the same search at the previous point moved from its own committed result, because a change to the cell moves whole tables.

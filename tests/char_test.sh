@@ -58,6 +58,15 @@ check "a netlist cut short fails and names it" '[ $status -ne 0 ] && grep -q "ch
 run "$root/char/rasinel.char" --netlists "$cases/char_bad_line" --out "$work/none" --work "$work/none-runs"
 check "a netlist line that names no device fails and names the file" '[ $status -ne 0 ] && grep -q "char_bad_line/rasinel_sccerrb_1.spice: cannot read the line" "$work/out"'
 
+# committed Liberty folders that stop the characteriser before any run
+mkdir -p "$work/empty" "$work/same"
+run "$root/char/rasinel.char" --netlists "$root/build/extracted" --out "$work/none" --work "$work/none-runs" --starts "$work/empty"
+check "a folder without the committed Liberty fails and names the file" '[ $status -ne 0 ] && grep -q "cannot read the Liberty .*empty/rasinel_typ_1p20V_25C.lib" "$work/out"'
+cp "$root"/lib/*.lib "$work/same/"
+run "$root/char/rasinel.char" --netlists "$root/build/extracted" --out "$work/same" --work "$work/none-runs" --starts "$work/same"
+check "a run that would write over the Liberty it starts from fails" '[ $status -ne 0 ] && grep -q "name the same folder" "$work/out" &&
+    cmp -s "$root/lib/rasinel_typ_1p20V_25C.lib" "$work/same/rasinel_typ_1p20V_25C.lib"'
+
 # the setup and hold search at the first table point against a 1 ps sweep, on the extracted SCCER at typ
 if [ -s "$root/build/extracted/rasinel_sccerrb_1.spice" ]; then
     run "$cases/char_sweep.char" --netlists "$root/build/extracted" --out "$work/sweep" --work "$work/sweep-runs" --sweep

@@ -131,8 +131,8 @@ Results one_point_flop(double hold_changing, double hold_kept) {
     return results;
 }
 
-// the hold_rising rise_constraint of the typical Liberty, in ns
-double written_hold(double hold_changing, double hold_kept) {
+// the typical Liberty of a flop with one point in each table
+std::string one_point_liberty(double hold_changing, double hold_kept) {
     Description description;
     description.library = "test";
     description.slews = description.clock_slews = description.constraint_slews = {20e-12};
@@ -148,7 +148,12 @@ double written_hold(double hold_changing, double hold_kept) {
     cell_results.cell = &cell;
     cell_results.area = 1;
     cell_results.results = one_point_flop(hold_changing, hold_kept);
-    std::string text = liberty_text(description, corner, {cell_results}, "a test");
+    return liberty_text(description, corner, {cell_results}, "a test");
+}
+
+// the hold_rising rise_constraint of that Liberty, in ns
+double written_hold(double hold_changing, double hold_kept) {
+    std::string text = one_point_liberty(hold_changing, hold_kept);
     auto hold = text.find("timing_type : hold_rising;");
     auto values = text.find("values", hold);
     auto quote = text.find('"', values);
@@ -243,21 +248,10 @@ TEST_CASE("a cell that the committed Liberty does not hold starts from its neigh
 
 TEST_CASE("the Liberty that the characteriser writes reads back as the starts of its searches") {
     Description description;
-    description.library = "test";
-    description.slews = description.clock_slews = description.constraint_slews = {20e-12};
-    description.clock_constraint_slews = description.pulse_slews = {20e-12};
-    description.loads = {1e-15};
-    description.max_capacitance = 1e-15;
-    Corner corner;
-    corner.name = "typ_1p20V_25C";
-    corner.vdd = 1.2;
+    description.constraint_slews = description.clock_constraint_slews = description.pulse_slews = {20e-12};
     CellDescription cell = starts_flop();
-    CellResults cell_results;
-    cell_results.cell = &cell;
-    cell_results.area = 1;
-    cell_results.results = one_point_flop(160e-12, 120e-12);
     std::string path = (std::filesystem::temp_directory_path() / ("rasinel_" + std::to_string(getpid()) + "_written.lib")).string();
-    std::ofstream(path) << liberty_text(description, corner, {cell_results}, "a test");
+    std::ofstream(path) << one_point_liberty(160e-12, 120e-12);
     auto starts = committed_starts(read_liberty(path), path, description, cell);
     std::filesystem::remove(path);
     CHECK(starts.size() == 9);
