@@ -29,11 +29,11 @@ CLK to Q at a clock slew of 0.1 ns into 30 fF; setup and hold at slews of 20 ps.
      - 166
      - ps
    * - Setup, D falling
-     - 14
+     - 17
      - 149
      - ps
    * - Hold, D rising
-     - 160
+     - 163
      - -15
      - ps
    * - Hold, D falling
@@ -41,7 +41,7 @@ CLK to Q at a clock slew of 0.1 ns into 30 fF; setup and hold at slews of 20 ps.
      - -31
      - ps
    * - D to Q (setup plus CLK to Q, worse edge)
-     - 399.67
+     - 402.67
      - 437.832
      - ps
    * - CLK pin capacitance
@@ -90,11 +90,11 @@ CLK to Q at a clock slew of 0.1 ns into 30 fF; setup and hold at slews of 20 ps.
      - 283
      - ps
    * - Setup, D falling
-     - 23
+     - 25
      - 246
      - ps
    * - Hold, D rising
-     - 271
+     - 275
      - -14
      - ps
    * - Hold, D falling
@@ -102,7 +102,7 @@ CLK to Q at a clock slew of 0.1 ns into 30 fF; setup and hold at slews of 20 ps.
      - -41
      - ps
    * - D to Q (setup plus CLK to Q, worse edge)
-     - 654.46
+     - 656.46
      - 693.362
      - ps
    * - CLK pin capacitance
@@ -155,7 +155,7 @@ CLK to Q at a clock slew of 0.1 ns into 30 fF; setup and hold at slews of 20 ps.
      - 89
      - ps
    * - Hold, D rising
-     - 112
+     - 115
      - -19
      - ps
    * - Hold, D falling
