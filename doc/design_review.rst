@@ -333,6 +333,7 @@ Severity is high where the plan as written gives a wrong product or a false pass
        Each Newton iteration costs about 0.34 ms in the PSP models, and the searches run 4 events a transient for 121 transients at each corner.
      - medium
      - Each search starts from its own point's result in the committed Liberty and, where the cell has not changed, keeps it in two transients (doc/characterisation.rst, Committed results).
+       The characterisation step then took 190 s in a run of .ci/run on a clean clone of commit 22a154d pinned to two cores, with 156 transients a corner.
        Starts from the neighbours alone cannot meet the plan: a model of the searches on the measured tables gave at best 100 transients a corner for setup and hold alone, because a miss of d picoseconds costs about 5 + 2 log2(d / 8) transients and the starts miss by 20 ps to 150 ps even when taken from another corner's tables.
        Searches now start from a plane through three neighbours, which cut the setup and hold deck from 141 to 121 transients, and the delay decks measure the clear in one state, whose being the slowest the pin deck checks.
        Two cuts were measured and not taken: a secant step on the CLK-Q push-out inside the bracket took 133 transients where halving took 121, and constraint slews up to 1.0 ns in place of 2.5 ns saved 16 % of the setup and hold deck.
