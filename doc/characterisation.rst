@@ -94,6 +94,7 @@ Where the outcome is not monotonic in the gap, a search that walks alone can sto
 A cell without committed results is characterised from the neighbours' results (``make liberty STARTS=``), because a search that walks alone from far away takes more transients than the shared searches.
 The next run from those results moves some of them, by up to 63 ps where the hold depends on the events that ran before it in the shared transient (design review C9), and the one after keeps them all.
 For each corner the characteriser prints how many searches started from the committed Liberty and how many of them moved, and the Liberty is ready to commit when none moved.
+The committed hold is the larger of the two states, so where the kept state sets it, the search with Q changing starts above its own result and moves in every run; the holds of rasinel_sccerrb_1 are equal in both states at every point.
 A run in which most results move can exceed the cap of 300 transients (design review C10).
 The run after recovery and removal were made to clear a stored 1 moved 18 results at each corner by up to 27 ps and took 229 to 268 transients a corner.
 
