@@ -233,6 +233,9 @@ int characterise_command(const std::vector<std::string>& args) {
             return usage();
     }
 
+    if (!starts.empty() && fs::weakly_canonical(fs::path(starts)) == fs::weakly_canonical(fs::path(out)))
+        throw OptionError("--starts and --out name the same folder, so the run would replace the Liberty it starts from");
+
     ch::Description description = ch::read_description(description_path);
     std::vector<const ch::Corner*> chosen_corners;
     for (const auto& corner : description.corners)
@@ -277,8 +280,6 @@ int characterise_command(const std::vector<std::string>& args) {
     for (const auto* corner : chosen_corners) {
         ch::LibertyGroup committed;
         std::string path = (fs::path(starts) / (description.library + "_" + corner->name + ".lib")).string();
-        if (!starts.empty() && fs::weakly_canonical(fs::path(starts)) == fs::weakly_canonical(fs::path(out)))
-            throw OptionError("--starts and --out name the same folder, so the run would replace the Liberty it starts from");
         if (!starts.empty()) committed = ch::read_liberty(path);
         for (std::size_t k = 0; k < prepared.size(); ++k) {
             ch::DeckOptions& chosen = options[{corner, k}];

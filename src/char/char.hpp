@@ -55,6 +55,9 @@ struct Description {
 
 Description read_description(const std::string& path);
 
+// the whole text as a finite number, or false
+bool finite_number(const std::string& text, double& value);
+
 struct Netlist {
     std::string path;
     std::vector<std::string> ports;

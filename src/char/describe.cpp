@@ -35,9 +35,7 @@ public:
 
     double number(const std::string& text) const {
         double value = 0;
-        auto [end, error] = std::from_chars(text.data(), text.data() + text.size(), value);
-        if (text.empty() || error != std::errc() || end != text.data() + text.size() || !std::isfinite(value))
-            fail("'" + text + "' is not a number");
+        if (!finite_number(text, value)) fail("'" + text + "' is not a number");
         return value;
     }
 
@@ -71,6 +69,11 @@ const std::set<std::string> flop_roles = {"clock", "data", "clear", "output", "i
 const std::set<std::string> buffer_roles = {"input", "output"};
 
 }  // namespace
+
+bool finite_number(const std::string& text, double& value) {
+    auto [end, error] = std::from_chars(text.data(), text.data() + text.size(), value);
+    return !text.empty() && error == std::errc() && end == text.data() + text.size() && std::isfinite(value);
+}
 
 const std::string& CellDescription::role(const std::string& key) const {
     auto found = roles.find(key);

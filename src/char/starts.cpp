@@ -1,5 +1,4 @@
 #include <cctype>
-#include <charconv>
 #include <cmath>
 #include <fstream>
 #include <sstream>
@@ -151,9 +150,7 @@ double number_in(const std::string& text, const std::string& where) {
     while (!trimmed.empty() && std::isspace(static_cast<unsigned char>(trimmed.front()))) trimmed.erase(trimmed.begin());
     while (!trimmed.empty() && std::isspace(static_cast<unsigned char>(trimmed.back()))) trimmed.pop_back();
     double value = 0;
-    auto [end, error] = std::from_chars(trimmed.data(), trimmed.data() + trimmed.size(), value);
-    if (trimmed.empty() || error != std::errc() || end != trimmed.data() + trimmed.size() || !std::isfinite(value))
-        throw CharError(where + ": '" + trimmed + "' is not a number");
+    if (!finite_number(trimmed, value)) throw CharError(where + ": '" + trimmed + "' is not a number");
     return value;
 }
 
