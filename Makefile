@@ -1,7 +1,7 @@
 CELLS := rasinel_sccerrb_1 rasinel_cmlbias
 ROW_CELLS := rasinel_sccerrb_1
 TIMED_CELLS := rasinel_sccerrb_1
-CASES := slot_fill_notch two_flip_flops columns_17_straps columns_17 buffer resistor_divider differential_pair
+CASES := slot_fill_notch two_flip_flops columns_17_straps columns_17 buffer resistor_divider differential_pair mirror_load mirror_pair
 JOBS ?= $(shell nproc)
 TOOL := build/tool/rasinel
 STARTS ?= lib

@@ -1,6 +1,7 @@
 #include "place.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <numeric>
 #include <optional>
@@ -240,6 +241,53 @@ std::vector<Run> place_band(const Stick& stick, const Tech& tech, Placement& p, 
     return runs;
 }
 
+// The terminals of a pair net mirrored about the axis must be its partner's, and a self net's its own, on the
+// placed geometry: a diffusion break or an orientation that the stick's columns do not show moves a strap.
+void check_mirrored(const Stick& stick, const Placement& p, const Tech& tech) {
+    std::map<int, std::vector<Rect>> metal;
+    for (const Shape& s : p.fixed_metal1) metal[s.net].push_back(s.rect);
+    auto mirrored = [&](std::vector<Rect> rects) {
+        for (Rect& r : rects) r = {p.axis2 - r.x1, r.y0, p.axis2 - r.x0, r.y1};
+        std::sort(rects.begin(), rects.end());
+        return rects;
+    };
+    auto sorted = [](std::vector<Rect> rects) {
+        std::sort(rects.begin(), rects.end());
+        return rects;
+    };
+
+    Coord pitch = tech.gate_pitch();
+    std::map<std::pair<bool, Coord>, const PlacedDevice*> at;
+    for (const PlacedDevice& d : p.devices) at[{d.pmos, pitch * (d.slot + 1)}] = &d;
+
+    for (const auto& [name, net] : stick.nets) {
+        if (net.symmetry == SymmetryClass::free) continue;
+        int id = p.net(name);
+        int other = net.symmetry == SymmetryClass::pair ? p.net(net.partner) : id;
+        std::string where = stick.file + ":" + std::to_string(net.line) + ": ";
+        std::string what = net.symmetry == SymmetryClass::pair ? "pair net " + name + " is not the mirror image of " + net.partner
+                                                               : "self net " + name + " is not its own mirror image";
+
+        // a pair net and its mirror image would meet wherever one of them crosses the axis
+        if (net.symmetry == SymmetryClass::pair) {
+            bool left = false, right = false;
+            for (const Rect& r : metal[id]) {
+                if (2 * r.x0 < p.axis2) left = true;
+                if (2 * r.x1 > p.axis2) right = true;
+            }
+            if (left && right) throw PlaceError(where + "pair net " + name + " has terminals on both sides of the axis; declare it free");
+        }
+
+        bool same = mirrored(metal[id]) == sorted(metal[other]);
+        for (const PlacedDevice& d : p.devices) {
+            if (d.gate_net != id && d.left_net != id && d.right_net != id) continue;
+            auto found = at.find({d.pmos, p.axis2 - pitch * (d.slot + 1)});
+            if (found == at.end() || stick.device(found->second->name).width != stick.device(d.name).width) same = false;
+        }
+        if (!same) throw PlaceError(where + what + " in the placed columns");
+    }
+}
+
 }  // namespace
 
 Placement place(const Stick& stick, const Tech& tech) {
@@ -268,10 +316,10 @@ Placement place(const Stick& stick, const Tech& tech) {
 
     auto where = [&](int line) { return stick.file + ":" + std::to_string(line) + ": "; };
 
-    // the router takes every net as free, so a pair or self net would lose its symmetry without notice
-    for (const auto& [name, net] : stick.nets)
-        if (net.symmetry != SymmetryClass::free)
-            throw PlaceError(where(net.line) + "net " + name + " is a pair or self net, and mirrored routing is not built yet");
+    for (const auto& [name, net] : stick.nets) {
+        if (net.symmetry == SymmetryClass::pair) p.partners[p.net(name)] = p.net(net.partner);
+        if (net.symmetry == SymmetryClass::self) p.self_nets.insert(p.net(name));
+    }
 
     Coord pitch = tech.gate_pitch();
     Coord half = pitch / 2;
@@ -293,18 +341,65 @@ Placement place(const Stick& stick, const Tech& tech) {
                              microns(min_width) + " and " + microns(max_width) + " um; use parallel devices");
     }
 
-    // slots and orientation
-    struct Last {
-        int column = -1;
-        int slot = -1;
-        int right = -1;
+    // orientation: greedy from the left, except that a device whose mirror column lies left of it mirrors that
+    // column's device, so that the strap facing the axis on one side faces it on the other
+    int columns = static_cast<int>(stick.columns.size());
+    std::optional<long> twice;
+    if (stick.axis) twice = std::lround(*stick.axis * 2);
+    auto mirror_column = [&](int c) { return twice ? static_cast<int>(*twice - c) : -1; };
+    auto mirror_net = [&](int net) {
+        auto found = stick.nets.find(p.net_names[net]);
+        if (found == stick.nets.end() || found->second.symmetry != SymmetryClass::pair) return net;
+        return p.net(found->second.partner);
     };
-    Last last[2];  // 0 nmos, 1 pmos
-    int slot = -1;
-    auto row_device = [&](std::size_t c, int r) -> const Device* {
+    auto row_device = [&](int c, int r) -> const Device* {
         const auto& entry = r == 1 ? stick.columns[c].pmos : stick.columns[c].nmos;
         return entry ? &stick.device(*entry) : nullptr;
     };
+
+    std::vector<std::array<std::optional<PlacedDevice>, 2>> placed(columns);  // nmos, pmos
+    for (int c = 0; c < columns; ++c) {
+        for (int r = 0; r < 2; ++r) {
+            const Device* cur = row_device(c, r);
+            if (!cur) continue;
+            PlacedDevice d;
+            d.name = cur->name;
+            d.pmos = r == 1;
+            d.gate_net = p.net(cur->gate);
+            int source = p.net(cur->source), drain = p.net(cur->drain);
+            int m = mirror_column(c);
+            const PlacedDevice* partner = m >= 0 && m < c && placed[m][r] ? &*placed[m][r] : nullptr;
+            const PlacedDevice* previous = c > 0 && placed[c - 1][r] ? &*placed[c - 1][r] : nullptr;
+            if (partner) {
+                int facing = mirror_net(partner->left_net);
+                if (drain == facing) d.flipped = false;
+                else if (source == facing) d.flipped = true;
+                else d.flipped = !partner->flipped;
+            } else if (previous && source == previous->right_net) {
+                d.flipped = false;
+            } else if (previous && drain == previous->right_net) {
+                d.flipped = true;
+            } else if (c + 1 < columns) {
+                if (const Device* next = row_device(c + 1, r)) {
+                    std::set<int> next_nets = {p.net(next->source), p.net(next->drain)};
+                    d.flipped = !next_nets.count(drain) && next_nets.count(source);
+                }
+            }
+            d.left_net = d.flipped ? drain : source;
+            d.right_net = d.flipped ? source : drain;
+            placed[c][r] = d;
+        }
+    }
+
+    // a break where neighbours of one row face different nets, and its mirror image about the axis
+    std::vector<bool> needed(columns, false), breaks(columns, false);
+    for (int c = 1; c < columns; ++c)
+        for (int r = 0; r < 2; ++r)
+            if (placed[c][r] && placed[c - 1][r] && placed[c][r]->left_net != placed[c - 1][r]->right_net) needed[c] = true;
+    for (int c = 1; c < columns; ++c) {
+        int mirror = twice ? static_cast<int>(*twice + 1 - c) : -1;
+        breaks[c] = needed[c] || (mirror >= 1 && mirror < columns && needed[mirror]);
+    }
 
     struct Bridge {
         bool pmos;
@@ -312,52 +407,33 @@ Placement place(const Stick& stick, const Tech& tech) {
         int net;
     };
     std::vector<Bridge> bridges;
-
-    for (std::size_t c = 0; c < stick.columns.size(); ++c) {
-        bool gap = false;
+    std::vector<int> column_slots(columns);
+    int slot = -1;
+    for (int c = 0; c < columns; ++c) {
+        slot += breaks[c] ? 2 : 1;
+        column_slots[c] = slot;
         for (int r = 0; r < 2; ++r) {
-            const Device* cur = row_device(c, r);
-            if (!cur || last[r].column != static_cast<int>(c) - 1 || c == 0) continue;
-            int right = last[r].right;
-            if (p.net(cur->source) != right && p.net(cur->drain) != right) gap = true;
-        }
-        slot += gap ? 2 : 1;
-
-        for (int r = 0; r < 2; ++r) {
-            const Device* cur = row_device(c, r);
-            if (!cur) continue;
-            PlacedDevice placed;
-            placed.name = cur->name;
-            placed.pmos = r == 1;
-            placed.slot = slot;
-            placed.gate_net = p.net(cur->gate);
-            int source = p.net(cur->source), drain = p.net(cur->drain);
-
-            bool adjacent = c > 0 && last[r].column == static_cast<int>(c) - 1;
-            if (adjacent && source == last[r].right) {
-                placed.flipped = false;
-            } else if (adjacent && drain == last[r].right) {
-                placed.flipped = true;
-            } else {
-                placed.flipped = false;
-                if (c + 1 < stick.columns.size()) {
-                    if (const Device* next = row_device(c + 1, r)) {
-                        std::set<int> next_nets = {p.net(next->source), p.net(next->drain)};
-                        if (!next_nets.count(drain) && next_nets.count(source)) placed.flipped = true;
-                    }
-                }
-            }
-            placed.left_net = placed.flipped ? drain : source;
-            placed.right_net = placed.flipped ? source : drain;
-
-            if (adjacent && gap && placed.left_net == last[r].right)
-                bridges.push_back({r == 1, pitch * last[r].slot + pitch + half, pitch * slot + half, placed.left_net});
-
-            last[r] = {static_cast<int>(c), slot, placed.right_net};
-            p.devices.push_back(placed);
+            if (!placed[c][r]) continue;
+            placed[c][r]->slot = slot;
+            if (breaks[c] && placed[c - 1][r] && placed[c][r]->left_net == placed[c - 1][r]->right_net)
+                bridges.push_back({r == 1, pitch * column_slots[c - 1] + pitch + half, pitch * slot + half, placed[c][r]->left_net});
+            p.devices.push_back(*placed[c][r]);
         }
     }
     p.slots = slot + 1;
+
+    // twice the axis x, the same for every pair of mirrored columns
+    if (twice) {
+        int left = static_cast<int>(*twice / 2), right = static_cast<int>(*twice - left);
+        if (left < 0 || right >= columns)
+            throw PlaceError(stick.file + ":" + std::to_string(stick.axis_line) + ": the axis lies outside the columns");
+        p.axis2 = pitch * (column_slots[left] + 1) + pitch * (column_slots[right] + 1);
+        for (int c = 0; c < columns; ++c) {
+            int m = mirror_column(c);
+            if (m >= 0 && m < columns && pitch * (column_slots[c] + column_slots[m] + 2) != p.axis2)
+                throw PlaceError("internal: columns " + std::to_string(c) + " and " + std::to_string(m) + " are not mirrored");
+        }
+    }
     p.width = round_up(pitch * (p.slots + 1), row.site);
 
     // the resistor band starts where the columns end
@@ -618,6 +694,8 @@ Placement place(const Stick& stick, const Tech& tech) {
         Coord bottom = row.bias_track - row.bias_width / 2;
         add("Metal3.drawing", {0, bottom, p.width, bottom + row.bias_width}, p.bias);
     }
+
+    if (p.axis2 >= 0) check_mirrored(stick, p, tech);
 
     // routing grid and order
     for (Coord x = row.first_strap; x + row.first_strap <= p.width; x += half) p.xs.push_back(x);

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -110,6 +111,10 @@ struct Placement {
     std::vector<Coord> xs;                 // vertical routing tracks
     std::vector<Coord> ys;                 // horizontal routing tracks
     std::vector<int> route_order;          // nets in the order the router takes them
+
+    Coord axis2 = -1;                      // twice the mirror axis x, so that x mirrors to axis2 - x; -1 for none
+    std::map<int, int> partners;           // each pair net to its partner
+    std::set<int> self_nets;
 
     int net(const std::string& name) const { return net_ids.at(name); }
 };

@@ -49,6 +49,7 @@ public:
         vias_.assign(cells_, {});
         reservations_.assign(layers * cells_, {});
         history_.assign(layers * cells_, 0);
+        build_axis();
         build_conflicts();
         build_fixed();
         build_candidates();
@@ -58,11 +59,9 @@ public:
     // price that rises with each pass, and nodes that stay shared grow dearer for good. Only nets
     // still in conflict are routed again, each at most ripup_limit times.
     Routing run() {
-        std::vector<int> queue = p_.route_order;
-        for (const auto& [net, groups] : p_.terminals)
-            if (std::find(queue.begin(), queue.end(), net) == queue.end()) queue.push_back(net);
+        std::vector<int> queue = ordered_queue();
         for (int pin : p_.pins)
-            if (std::find(queue.begin(), queue.end(), pin) == queue.end())
+            if (std::find(queue.begin(), queue.end(), leader(pin)) == queue.end())
                 throw RouteError(p_.cell + ": pin " + p_.net_names[pin] + " reaches no device");
 
         std::map<int, int>& reroutes = result_.reroutes;
@@ -75,12 +74,14 @@ public:
                                          std::to_string(options_.ripup_limit) + " rip-ups");
                     ++result_.ripups;
                     rip_up(net);
+                    if (follower_.count(net)) rip_up(follower_.at(net));
                 }
                 route_net(net);
                 grow_min_area(net);
             }
 
-            std::set<int> conflicted = conflicts();
+            std::set<int> conflicted;
+            for (int net : conflicts()) conflicted.insert(leader(net));
             pending.clear();
             for (int net : queue)
                 if (conflicted.count(net)) pending.push_back(net);
@@ -98,6 +99,64 @@ private:
     int row_of(int n) const { return cell_of(n) / nx_; }
     Coord x_of(int n) const { return p_.xs[column_of(n)]; }
     Coord y_of(int n) const { return p_.ys[row_of(n)]; }
+
+    enum class Kind { free, pair, self };
+
+    Kind kind(int net) const {
+        if (p_.partners.count(net)) return Kind::pair;
+        if (p_.self_nets.count(net)) return Kind::self;
+        return Kind::free;
+    }
+
+    // the net that routes a pair for both of its nets
+    int leader(int net) const {
+        auto found = leader_.find(net);
+        return found == leader_.end() ? net : found->second;
+    }
+
+    // the node mirrored about the axis, -1 where the mirror falls outside the grid
+    int mirror(int n) const {
+        if (axis_column_ < 0) return -1;
+        int i = 2 * axis_column_ - column_of(n);
+        if (i < 0 || i >= nx_) return -1;
+        return node(layer_of(n), i, row_of(n));
+    }
+
+    std::vector<int> mirrored(const std::vector<int>& path) const {
+        std::vector<int> out;
+        for (int n : path) out.push_back(mirror(n));
+        return out;
+    }
+
+    void build_axis() {
+        if (p_.partners.empty() && p_.self_nets.empty()) return;
+        for (int i = 0; i < nx_; ++i)
+            if (2 * p_.xs[i] == p_.axis2) axis_column_ = i;
+        if (axis_column_ < 0) throw RouteError(p_.cell + ": the mirror axis lies on no routing column");
+    }
+
+    // pair nets first, then self nets, then free nets, each in the stick's order; a pair routes under the net
+    // that comes first
+    std::vector<int> ordered_queue() {
+        std::vector<int> all = p_.route_order;
+        for (const auto& [net, groups] : p_.terminals)
+            if (std::find(all.begin(), all.end(), net) == all.end()) all.push_back(net);
+        for (const auto& [net, partner] : p_.partners)
+            if (std::find(all.begin(), all.end(), net) == all.end()) all.push_back(net);
+        std::vector<int> queue;
+        for (Kind wanted : {Kind::pair, Kind::self, Kind::free}) {
+            for (int net : all) {
+                if (kind(net) != wanted || leader_.count(net)) continue;
+                if (wanted == Kind::pair) {
+                    int partner = p_.partners.at(net);
+                    leader_[partner] = net;
+                    follower_[net] = partner;
+                }
+                queue.push_back(net);
+            }
+        }
+        return queue;
+    }
 
     Rect pad(int n) const {
         const LayerRules& r = rules_[layer_of(n)];
@@ -120,17 +179,21 @@ private:
     // nodes and vias closer than the spacing, looked for among near neighbours only
     void build_conflicts() {
         conflicts_.assign(layers * cells_, {});
+        keep_.assign(layers * cells_, {});
         via_conflicts_.assign(cells_, {});
         for (int layer = 0; layer < layers; ++layer) {
+            Coord track = rules_[layer].space + rules_[layer].wire + rules_[layer].space;
             for (int c = 0; c < cells_; ++c) {
                 int a = layer * cells_ + c;
                 for (int dj = -1; dj <= 1; ++dj) {
-                    for (int di = -3; di <= 3; ++di) {
+                    for (int di = -4; di <= 4; ++di) {
                         int i = column_of(a) + di, j = row_of(a) + dj;
                         if ((di == 0 && dj == 0) || i < 0 || i >= nx_ || j < 0 || j >= ny_) continue;
                         int b = node(layer, i, j);
                         Rect pa = pad(a), pb = pad(b);
                         if (pa.overlaps(pb) || too_close(pa, pb, rules_[layer].space)) conflicts_[a].push_back(b);
+                        else if (too_close(pa, pb, track)) keep_[a].push_back(b);
+                        if (std::abs(di) > 3) continue;
                         if (layer != 0) continue;
                         Rect va = centred(x_of(a), y_of(a), via_size_, via_size_);
                         Rect vb = centred(x_of(b), y_of(b), via_size_, via_size_);
@@ -292,6 +355,27 @@ private:
     int crowd(int net, int n) const {
         int count = others(occupants_[n], net) + others(reservations_[n], net);
         for (int k : conflicts_[n]) count += others(occupants_[k], net);
+        return count + beside(net, n);
+    }
+
+    bool terminal_node(int net, int n) const { return layer_of(n) == 0 && (touch_[n].count(net) || bridged(net, n)); }
+
+    // A single-ended net keeps one free track from a pair net, so that it does not couple into one net of the
+    // pair alone. Nodes on a net's own terminal are exempt, because the devices place those, and so is a
+    // single-ended node whose mirror image the same net holds, because it couples into the partner alike.
+    int beside(int net, int n) const {
+        Kind own = kind(net);
+        if (own == Kind::self || terminal_node(net, n)) return 0;
+        if (own == Kind::free && mirror(n) >= 0 && has(occupants_[mirror(n)], net)) return 0;
+        int count = 0;
+        for (int k : keep_[n])
+            for (int user : occupants_[k]) {
+                Kind other = kind(user);
+                if (user == net || other == Kind::self || (other == Kind::pair) == (own == Kind::pair)) continue;
+                if (terminal_node(user, k)) continue;
+                if (other == Kind::free && mirror(k) >= 0 && has(occupants_[mirror(k)], user)) continue;
+                ++count;
+            }
         return count;
     }
 
@@ -344,7 +428,7 @@ private:
             if (i + di < 0 || i + di >= nx_) continue;
             int m = n + di;
             if (fixed_allows(net, m) && edge_fixed_allows(net, n, m))
-                out.push_back({m, charge(std::abs(x_of(m) - x_of(n)) * horizontal_factor, m, crowd(net, m))});
+                mirror_step(out, net, n, m, std::abs(x_of(m) - x_of(n)) * horizontal_factor, crowd(net, m), false);
         }
         for (int dj : {-1, 1}) {
             if (j + dj < 0 || j + dj >= ny_) continue;
@@ -352,13 +436,45 @@ private:
             int low = std::min(n, m);
             if (!fixed_allows(net, m) || !edge_fixed_allows(net, n, m) || own_vertical_beside(net, low)) continue;
             Coord base = std::abs(y_of(m) - y_of(n)) * vertical_factor;
-            out.push_back({m, charge(base, m, crowd(net, m) + vertical_crowd(net, low))});
+            mirror_step(out, net, n, m, base, crowd(net, m) + vertical_crowd(net, low), false);
         }
         int other = layer == 0 ? n + cells_ : n - cells_;
         int cell = cell_of(n);
         if (fixed_allows(net, other) && via_allowed(net, cell) && !own_via_beside(net, cell) && !via_in_path(cell, n, parent))
-            out.push_back({other, charge(via_columns * pitch_, other, crowd(net, other) + via_crowd(net, cell))});
+            mirror_step(out, net, n, other, via_columns * pitch_, crowd(net, other) + via_crowd(net, cell), true);
         return out;
+    }
+
+    // A pair or self net steps only where the mirror image of the step is legal for its partner or for itself,
+    // and pays for both. The two nets of a pair never meet on the axis or within spacing of each other.
+    void mirror_step(std::vector<Step>& out, int net, int n, int m, Coord base, int sharing, bool via) const {
+        Kind own = kind(net);
+        if (own == Kind::free) {
+            out.push_back({m, charge(base, m, sharing)});
+            return;
+        }
+        int mate = own == Kind::pair ? p_.partners.at(net) : net;
+        int mn = mirror(n), mm = mirror(m);
+        if (mn < 0 || mm < 0) return;
+        Coord cost = charge(base, m, sharing);
+        if (own == Kind::pair && (mm == m || has(conflicts_[m], mm))) return;
+        if (via) {
+            int cell = cell_of(m), mirror_cell = cell_of(mm);
+            if (has(via_conflicts_[cell], mirror_cell)) return;
+            if (own == Kind::pair && mirror_cell == cell) return;
+            if (!fixed_allows(mate, mm) || !via_allowed(mate, mirror_cell) || own_via_beside(mate, mirror_cell)) return;
+            if (mm != m) cost += charge(base, mm, crowd(mate, mm) + via_crowd(mate, mirror_cell));
+        } else {
+            if (!fixed_allows(mate, mm) || !edge_fixed_allows(mate, mn, mm)) return;
+            int sharing_mirror = crowd(mate, mm);
+            if (row_of(m) != row_of(n)) {
+                int low = std::min(mn, mm);
+                if (own_vertical_beside(mate, low)) return;
+                sharing_mirror += vertical_crowd(mate, low);
+            }
+            if (mm != m) cost += charge(base, mm, sharing_mirror);
+        }
+        out.push_back({m, cost});
     }
 
     // a via next to one that the same search placed a few steps back
@@ -461,6 +577,14 @@ private:
         }
     }
 
+    // a path of a pair net and its mirror image for the partner, or of a self net and its mirror image
+    void claim_all(int net, const std::vector<int>& path) {
+        claim(net, path);
+        Kind own = kind(net);
+        if (own == Kind::pair) claim(p_.partners.at(net), mirrored(path));
+        if (own == Kind::self) claim(net, mirrored(path));
+    }
+
     static void remove(std::vector<int>& users, int net) { users.erase(std::remove(users.begin(), users.end(), net), users.end()); }
 
     void rip_up(int net) {
@@ -476,6 +600,8 @@ private:
 
     void route_net(int net) {
         result_.nets[net];
+        Kind own = kind(net);
+        if (own == Kind::pair) result_.nets[p_.partners.at(net)];
         std::vector<std::set<int>> nodes;
         auto found_groups = p_.terminals.find(net);
         bool pin = candidates_.count(net) > 0;
@@ -488,16 +614,27 @@ private:
             }
         }
         if (nodes.empty()) return;
+        if (own == Kind::self && pin) throw RouteError(p_.cell + ": self net " + p_.net_names[net] + " cannot be a pin");
 
         // grow one tree from the first group, nearest group first
         std::set<int> tree = nodes[0];
         std::vector<bool> joined(nodes.size(), false);
         joined[0] = true;
-        for (std::size_t count = 1; count < nodes.size(); ++count) {
+
+        // A self net first joins its first group to that group's mirror image, so that the tree is its own mirror
+        // image and every later path's mirror image starts on it too.
+        std::optional<std::size_t> across;
+        if (own == Kind::self) {
+            for (std::size_t g = 1; g < nodes.size() && !across; ++g)
+                for (int n : nodes[0])
+                    if (mirror(n) >= 0 && nodes[g].count(mirror(n))) across = g;
+        }
+
+        while (std::find(joined.begin(), joined.end(), false) != joined.end()) {
             std::set<int> targets;
             std::map<int, std::size_t> owner;
             for (std::size_t g = 0; g < nodes.size(); ++g) {
-                if (joined[g]) continue;
+                if (joined[g] || (across && g != *across)) continue;
                 for (int n : nodes[g]) {
                     targets.insert(n);
                     owner[n] = g;
@@ -506,11 +643,23 @@ private:
             auto path = search(net, tree, targets);
             if (path.empty())
                 throw RouteError(p_.cell + ": net " + p_.net_names[net] + " cannot be routed: fixed geometry blocks it");
-            std::size_t reached = owner[path.back()];
-            joined[reached] = true;
-            claim(net, path);
+            across.reset();
+            claim_all(net, path);
+            std::vector<int> ends = {path.back()};
             for (int n : path) tree.insert(n);
-            for (int n : nodes[reached]) tree.insert(n);
+            if (own == Kind::self) {
+                for (int n : mirrored(path)) tree.insert(n);
+                ends.push_back(mirror(path.back()));
+            }
+
+            // a path joins the group that it ends on, and the mirror image of a self net's path the mirrored group
+            for (int end : ends)
+                for (std::size_t g = 0; g < nodes.size(); ++g)
+                    if (!joined[g] && nodes[g].count(end)) {
+                        joined[g] = true;
+                        for (int n : nodes[g]) tree.insert(n);
+                        break;
+                    }
         }
         if (pin) reach_access(net, tree);
     }
@@ -518,14 +667,36 @@ private:
     // joins a signal pin's tree to its cheapest access region, the bar's nodes and keep-out priced in
     void reach_access(int net, const std::set<int>& tree) {
         const auto& list = candidates_.at(net);
+        bool pair = kind(net) == Kind::pair;
+        int mate = pair ? p_.partners.at(net) : -1;
+        std::map<std::size_t, std::size_t> mirrored_candidate;
+        if (pair) {
+            // the partner's access region is the mirror image of this one
+            if (!candidates_.count(mate))
+                throw RouteError(p_.cell + ": pin " + p_.net_names[net] + " has a partner " + p_.net_names[mate] + " that is no pin");
+            const auto& mates = candidates_.at(mate);
+            for (std::size_t k = 0; k < list.size(); ++k) {
+                int first = mirror(list[k].first + 2);
+                for (std::size_t q = 0; q < mates.size() && first >= 0; ++q)
+                    if (mates[q].first == first) mirrored_candidate[k] = q;
+            }
+        }
+
+        auto price = [&](int owner, const Candidate& candidate) {
+            Coord cost = 0;
+            for (int n = candidate.first; n < candidate.first + 3; ++n) cost += charge(pitch_ / 2, n, crowd(owner, n));
+            for (int m : candidate.reserve) cost += charge(pitch_ / 2, m, others(occupants_[m], owner)) - pitch_ / 2;
+            return cost;
+        };
+
         std::set<int> targets;
         std::map<int, Coord> extra;
         std::map<int, std::size_t> owner;
         for (std::size_t k = 0; k < list.size(); ++k) {
             const Candidate& candidate = list[k];
-            Coord cost = 0;
-            for (int n = candidate.first; n < candidate.first + 3; ++n) cost += charge(pitch_ / 2, n, crowd(net, n));
-            for (int m : candidate.reserve) cost += charge(pitch_ / 2, m, others(occupants_[m], net)) - pitch_ / 2;
+            if (pair && !mirrored_candidate.count(k)) continue;
+            Coord cost = price(net, candidate);
+            if (pair) cost += price(mate, candidates_.at(mate)[mirrored_candidate.at(k)]);
             for (int n = candidate.first; n < candidate.first + 3; ++n) {
                 auto it = extra.find(n);
                 if (it != extra.end() && it->second <= cost) continue;
@@ -537,10 +708,15 @@ private:
         auto path = search(net, tree, targets, extra);
         if (path.empty())
             throw RouteError(p_.cell + ": pin " + p_.net_names[net] + " cannot reach an access region: fixed geometry blocks it");
-        claim(net, path);
+        claim_all(net, path);
 
         std::size_t k = owner.at(path.back());
-        const Candidate& candidate = list[k];
+        take_access(net, k);
+        if (pair) take_access(mate, mirrored_candidate.at(k));
+    }
+
+    void take_access(int net, std::size_t k) {
+        const Candidate& candidate = candidates_.at(net)[k];
         claim(net, {candidate.first, candidate.first + 1, candidate.first + 2});
         NetRoute& route = result_.nets[net];
         for (int m : candidate.reserve)
@@ -668,12 +844,14 @@ private:
                     if (own_vertical_beside(net, std::min(n, m))) continue;
                     sharing += vertical_crowd(net, std::min(n, m));
                 }
-                Coord cost = charge(pitch_, m, sharing);
-                if (!best || cost < best->first) best = {{cost, {n, m}}};
+                std::vector<Step> step;
+                mirror_step(step, net, n, m, pitch_, sharing, false);
+                if (step.empty()) continue;
+                if (!best || step[0].cost < best->first) best = {{step[0].cost, {n, m}}};
             }
         }
         if (!best) return false;
-        claim(net, {best->second.first, best->second.second});
+        claim_all(net, {best->second.first, best->second.second});
         return true;
     }
 
@@ -690,6 +868,8 @@ private:
         return {x0, y0, x1, y1};
     }
 
+    Rect mirrored(const Rect& r) const { return {p_.axis2 - r.x1, r.y0, p_.axis2 - r.x0, r.y1}; }
+
     void draw() {
         std::map<std::pair<int, int>, std::vector<Rect>> drawn;  // net and layer
         for (const auto& [net, route] : result_.nets)
@@ -703,9 +883,11 @@ private:
                     throw RouteError(p_.cell + ": net " + p_.net_names[key.first] + " has Metal2 in the keep-out of a pin");
 
         // fill slots between pieces of one net that are narrower than the spacing; a fill can leave a
-        // new slot against a third piece, so fills are compared with everything until none is added
+        // new slot against a third piece, so fills are added until none is missing
+        std::map<std::pair<int, int>, std::vector<Rect>> filled;
         for (auto& [key, rects] : drawn) {
             auto [net, layer] = key;
+            if (leader_.count(net)) continue;
             Coord space = rules_[layer].space;
             std::vector<Rect> own = rects;
             for (const Shape& s : fixed(layer))
@@ -717,21 +899,42 @@ private:
                     for (std::size_t k = i + 1; k < own.size() && !added; ++k) {
                         if (!too_close(own[i], own[k], space)) continue;
                         Rect fill = gap_between(own[i], own[k]);
-                        if (fills.count(fill)) continue;
-                        for (const auto& [other_key, other_rects] : drawn)
-                            if (other_key.second == layer && other_key.first != net)
-                                for (const Rect& r : other_rects)
-                                    if (r.touches(fill) || too_close(r, fill, space)) slot_error(net, fill);
-                        for (const Shape& s : fixed(layer))
-                            if (s.net != net && (s.rect.touches(fill) || too_close(s.rect, fill, space)))
-                                slot_error(net, fill);
-                        fills.insert(fill);
+                        if (!fills.insert(fill).second) continue;
                         own.push_back(fill);
-                        rects.push_back(fill);
+                        filled[key].push_back(fill);
                         added = true;
                     }
                 }
             }
+        }
+
+        // the second net of a pair is drawn as the mirror image of the first, fills included
+        for (const auto& [follower, first] : leader_) {
+            for (int layer = 0; layer < layers; ++layer) {
+                std::vector<Rect>& rects = drawn[{follower, layer}];
+                rects.clear();
+                for (const Rect& r : drawn[{first, layer}]) rects.push_back(mirrored(r));
+                for (const Rect& r : filled[{first, layer}]) filled[{follower, layer}].push_back(mirrored(r));
+            }
+        }
+
+        for (const auto& [key, fills] : filled) {
+            auto [net, layer] = key;
+            Coord space = rules_[layer].space;
+            for (const Rect& fill : fills) {
+                for (const auto& [other_key, other_rects] : drawn)
+                    if (other_key.second == layer && other_key.first != net)
+                        for (const Rect& r : other_rects)
+                            if (r.touches(fill) || too_close(r, fill, space)) slot_error(net, fill);
+                for (const auto& [other_key, other_fills] : filled)
+                    if (other_key.second == layer && other_key.first != net)
+                        for (const Rect& r : other_fills)
+                            if (r.touches(fill) || too_close(r, fill, space)) slot_error(net, fill);
+                for (const Shape& s : fixed(layer))
+                    if (s.net != net && (s.rect.touches(fill) || too_close(s.rect, fill, space))) slot_error(net, fill);
+            }
+            auto& rects = drawn[key];
+            rects.insert(rects.end(), fills.begin(), fills.end());
         }
 
         for (const auto& [key, rects] : drawn)
@@ -767,12 +970,16 @@ private:
     std::vector<std::vector<int>> verticals_;  // per node, nets with a vertical edge to the node above
     std::vector<std::vector<int>> vias_;       // per grid cell
     std::vector<std::vector<int>> conflicts_;
+    std::vector<std::vector<int>> keep_;       // same-layer nodes with no free track between them
     std::vector<std::vector<int>> via_conflicts_;
     std::vector<std::set<int>> near_, touch_;
     std::vector<std::vector<Shape>> bridge_;
     std::vector<std::set<int>> notch_;     // own shapes that a pad here would leave a notch to
     std::vector<bool> via_near_;           // per grid cell, a fixed Via1 within V1.b
     std::vector<int> via_on_;              // per grid cell, the net of a fixed Via1 on it
+    int axis_column_ = -1;                 // routing column on the mirror axis
+    std::map<int, int> leader_;            // the second net of each pair to the first, which routes both
+    std::map<int, int> follower_;
     Routing result_;
 };
 

@@ -241,6 +241,7 @@ public:
                 if (std::fabs(value * 2 - std::round(value * 2)) > 1e-9)
                     fail("axis must lie on a column or half-way between two");
                 stick.axis = value;
+                stick.axis_line = line_;
             } else if (key == "template") {
                 if (words.size() != 2) fail("template needs one name");
                 if (template_line_) fail("template given twice");

@@ -65,6 +65,7 @@ struct Stick {
     std::vector<Column> columns;
     // mirror axis in column units, 0.5 steps; absent for cells without pairs
     std::optional<double> axis;
+    int axis_line = 0;
     CellTemplate cell_template = CellTemplate::row;
     // the differential template's Metal3 bias line, empty for none
     std::string bias;

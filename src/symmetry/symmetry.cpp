@@ -98,38 +98,10 @@ RouteShapes read_route_report(const std::string& path) {
     return parse_route_report(text.str(), path);
 }
 
-// The axis lies half-way between the gates of the nearest two device columns that mirror each other, where the
-// placer puts them. Diffusion breaks move columns off the stick's count, so the stick's column number alone does
-// not give the axis in microns.
+// the placer puts the axis half-way between the gates of every two mirrored columns
 Coord doubled_axis(const Stick& stick, const Tech& tech) {
     if (!stick.axis) throw SymmetryError(stick.file + ":1: no mirror axis and no pair nets");
-
-    // the placer refuses pair and self nets until mirrored routing is built, and the classes move no column, so
-    // the columns are taken from a copy whose nets are all free
-    Stick free_copy = stick;
-    for (auto& [name, net] : free_copy.nets) net.symmetry = SymmetryClass::free;
-    Placement placement = place(free_copy, tech);
-
-    std::map<std::string, int> slots;
-    for (const PlacedDevice& device : placement.devices) slots[device.name] = device.slot;
-    auto slot = [&](std::size_t column) -> int {
-        const Column& entry = stick.columns[column];
-        if (entry.nmos) return slots.at(*entry.nmos);
-        if (entry.pmos) return slots.at(*entry.pmos);
-        return -1;
-    };
-
-    Coord pitch = tech.gate_pitch();
-    long twice = std::lround(*stick.axis * 2);
-    for (long left = twice / 2; left >= 0; --left) {
-        auto right = static_cast<std::size_t>(twice - left);
-        if (right >= stick.columns.size()) break;
-        int left_slot = slot(static_cast<std::size_t>(left)), right_slot = slot(right);
-        if (left_slot >= 0 && right_slot >= 0) return pitch * (left_slot + 1) + pitch * (right_slot + 1);
-    }
-    std::ostringstream axis;
-    axis << *stick.axis;
-    throw SymmetryError(stick.file + ":1: no two device columns mirror each other about the axis " + axis.str());
+    return place(stick, tech).axis2;
 }
 
 Coord mirrored_difference(const std::vector<Rect>& net, const std::vector<Rect>& partner, Coord axis2) {

@@ -1,6 +1,7 @@
 #include <doctest/doctest.h>
 
 #include <algorithm>
+#include <map>
 
 #include "place/place.hpp"
 #include "support.hpp"
@@ -52,15 +53,93 @@ TEST_CASE("a device wider than its row fails") {
     CHECK_NOTHROW(place(parse_stick(fits, "fits.stick", kit_tech()), kit_tech()));
 }
 
-TEST_CASE("a pair net is refused until mirrored routing exists") {
+namespace {
+
+std::vector<Rect> layer_rects(const Placement& p, const std::string& layer, Coord low, Coord high) {
+    std::vector<Rect> out;
+    for (const Shape& s : p.shapes)
+        if (s.layer == layer && s.rect.y0 >= low && s.rect.y1 <= high) out.push_back(s.rect);
+    return out;
+}
+
+std::vector<Rect> mirrored(std::vector<Rect> rects, Coord axis2) {
+    for (Rect& r : rects) r = {axis2 - r.x1, r.y0, axis2 - r.x0, r.y1};
+    return rects;
+}
+
+}  // namespace
+
+TEST_CASE("a diffusion break on one side of the axis is matched on the other") {
+    // M1 and M2 share no net, while M3 and M4 share T, so only the left side needs a break
+    std::string text =
+        "cell c\nports A B VDD VSS\npin A left input\npin B right input\n"
+        "net P free\nnet Q free\nnet R free\nnet T free\naxis 1.5\n"
+        "device M1 nmos gate=A source=VSS drain=P w=0.50 l=0.13\n"
+        "device M2 nmos gate=A source=Q drain=R w=0.50 l=0.13\n"
+        "device M3 nmos gate=B source=T drain=R w=0.50 l=0.13\n"
+        "device M4 nmos gate=B source=VSS drain=T w=0.50 l=0.13\n"
+        "column - M1\ncolumn - M2\ncolumn - M3\ncolumn - M4\nend\n";
+    Placement p = place(parse_stick(text, "break.stick", kit_tech()), kit_tech());
+    std::map<std::string, int> slots;
+    for (const PlacedDevice& d : p.devices) slots[d.name] = d.slot;
+    CHECK(slots == std::map<std::string, int>{{"M1", 0}, {"M2", 2}, {"M3", 3}, {"M4", 5}});
+    CHECK(p.axis2 == 510 * 3 + 510 * 4);
+
+    // the gates between the rails mirror onto themselves, and so does the diffusion but for the bridge that joins
+    // T over the right break, 0.21 um past the straps on a 0.50 um device
+    auto gates = layer_rects(p, "GatPoly.drawing", 300, 3480);
+    auto both = gates;
+    for (const Rect& r : mirrored(gates, p.axis2)) both.push_back(r);
+    CHECK(union_area(both) == union_area(gates));
+    auto diffusion = layer_rects(p, "Activ.drawing", 300, 3480);
+    both = diffusion;
+    for (const Rect& r : mirrored(diffusion, p.axis2)) both.push_back(r);
+    CHECK(union_area(both) - union_area(diffusion) == 210 * 500);
+
+    // without the axis the right side keeps its shared diffusion
+    std::string plain = text;
+    plain.replace(plain.find("axis 1.5\n"), 9, "");
+    Placement greedy = place(parse_stick(plain, "greedy.stick", kit_tech()), kit_tech());
+    CHECK(greedy.slots == 5);
+    CHECK(greedy.axis2 == -1);
+}
+
+TEST_CASE("the device right of the axis turns to mirror its partner") {
+    Placement p = place(read_stick(case_path("mirror_pair.stick"), kit_tech()), kit_tech());
+    std::map<std::string, PlacedDevice> by_name;
+    for (const PlacedDevice& d : p.devices) by_name[d.name] = d;
+    CHECK(by_name["M1"].right_net == p.net("TAIL"));
+    CHECK(by_name["M2"].left_net == p.net("TAIL"));
+    CHECK(by_name["M1"].left_net == p.net("OUTN"));
+    CHECK(by_name["M2"].right_net == p.net("OUTP"));
+    CHECK(p.partners.at(p.net("INP")) == p.net("INN"));
+    CHECK(p.self_nets.count(p.net("TAIL")) == 1);
+}
+
+TEST_CASE("a pair whose placed devices differ in width is refused at the net's line") {
     std::string text =
         "cell c\nports INP INN OUTP OUTN VDD VSS\npin INP left input\npin INN right input\npin OUTP left output\n"
-        "pin OUTN right output\nnet TAIL free\nnet OUTP pair OUTN\nnet OUTN pair OUTP\naxis 0.5\n"
+        "pin OUTN right output\nnet TAIL free\nnet INP pair INN\nnet INN pair INP\naxis 0.5\n"
+        "device MN1 nmos gate=INP source=TAIL drain=OUTN w=0.50 l=0.13\n"
+        "device MN2 nmos gate=INN source=TAIL drain=OUTP w=0.55 l=0.13\n"
+        "column - MN1\ncolumn - MN2\nend\n";
+    CHECK_THROWS_WITH(place(parse_stick(text, "width.stick", kit_tech()), kit_tech()),
+                      "width.stick:9: pair net INN is not the mirror image of INP in the placed columns");
+}
+
+TEST_CASE("a pair net that crosses the axis is refused") {
+    // cross-coupled loads join each output to a gate on the other side
+    std::string text =
+        "cell c\nports INP INN OUTP OUTN VDD VSS\npin INP left input\npin INN right input\npin OUTN left output\n"
+        "pin OUTP right output\nnet INP pair INN\nnet INN pair INP\nnet OUTP pair OUTN\nnet OUTN pair OUTP\nnet TAIL free\n"
+        "axis 0.5\n"
+        "device MP1 pmos gate=OUTP source=VDD drain=OUTN w=0.74 l=0.13\n"
+        "device MP2 pmos gate=OUTN source=VDD drain=OUTP w=0.74 l=0.13\n"
         "device MN1 nmos gate=INP source=TAIL drain=OUTN w=0.50 l=0.13\n"
         "device MN2 nmos gate=INN source=TAIL drain=OUTP w=0.50 l=0.13\n"
-        "column - MN1\ncolumn - MN2\nend\n";
-    Stick stick = parse_stick(text, "pair.stick", kit_tech());
-    CHECK_THROWS_WITH(place(stick, kit_tech()), "pair.stick:9: net OUTN is a pair or self net, and mirrored routing is not built yet");
+        "column MP1 MN1\ncolumn MP2 MN2\nend\n";
+    CHECK_THROWS_WITH(place(parse_stick(text, "cross.stick", kit_tech()), kit_tech()),
+                      "cross.stick:10: pair net OUTN has terminals on both sides of the axis; declare it free");
 }
 
 namespace {

@@ -220,3 +220,58 @@ TEST_CASE("routes keep their spacing from the bias stacks, and the pins' access 
             if (s.layer == "Via1.drawing" && !(s.rect == cut.rect)) CHECK(distance_squared(s.rect, cut.rect) >= 220 * 220);
     CHECK(r.routing.access.size() == p.pins.size());
 }
+
+namespace {
+
+std::vector<Rect> shapes_of(const Routing& routing, int net, const std::string& layer) {
+    std::vector<Rect> out;
+    for (const Shape& s : routing.shapes)
+        if (s.net == net && s.layer == layer) out.push_back(s.rect);
+    std::sort(out.begin(), out.end());
+    return out;
+}
+
+std::vector<Rect> mirrored(std::vector<Rect> rects, Coord axis2) {
+    for (Rect& r : rects) r = {axis2 - r.x1, r.y0, axis2 - r.x0, r.y1};
+    std::sort(rects.begin(), rects.end());
+    return rects;
+}
+
+const char* const routed_layers[] = {"Metal1.drawing", "Via1.drawing", "Metal2.drawing"};
+
+std::string converter() { return std::string(CELLS_DIR) + "/rasinel_cml2cmos_1/rasinel_cml2cmos_1.stick"; }
+
+}  // namespace
+
+TEST_CASE("each pair net's shapes mirrored about the axis are its partner's exactly") {
+    for (const std::string& path : {case_path("mirror_pair.stick"), case_path("mirror_load.stick"), converter()}) {
+        Routed r = routed(path);
+        const Placement& p = r.placement;
+        REQUIRE(p.axis2 > 0);
+        for (const auto& [net, partner] : p.partners) {
+            CHECK_MESSAGE(!shapes_of(r.routing, net, "Metal1.drawing").empty(), p.net_names[net]);
+            for (const char* layer : routed_layers)
+                CHECK_MESSAGE(mirrored(shapes_of(r.routing, net, layer), p.axis2) == shapes_of(r.routing, partner, layer),
+                              path << ": " << p.net_names[net] << " on " << layer);
+        }
+        for (int net : p.self_nets)
+            for (const char* layer : routed_layers) {
+                auto own = shapes_of(r.routing, net, layer);
+                auto both = own;
+                for (const Rect& m : mirrored(own, p.axis2)) both.push_back(m);
+                CHECK_MESSAGE(union_area(both) == union_area(own), p.net_names[net] << " on " << layer);
+            }
+        for (int net = 0; net < static_cast<int>(p.net_names.size()); ++net) {
+            if (net == p.bias || !p.terminals.count(net) || p.terminals.at(net).size() < 2) continue;
+            CHECK_MESSAGE(connected(p, r.routing, net), path << ": " << p.net_names[net]);
+        }
+    }
+}
+
+TEST_CASE("the pair nets of the converter route on one side of the axis each") {
+    Routed r = routed(converter());
+    const Placement& p = r.placement;
+    for (const auto& [net, partner] : p.partners)
+        for (const Shape& s : r.routing.shapes)
+            if (s.net == net) CHECK((2 * s.rect.x1 <= p.axis2) != (2 * s.rect.x0 >= p.axis2));
+}

@@ -55,6 +55,12 @@ TEST_CASE("a self net that is not its own mirror image fails naming it") {
                       case_path("self_not_mirrored.stick") + ":8: self net DIODE is not its own mirror image"));
 }
 
+TEST_CASE("the mirror-load test cell with its diode node declared self fails naming it") {
+    CHECK_NOTHROW(read_stick(case_path("mirror_load.stick"), kit_tech()));
+    CHECK(starts_with(failure("mirror_load_self.stick"),
+                      case_path("mirror_load_self.stick") + ":11: self net DIODE is not its own mirror image"));
+}
+
 TEST_CASE("a mirror-load diode node declared free reads") {
     std::string text =
         "cell c\nports INP INN OUTN VDD VSS\npin INP left input\npin INN right input\npin OUTN right output\n"
