@@ -1,4 +1,4 @@
-CELLS := rasinel_sccerrb_1 rasinel_cmlbias
+CELLS := rasinel_sccerrb_1 rasinel_cmlbias rasinel_cml2cmos_1
 ROW_CELLS := rasinel_sccerrb_1
 TIMED_CELLS := rasinel_sccerrb_1
 CASES := slot_fill_notch two_flip_flops columns_17_straps columns_17 buffer resistor_divider differential_pair mirror_load mirror_pair

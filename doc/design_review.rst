@@ -9,6 +9,7 @@ After the first cell could not be routed in a block, the plan was changed, and o
 Cases B3 to B7 were found while the cell was made routable in a block.
 Cases C1 to C12 were found while rasinel_sccerrb_1 was characterised, C9 to C12 by a reviewer who had no part in the change that starts the searches from the committed Liberty.
 Cases B8 to B10 were found while the routed block was built, B11 while the differential template was built, and B12 while rasinel_cmlbias was drawn.
+Cases B13 to B17 were found while rasinel_cml2cmos_1 was drawn with mirrored pair routing.
 
 A test that exists is named as covering its case.
 A test that a later step adds is given with its milestone: 1 for the rest of the first release (rasinel_cml2cmos_1, rasinel_cmlbias, the characterisation of rasinel_sccerrb_1, the routed block and the planted faults), 2 for the remaining cells, 3 for the demonstrator.
@@ -31,9 +32,9 @@ Severity is high where the plan as written gives a wrong product or a false pass
      - Every net has a symmetry class (pair, self or free).
        Free nets are routed after the others and may cross the axis.
        The stick reader rejects a pair or self net whose pins are not mirror images, and names the net.
-     - Planned for milestone 1 with rasinel_cml2cmos_1.
-       A five-transistor stick with the diode node free must route and pass LVS, and the same node declared self must fail at read.
-       Then signoff drc and lvs on rasinel_cml2cmos_1.
+     - The test cell rasinel_case_mirror_load (tests/cases/mirror_load.stick) routes with the diode node free and passes signoff drc and lvs through tests/cases/template_cases.toml.
+       The same stick with the node declared self fails at read, naming it (stick unit tests).
+       signoff drc and lvs on rasinel_cml2cmos_1.
    * - R2
      - An open bias (rppd into a diode) sets the swing to (VDD - V_GS) x R_load / R_bias.
        Schematic runs moved it from 0.314 V at typ to 0.245 V at slow and 0.391 V at fast.
@@ -74,8 +75,9 @@ Severity is high where the plan as written gives a wrong product or a false pass
        The capacitance row stays as the proof of symmetry, and its result under the patch is recorded.
        A missing pair net or an unparsed line fails.
        Single-ended nets keep one track away from pair nets, or a mirrored dummy is drawn.
-     - Planned for milestone 1 with rasinel_cml2cmos_1: the fault router_no_mirror, the router's mirror test, and unit tests of ``rasinel symmetry``.
-       These are 0.049 fF passing and 0.051 fF failing at the floor, 1.9 % passing and 2.1 % failing above it, unequal values in both orders, and a missing net and a garbled line failing.
+     - The fault router_no_mirror in signoff/rasinel.toml, which row cml2cmos_1_pair_geometry catches, and the router's mirror test.
+       Unit tests of ``rasinel symmetry --geometry``: a mirrored pair passes, a 5 nm difference fails, unequal differences in both orders, and a missing net and a garbled line fail.
+       The capacitance command and its tests at the floor and above it come with the converter's characterisation.
    * - R6
      - With 7 x 7 delay tables, 4 x 4 constraint tables and bisection from 4 ns down to 1 ps, a flip-flop needs about 1,000 transients per corner.
        The first release alone takes about 34 minutes on two workers against a 15-minute slot, and milestone 2 over two hours.
@@ -386,3 +388,36 @@ Severity is high where the plan as written gives a wrong product or a false pass
      - medium
      - Each search that runs alone has the limit of 40 to itself, and the limit applies only to a search that has not finished.
      - Not covered by a test; the count that hit it is in the design review only.
+   * - B13
+     - The placer inserted diffusion breaks and turned devices greedily from the left, never about the axis.
+       With the breaks placed that way in a copy of the placer, 104 of 200 random mirror-symmetric sticks of five columns placed their gates asymmetrically, and the reader's mirror check, which counts stick columns, passed them all.
+     - high
+     - A device whose mirror column lies left of it is turned as the mirror image of the device there, and every diffusion break is matched by one at the mirrored place.
+       The placer checks the placed Metal1 and device widths of every pair and self net against the axis and names the net that fails.
+     - Placer unit tests: the 200 random sticks, a break needed on one side only, and a pair of unequal widths.
+   * - B14
+     - A pair net with terminals on both sides of the axis cannot be routed as a mirror image, because its route and its partner's meet on the axis.
+       In rasinel_cml2cmos_1 every internal node is such a net, because each stage has its INP device on one side and its INN device on the other, and TRUE and COMP join through the cross-coupled inverters.
+     - medium
+     - The placer refuses such a pair net at its line and asks for it to be declared free.
+       rasinel_cml2cmos_1 routes INP and INN as its pair.
+     - Placer unit test with cross-coupled loads.
+   * - B15
+     - In the first routed converter a terminal group counted as joined once the tree held a routing node that touched it, although no path ended there.
+       signoff lvs found 20 nets in the layout against 16 in the schematic.
+     - high
+     - A path joins only the group that it ends on, and for a self net also the group that its mirror image ends on.
+     - signoff lvs on rasinel_cml2cmos_1 and on the mirror test cells, and the connectivity check of the router's mirror test.
+   * - B16
+     - The duty of rasinel_cml2cmos_1 after extraction is 44.97 % at slow with a 0.2 V sine at 1.5 GHz, where the schematic gives 50.68 %.
+       The wiring on TRUE and COMP (3.83 fF and 3.97 fF) delays the rising edge of Y more than the falling one: with those capacitors set to zero in a copy of the extracted netlist the same run gives 53.38 %.
+       Unequal loads on OUTA and OUTB move the duty by about 0.9 points a femtofarad.
+     - medium
+     - The logic is ordered so that OUTA and OUTB carry equal wiring (5.07 fF and 5.08 fF).
+       The shift from TRUE and COMP is not fixed yet; the receiver's sizing in the converter's characterisation is to take it up.
+     - The extracted figures on doc/cells/rasinel_cml2cmos_1.rst; row cml2cmos_1_duty stays in signoff/pending.
+   * - B17
+     - signoff refused the figure of the geometry bench, because a bench command must read $SIGNOFF_NETLIST and the route report is no netlist.
+     - medium
+     - ``rasinel symmetry --geometry`` takes ``--netlist`` and fails unless each pair net is a net of the cell's subcircuit in the extracted netlist.
+     - Unit tests of the netlist check (names in any case, a net only in another subcircuit or a comment, a missing subcircuit, an unreadable file); the bench in signoff run.

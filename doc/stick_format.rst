@@ -79,12 +79,20 @@ Symmetry classes
 
 The reader compares the pins of every pair and self net column by column. A pin is the column, the row (PMOS or NMOS) and the terminal kind (gate or diffusion). The pins of a pair net mirrored about the axis must be exactly its partner's pins, and those of a self net its own.
 
+The placer repeats the comparison on the placed geometry, where a diffusion break or the turn of a device can move a strap that the columns do not show. The Metal1 of every strap and gate contact of a pair net, mirrored about the axis, must equal its partner's, and every device on the net must have a mirrored device of the same width. A self net must mirror onto itself in the same way.
+
+A pair net must also lie on one side of the axis. Its mirror image lies on the other side, so a route of one net across the axis would meet its partner's on the axis itself. Nets that join both sides, such as the tail and the diode node of a mirror-load stage or the outputs of cross-coupled devices, are declared self where their terminals mirror onto themselves and free otherwise.
+
+The router takes the pair nets first, then the self nets, then the free nets, each class in the order of the ``order`` line. A pair is routed as one search, in which every step claims a grid node for the first net of the pair and the mirrored node for its partner, and is taken only where both are legal. The two nets therefore stay whole mirror images through rip-up, minimum-area growth and slot fill, and the partner's shapes are drawn as the mirror image of the first net's. A self net claims every node together with its mirror image, and its first path joins a terminal to the terminal's mirror image. A free net is routed on its own and may cross the axis. A free net keeps one free routing track from the routes of pair nets, so that it does not couple into one net of a pair alone. Nodes on a net's own straps and gate contacts are exempt, because the devices place them, and so is a node of a free net whose mirror image the same net holds.
+
 The routed shapes of pair nets are checked against the axis by ``rasinel symmetry --geometry``, described in doc/symmetry_check.rst.
 
 Placement rules
 ---------------
 
 Every device has the minimum gate length, because the columns sit on the contacted gate pitch (Gat.a + Cnt.a + 2 x Cnt.f = 0.51 um). NMOS widths lie between 0.30 um and 0.77 um and PMOS widths between 0.30 um and 1.13 um in the row template. A wider device is written as parallel devices in separate columns. Each device is turned so that its left diffusion net equals the right diffusion net of its neighbour where possible. When two neighbouring devices of one row share no net, an empty column is inserted as a diffusion break, which costs one gate pitch.
+
+In a stick with an axis, a device whose mirror column lies left of it is turned as the mirror image of the device there, so that the strap that faces the axis on one side faces it on the other. A diffusion break on either side of the axis is matched by a break at the mirrored place on the other side, where the columns keep their shared diffusion across the break. Every two mirrored columns therefore lie at the same distance from the axis, which the placer puts half-way between their gates.
 
 Resistor band
 -------------
@@ -137,4 +145,4 @@ A string starts at the plus end of its first unit, and the units run up and down
 Errors
 ------
 
-The reader stops at the first error with the file and line, and no layout is written. It rejects an unknown keyword, an unknown net, device or partner, a name that is not letters, digits and underscores after a letter, a missing or repeated device field, a value that is not a finite number or lies off the manufacturing grid, a device in the wrong row or in two columns, a device in no column, a column past the 200th, a port without a pin line, a pin that no device or resistor uses, an unknown template, a template or bias line given twice, a bias line in a row cell, a bias net that is not a port or is a supply, a pin line for the bias net, a bias net on a PMOS gate, a PMOS in the column of a bias gate, a pair or self net that is not a mirror image, and a file without ``end``. In a resistor entry it also rejects a type other than ``rppd``, a width below Rppd.a or a length below Rppd.e (both 0.50 um), a count that is not a whole number of at least 1, more than 200 bars in the cell, both ends on one net, and a name that a device already has. The placer rejects, at the device's line, a gate length other than the minimum and a width outside the row's limits, and at the resistor's line a unit longer than the band and a string between the supplies with an even count. The router stops, naming the cell and the net, when one net has been ripped up more often than its limit (200 by default, ``--ripups N``), and when a signal pin has no room for its access region.
+The reader stops at the first error with the file and line, and no layout is written. It rejects an unknown keyword, an unknown net, device or partner, a name that is not letters, digits and underscores after a letter, a missing or repeated device field, a value that is not a finite number or lies off the manufacturing grid, a device in the wrong row or in two columns, a device in no column, a column past the 200th, a port without a pin line, a pin that no device or resistor uses, an unknown template, a template or bias line given twice, a bias line in a row cell, a bias net that is not a port or is a supply, a pin line for the bias net, a bias net on a PMOS gate, a PMOS in the column of a bias gate, a pair or self net that is not a mirror image, and a file without ``end``. In a resistor entry it also rejects a type other than ``rppd``, a width below Rppd.a or a length below Rppd.e (both 0.50 um), a count that is not a whole number of at least 1, more than 200 bars in the cell, both ends on one net, and a name that a device already has. The placer rejects, at the device's line, a gate length other than the minimum and a width outside the row's limits, and at the resistor's line a unit longer than the band and a string between the supplies with an even count. It rejects at the net's line a pair or self net that is not a mirror image in the placed columns and a pair net with terminals on both sides of the axis, and at the axis line an axis outside the columns. The router stops, naming the cell and the net, when one net has been ripped up more often than its limit (200 by default, ``--ripups N``), and when a signal pin has no room for its access region.

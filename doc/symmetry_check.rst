@@ -6,11 +6,11 @@ The router draws the two nets of a pair as mirror images about the cell's axis. 
 Operation
 ---------
 
-The command takes the stick and the route report of one cell::
+The command takes the stick and the route report of one cell, and in a signoff bench the extracted netlist that signoff judges::
 
-    rasinel symmetry cells/NAME/NAME.stick --geometry build/route/NAME.txt
+    rasinel symmetry cells/NAME/NAME.stick --geometry build/route/NAME.txt --netlist $SIGNOFF_NETLIST
 
-Both paths are relative to the project root, where signoff starts a bench command. The command reads the kit's rule values from ``$PDK_ROOT`` like ``rasinel layout``. The route report is the one that ``make layouts`` writes beside the GDS, so the report and the layout under test come from the same build. A fault whose build line draws the layout again must write the report in the same run.
+Both paths are relative to the project root, where signoff starts a bench command. The command reads the kit's rule values from ``$PDK_ROOT`` like ``rasinel layout``. The route report is the one that ``make layouts`` writes beside the GDS, so the report and the layout under test come from the same build. A fault whose build line draws the layout again must write the report in the same run. With ``--netlist`` the command first finds the cell's subcircuit in the netlist and each pair net among its nets, with names compared without case as SPICE does, so that the figure belongs to the circuit that signoff extracted.
 
 In signoff/rasinel.toml the bench runs once, because the drawn shapes are the same at every corner:
 
@@ -18,14 +18,16 @@ In signoff/rasinel.toml the bench runs once, because the drawn shapes are the sa
 
     [[bench]]
     name = "cml2cmos_1_geometry"
-    command = "build/tool/rasinel symmetry cells/rasinel_cml2cmos_1/rasinel_cml2cmos_1.stick --geometry build/route/rasinel_cml2cmos_1.txt"
+    command = "build/tool/rasinel symmetry cells/rasinel_cml2cmos_1/rasinel_cml2cmos_1.stick --geometry build/route/rasinel_cml2cmos_1.txt --netlist $SIGNOFF_NETLIST"
     cell = "rasinel_cml2cmos_1"
     no_corners = "the drawn shapes do not depend on the corner"
+
+The fault router_no_mirror of signoff/rasinel.toml takes the pairs as free nets in a copy of the router, builds that copy in build/fault_tool and draws rasinel_cml2cmos_1 again. INP and INN then route one after the other on their own, and the command measures 0.43905 um2 of Metal1 that differs, where the mirrored router gives 0.
 
 Axis
 ----
 
-The stick gives the axis in column units, on a column or half-way between two. The placer may insert diffusion breaks, which move columns off the stick's count, so the command places the stick again and takes the axis half-way between the gates of the nearest two device columns that mirror each other about it. For an axis on a device column both are that column's gate. The placed gates lie on the 5 nm grid, and so does every mirrored coordinate.
+The stick gives the axis in column units, on a column or half-way between two. The placer may insert diffusion breaks, which move columns off the stick's count, so the command places the stick again and takes the axis that the placer puts half-way between the gates of every two mirrored columns. The placed gates lie on the 5 nm grid, and so does every mirrored coordinate.
 
 Difference
 ----------
@@ -66,9 +68,11 @@ The command exits non-zero and prints no figure when the check cannot run. The m
      - the stick line, as doc/stick_format.rst describes them
    * - a stick without an axis, or without pair nets
      - the stick, at line 1
-   * - no device columns that mirror each other about the axis
-     - the stick, at line 1
    * - a pair net with no shapes in the report
+     - the stick line that declares the net
+   * - a netlist that cannot be read, or that has no subcircuit of the cell
+     - the netlist, at line 0
+   * - a pair net that is no net of the cell's subcircuit
      - the stick line that declares the net
    * - a report line that is not a Metal2 figure, an access region or ``NET LAYER x0 y0 x1 y1``, a coordinate that is not a whole number of nanometres, a rectangle without area, or an empty line
      - the report line

@@ -1,7 +1,7 @@
 rasinel_cml2cmos_1
 ==================
 
-rasinel_cml2cmos_1 takes a CML pair INP, INN into a CMOS output Y rated for 30 fF. Its tail current comes from NBIAS of rasinel_cmlbias. The cell exists at schematic level only: the hand-written schematic is cells/rasinel_cml2cmos_1/rasinel_cml2cmos_1.spice, and no stick, layout, LEF or Verilog model has been made yet. Every figure on this page is a schematic-level result.
+rasinel_cml2cmos_1 takes a CML pair INP, INN into a CMOS output Y rated for 30 fF. Its tail current comes from NBIAS of rasinel_cmlbias. The cell is drawn on the differential template from cells/rasinel_cml2cmos_1/rasinel_cml2cmos_1.stick, with INP and INN routed as mirror images. The hand-written schematic is cells/rasinel_cml2cmos_1/rasinel_cml2cmos_1.spice and the Verilog model cells/rasinel_cml2cmos_1/rasinel_cml2cmos_1.v. The cell has no Liberty yet.
 
 Circuit
 -------
@@ -59,23 +59,64 @@ VDD    supply    1.2 V
 VSS    ground
 ====== ========= =========================================================
 
+Layout
+------
+
+The cell is 21.60 um by 3.78 um (45 sites, 81.65 um2), against 2.40 um by 3.78 um (9.07 um2) for sg13g2_buf_2. The stick places the INP side of both stages left of the axis and the INN side right of it, so that INP and INN each lie on one side and are routed as a pair. Stage A, whose output side is driven by INP, lies next to the axis, with its tail devices on the axis. Stage B lies outside it, with its tail devices at the left end. The first inverters, the cross-coupled inverters, the driver, its dummy and the output stage follow at the right end, the TRUE side first.
+
+================ ============ ====================================================
+Net              Class        Reason
+================ ============ ====================================================
+INP, INN         pair         each drives the gates of one side of both stages
+OUTA, OUTB       free         each stage spans the axis
+MIRA, MIRB       free         each stage spans the axis
+TAILA, TAILB     free         each stage spans the axis
+TRUE, COMP       free         the cross-coupled inverters join both
+DRIVE, DUMMY, Y  free         single-ended
+================ ============ ====================================================
+
+The router places 41 columns, diffusion breaks included, and draws 15.96 um2 of Metal2. ``rasinel symmetry --geometry`` finds no difference between INP and its mirror image INN.
+
+The receiver's duty depends on the wiring of its stage outputs and of TRUE and COMP. In schematic runs of the rate bench at slow with a 0.2 V sine, with capacitors added to a copy of the schematic, 4.5 fF on OUTA alone moved the duty by +3.9 points, 4 fF on TRUE alone by -5.7 points and 1.5 fF on both TRUE and COMP by -2.4 points, while 2 fF on both OUTA and OUTB, 3.3 fF on TAILB and 2 fF on MIRB each moved it by less than 0.3 points. The order of the logic at the right end is chosen so that OUTA, which comes from stage A next to the axis, and OUTB, which comes from stage B at the outer right, run equal lengths to their inverters. The netlist of ``signoff extract`` gives OUTA and OUTB 5.07 fF and 5.08 fF of wiring capacitance, and TRUE and COMP 3.83 fF and 3.97 fF.
+
+OUTA and OUTB come from opposite sides of the axis, because each lies on the side of the input that drives it. Stages placed so that OUTA and OUTB are mirror images next to the axis leave TAILA, TAILB, MIRA and MIRB to cross the logic between them, and with the logic at the ends TRUE and COMP cross the whole cell. Of more than thirty other arrangements routed with the tool while the cell was drawn, two finished within 200 rip-ups a net, and both did worse at slow with a 0.2 V sine after extraction:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Arrangement
+     - OUTA, OUTB (fF)
+     - TRUE, COMP (fF)
+     - Duty at slow, 0.2 V sine
+   * - drawn
+     - 5.07, 5.08
+     - 3.83, 3.97
+     - 44.97 %
+   * - logic at the right end in the reverse order, COMP side first
+     - 6.83, 2.27
+     - 3.68, 3.52
+     - 56.92 %
+   * - OUTA, OUTB, MIRA, MIRB, TAILA and TAILB as pairs, INP and INN free, logic at both ends
+     - 2.30, 2.31
+     - 5.17, 5.05
+     - 39.52 %
+
+With the stage outputs balanced, the drawn cell keeps the shift that equal loads on TRUE and COMP give. With the wiring capacitors of TRUE and COMP set to zero in a copy of the extracted netlist, the run at slow with a 0.2 V sine gives 53.38 % instead of 44.97 %. The receiver's sizing, which the converter's characterisation takes up, must bring its duty back within limits with these loads.
+
+Verification
+------------
+
+signoff/rasinel.toml checks the cell for drc, lvs, pex, lef, original, rebuilt and logic. For logic the pair swings between VDD - 0.2 V and VDD as a legal pair (``legal = "INP ^ INN"``), and NBIAS comes from an instance of rasinel_cmlbias in the fixture. The bench cml2cmos_1_geometry runs ``rasinel symmetry --geometry`` for row cml2cmos_1_pair_geometry (doc/symmetry_check.rst), and the fault router_no_mirror must fail that row.
+
 Schematic results
 -----------------
 
 The input swings by vswing on each line, with its high level at VDD. A square has edges of a tenth of the period. The bench takes NBIAS from an instance of rasinel_cmlbias and loads Y with 30 fF. It measures over eight periods after four periods of settling. The levels are each period's extremes, the worst over the eight. The output stage kicks Y past both rails at every corner, so at 1.5 GHz the low level reads -2.6 % to -2.0 % and the high level 102.5 % to 103.1 % of VDD for every input below. A row with a lone maximum takes a negative figure for a sign error, so the bench's entry lists y_low_pct as printed. The delays run from the crossing of INP and INN to Y at half supply.
 
-The cell and its bench are not yet entries of signoff/rasinel.toml, because one run of its rows at schematic level, mismatch and the 2.5 GHz row included, took about 25 minutes on one core. The figures on this page come from a copy of it with these entries added:
+The rate bench is not yet an entry of signoff/rasinel.toml, because one run of its rows at schematic level, mismatch and the 2.5 GHz row included, took about 25 minutes on one core. The figures on this page come from a copy of it with these entries added:
 
 .. code-block:: toml
-
-    [library]
-    cells = ["rasinel_sccerrb_1", "rasinel_cmlbias", "rasinel_cml2cmos_1"]
-
-    [[cell]]
-    name = "rasinel_cml2cmos_1"
-    ports = "INP INN Y NBIAS VDD VSS"
-    row = false
-    bench = "cml2cmos_1_rate"
 
     [[bench]]
     name = "cml2cmos_1_rate"
@@ -111,6 +152,26 @@ Input           Figure                    typ_1p20V_25C slow_1p08V_125C fast_1p3
 0.4 V sine      duty (%)                  50.08         50.36           49.91
 0.4 V sine      delay rise, fall (ps)     473, 481      611, 646        383, 373
 =============== ========================= ============= =============== ===============
+
+Extracted results
+~~~~~~~~~~~~~~~~~
+
+The same bench on the netlist of ``signoff extract``, from a copy of signoff/rasinel.toml with the bench entry above and ``signoff sim CONFIG cml2cmos_1_rate --samples 0 --at vswing=0.2,0.4 --at sine=0,1 --at freq=1.5e9``, gives these figures at 1.5 GHz. The low level reads -1.82 % to -1.41 % and the high level 100.56 % to 102.05 % of VDD for every input. The duty at slow with a 0.2 V sine is 0.03 points under 45 %, so row cml2cmos_1_duty is missed after extraction.
+
+=============== ========================= ============= =============== ===============
+Input           Figure                    typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+=============== ========================= ============= =============== ===============
+0.2 V sine      duty (%)                  46.68         44.97           46.69
+0.2 V sine      delay rise, fall (ps)     372, 349      523, 491        280, 258
+0.4 V sine      duty (%)                  49.74         52.71           48.53
+0.4 V sine      delay rise, fall (ps)     310, 308      424, 443        236, 226
+0.2 V square    duty (%)                  46.95         47.49           46.44
+0.2 V square    delay rise, fall (ps)     340, 320      478, 462        251, 227
+0.4 V square    duty (%)                  49.35         52.72           48.20
+0.4 V square    delay rise, fall (ps)     294, 290      408, 427        219, 207
+=============== ========================= ============= =============== ===============
+
+With a 100 MHz sine (``--at freq=1e8 --at sine=1 --at vswing=0.2,0.4``) the duty lies between 49.60 % and 50.36 % at every corner.
 
 Mismatch
 ~~~~~~~~

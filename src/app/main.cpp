@@ -31,7 +31,7 @@ int usage() {
     std::cerr << "usage: rasinel layout STICK --gds FILE [--lef FILE] [--report FILE] [--shapes FILE] [--ripups N]\n"
                  "       rasinel char DESCRIPTION [--corner NAME] [--cell NAME] [--out FOLDER] [--netlists FOLDER]\n"
                  "                    [--starts FOLDER] [--work FOLDER] [--jobs N] [--plan] [--sweep]\n"
-                 "       rasinel symmetry STICK --geometry REPORT\n";
+                 "       rasinel symmetry STICK --geometry REPORT [--netlist FILE]\n";
     return 2;
 }
 
@@ -142,7 +142,8 @@ int layout(const std::vector<std::string>& args) {
 // A difference is a measurement, printed for the bench's row to judge, so it exits 0; only a check that cannot
 // run exits non-zero.
 int symmetry_command(const std::vector<std::string>& args) {
-    if (args.size() != 3 || args[1] != "--geometry") return usage();
+    if ((args.size() != 3 && args.size() != 5) || args[1] != "--geometry") return usage();
+    if (args.size() == 5 && args[3] != "--netlist") return usage();
     const std::string& stick_path = args[0];
     const std::string& report_path = args[2];
 
@@ -151,6 +152,7 @@ int symmetry_command(const std::vector<std::string>& args) {
     Tech tech = Tech::from_kit(pdk_root);
 
     Stick stick = read_stick(stick_path, tech);
+    if (args.size() == 5) read_pair_nets(stick, args[4]);
     RouteShapes shapes = read_route_report(report_path);
     Coord axis2 = doubled_axis(stick, tech);
     std::vector<PairDifference> pairs = pair_differences(stick, shapes, axis2, report_path);

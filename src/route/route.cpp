@@ -360,23 +360,30 @@ private:
 
     bool terminal_node(int net, int n) const { return layer_of(n) == 0 && (touch_[n].count(net) || bridged(net, n)); }
 
-    // A single-ended net keeps one free track from a pair net, so that it does not couple into one net of the
-    // pair alone. Nodes on a net's own terminal are exempt, because the devices place those, and so is a
-    // single-ended node whose mirror image the same net holds, because it couples into the partner alike.
+    // A single-ended net keeps one free track from a pair net, so that it does not load one net of the pair
+    // alone. Nodes on a net's own terminal are exempt, because the devices place those, and so is a single-ended
+    // node whose mirror image another single-ended net holds, because the partner then sees the same load.
     int beside(int net, int n) const {
         Kind own = kind(net);
         if (own == Kind::self || terminal_node(net, n)) return 0;
-        if (own == Kind::free && mirror(n) >= 0 && has(occupants_[mirror(n)], net)) return 0;
+        if (own == Kind::free && mirrored_load(n)) return 0;
         int count = 0;
         for (int k : keep_[n])
             for (int user : occupants_[k]) {
                 Kind other = kind(user);
                 if (user == net || other == Kind::self || (other == Kind::pair) == (own == Kind::pair)) continue;
-                if (terminal_node(user, k)) continue;
-                if (other == Kind::free && mirror(k) >= 0 && has(occupants_[mirror(k)], user)) continue;
+                if (terminal_node(user, k) || (other == Kind::free && mirrored_load(k))) continue;
                 ++count;
             }
         return count;
+    }
+
+    bool mirrored_load(int n) const {
+        int m = mirror(n);
+        if (m < 0) return false;
+        for (int user : occupants_[m])
+            if (kind(user) != Kind::pair) return true;
+        return false;
     }
 
     // other nets' vertical edges on the neighbouring columns, whose slot would be narrower than the spacing

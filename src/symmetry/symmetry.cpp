@@ -1,5 +1,6 @@
 #include "symmetry.hpp"
 
+#include <cctype>
 #include <cmath>
 #include <fstream>
 #include <set>
@@ -150,6 +151,48 @@ const PairDifference& worst_pair(const std::vector<PairDifference>& pairs) {
     for (const PairDifference& pair : pairs)
         if (pair.area > worst->area) worst = &pair;
     return *worst;
+}
+
+namespace {
+
+std::string lower(std::string text) {
+    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+}  // namespace
+
+void check_pair_nets(const Stick& stick, const std::string& netlist, const std::string& file) {
+    std::set<std::string> names;
+    bool inside = false, found = false;
+    std::istringstream lines(netlist);
+    std::string line;
+    while (std::getline(lines, line)) {
+        auto words = split_words(line);
+        if (words.empty() || words[0][0] == '*') continue;
+        std::string key = lower(words[0]);
+        if (key == ".subckt" && words.size() >= 2 && lower(words[1]) == lower(stick.cell)) {
+            inside = found = true;
+            words.erase(words.begin(), words.begin() + 2);
+        } else if (key == ".ends") {
+            inside = false;
+            continue;
+        }
+        if (!inside) continue;
+        for (const std::string& word : words) names.insert(lower(word));
+    }
+    if (!found) throw SymmetryError(file + ":0: no subcircuit " + stick.cell);
+    for (const auto& [name, net] : stick.nets)
+        if (net.symmetry == SymmetryClass::pair && !names.count(lower(name)))
+            throw SymmetryError(stick.file + ":" + std::to_string(net.line) + ": pair net " + name + " is not a net of " + file);
+}
+
+void read_pair_nets(const Stick& stick, const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw SymmetryError(path + ":0: cannot read the file");
+    std::stringstream text;
+    text << in.rdbuf();
+    check_pair_nets(stick, text.str(), path);
 }
 
 std::string square_microns(Coord area) {

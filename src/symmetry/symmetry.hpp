@@ -41,6 +41,10 @@ Coord mirrored_difference(const std::vector<Rect>& net, const std::vector<Rect>&
 // the first pair of the largest difference
 const PairDifference& worst_pair(const std::vector<PairDifference>& pairs);
 
+// each pair net of the stick is a net of the cell's subcircuit in a SPICE netlist, names compared without case
+void check_pair_nets(const Stick& stick, const std::string& netlist, const std::string& file);
+void read_pair_nets(const Stick& stick, const std::string& path);
+
 // nm2 as um2, exact and without trailing zeros
 std::string square_microns(Coord area);
 

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <map>
+#include <random>
 
 #include "place/place.hpp"
 #include "support.hpp"
@@ -286,4 +287,43 @@ TEST_CASE("a row cell has no Metal3 and no stack") {
     CHECK(p.fixed_metal2.empty());
     CHECK(p.fixed_vias.empty());
     for (const Shape& s : p.shapes) CHECK(s.layer.rfind("Metal3", 0) != 0);
+}
+
+TEST_CASE("random mirror-symmetric sticks place their gates and straps as mirror images") {
+    // five columns about the middle one, each side drawing its nets from the same few, with a fixed seed
+    std::mt19937 random(20261220);
+    const std::vector<std::string> left_nets = {"VSS", "A", "B", "C"}, right_nets = {"VSS", "D", "E", "F"};
+    int asymmetric = 0;
+    for (int sample = 0; sample < 200; ++sample) {
+        std::string devices, columns;
+        std::string pairs = "net INP pair INN\nnet INN pair INP\n";
+        std::vector<std::pair<int, int>> chosen;
+        for (int c = 0; c < 2; ++c) chosen.push_back({static_cast<int>(random() % 4), static_cast<int>(random() % 4)});
+        auto device = [&](const std::string& name, const std::string& gate, const std::string& source, const std::string& drain) {
+            devices += "device " + name + " nmos gate=" + gate + " source=" + source + " drain=" + drain + " w=0.50 l=0.13\n";
+        };
+        for (int c = 0; c < 2; ++c) {
+            auto [s, d] = chosen[c];
+            device("ML" + std::to_string(c), "INP", left_nets[s], left_nets[(s + 1 + d % 3) % 4]);
+            device("MR" + std::to_string(c), "INN", right_nets[s], right_nets[(s + 1 + d % 3) % 4]);
+        }
+        device("MM", "G", "VSS", random() % 2 ? "A" : "D");
+        columns = "column - ML0\ncolumn - ML1\ncolumn - MM\ncolumn - MR1\ncolumn - MR0\nend\n";
+        std::string text = "cell c\nports INP INN G VDD VSS\npin INP left input\npin INN right input\npin G left input\n" + pairs +
+                           "net A free\nnet B free\nnet C free\nnet D free\nnet E free\nnet F free\naxis 2\n" + devices + columns;
+        Placement p = place(parse_stick(text, "random.stick", kit_tech()), kit_tech());
+
+        std::map<std::string, Coord> gate;
+        for (const PlacedDevice& d : p.devices) gate[d.name] = 510 * (d.slot + 1);
+        bool same = true;
+        for (int c = 0; c < 2; ++c) same = same && gate["ML" + std::to_string(c)] + gate["MR" + std::to_string(c)] == p.axis2;
+        same = same && 2 * gate["MM"] == p.axis2;
+        auto rects = layer_rects(p, "Activ.drawing", 300, 3480);
+        auto gates = layer_rects(p, "GatPoly.drawing", 300, 3480);
+        auto both = gates;
+        for (const Rect& r : mirrored(gates, p.axis2)) both.push_back(r);
+        same = same && union_area(both) == union_area(gates);
+        if (!same) ++asymmetric;
+    }
+    CHECK(asymmetric == 0);
 }

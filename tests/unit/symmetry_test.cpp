@@ -157,3 +157,22 @@ TEST_CASE("areas print exactly in square microns") {
     CHECK(square_microns(1000000) == "1");
     CHECK(square_microns(1234567) == "1.234567");
 }
+
+TEST_CASE("the pair nets are nets of the cell's subcircuit, whatever their case") {
+    std::string netlist = "* extracted\n.subckt rasinel_case_symmetry_pair INP INN OUTP VDD VSS\n"
+                          "X0 outn INP tail VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends\n";
+    CHECK_NOTHROW(check_pair_nets(pair_stick(), netlist, "cell.spice"));
+
+    // OUTN only in another subcircuit, or only in a comment, is missing
+    std::string other = ".subckt rasinel_case_symmetry_pair INP INN OUTP VDD VSS\n* outn\n.ends\n"
+                        ".subckt elsewhere OUTN\n.ends\n";
+    CHECK_THROWS_WITH(check_pair_nets(pair_stick(), other, "cell.spice"),
+                      (case_path("symmetry_pair.stick") + ":11: pair net OUTN is not a net of cell.spice").c_str());
+}
+
+TEST_CASE("a netlist without the cell's subcircuit, or one that cannot be read, fails") {
+    CHECK_THROWS_WITH(check_pair_nets(pair_stick(), ".subckt rasinel_cmlbias NBIAS VDD VSS\n.ends\n", "bias.spice"),
+                      "bias.spice:0: no subcircuit rasinel_case_symmetry_pair");
+    CHECK_THROWS_WITH(read_pair_nets(pair_stick(), case_path("absent.spice")),
+                      (case_path("absent.spice") + ":0: cannot read the file").c_str());
+}

@@ -8,8 +8,9 @@ Rasinel is a small high-speed cell library for IHP SG13G2 at 1.2 V. It holds ene
 |---|---|---|---|
 | rasinel_sccerrb_1 | SCCER flip-flop, rising edge, active-low asynchronous reset | 12.96 x 3.78 um, 27 sites | sg13g2_dfrbp_1, 13.92 x 3.78 um, 29 sites |
 | rasinel_cmlbias | replica bias of the CML cells' tails, drives NBIAS | 44.64 x 3.78 um, 93 sites, differential template | none |
+| rasinel_cml2cmos_1 | CML pair INP, INN to a CMOS output rated for 30 fF | 21.60 x 3.78 um, 45 sites, differential template | sg13g2_buf_2, 2.40 x 3.78 um |
 
-The areas are those of the LEF abstracts, the cell's as `make layouts` writes it. The reference manual is in doc/: the cell pages in doc/cells, the stick format, the row and differential templates, the characterisation, the routed block, the pair symmetry check and the design review. rasinel_cml2cmos_1 exists at schematic level only (doc/cells/rasinel_cml2cmos_1.rst).
+The areas are those of the LEF abstracts, the cell's as `make layouts` writes it. The reference manual is in doc/: the cell pages in doc/cells, the stick format, the row and differential templates, the characterisation, the routed block, the pair symmetry check and the design review. rasinel_cml2cmos_1 has no Liberty yet.
 
 ## Views
 
@@ -52,7 +53,7 @@ This installs the Debian packages that the tool builds with where they are missi
 
     make check
 
-This runs the tool's unit tests, rebuilds every layout, checks the cell area, builds the router regression cells of tests/cases and runs the kit's DRC on them with `signoff run signoff/cases.toml --only drc`, checks the test cells of the resistor band and the differential template with DRC, LVS and the LEF check (tests/cases/template_cases.toml), places every row cell at each Metal2 track offset of an ORFS block and runs OpenROAD's pin access on it (scripts/pin_access.sh), places and routes the block of block/ with ORFS (scripts/block.sh), rebuilds the Liberty from the extracted netlists and tests the characteriser (tests/char_test.sh) and the benches of the CML cells on stand-ins (tests/cmlbias_bench_test.sh, tests/cml2cmos_bench_test.sh), and then runs the sign-off command over the whole library with `signoff run signoff/rasinel.toml`, which also runs the function bench of each cell on its extracted netlist at the three corners. It prints signoff/pending and each step's time, and fails when any step fails.
+This runs the tool's unit tests, rebuilds every layout, checks the cell area, builds the router regression cells of tests/cases and runs the kit's DRC on them with `signoff run signoff/cases.toml --only drc`, checks the test cells of the resistor band, the differential template and mirrored pair routing with DRC, LVS and the LEF check (tests/cases/template_cases.toml), places every row cell at each Metal2 track offset of an ORFS block and runs OpenROAD's pin access on it (scripts/pin_access.sh), places and routes the block of block/ with ORFS (scripts/block.sh), rebuilds the Liberty from the extracted netlists and tests the characteriser (tests/char_test.sh) and the benches of the CML cells on stand-ins (tests/cmlbias_bench_test.sh, tests/cml2cmos_bench_test.sh), and then runs the sign-off command over the whole library with `signoff run signoff/rasinel.toml`, which also runs the function bench of each cell on its extracted netlist at the three corners. It prints signoff/pending and each step's time, and fails when any step fails.
 
 ## Sign-off
 
