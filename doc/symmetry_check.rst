@@ -22,7 +22,7 @@ In signoff/rasinel.toml the bench runs once, because the drawn shapes are the sa
     cell = "rasinel_cml2cmos_1"
     no_corners = "the drawn shapes do not depend on the corner"
 
-The fault router_no_mirror of signoff/rasinel.toml takes the pairs as free nets in a copy of the router, builds that copy in build/fault_tool and draws rasinel_cml2cmos_1 again. INP and INN then route one after the other on their own, and the command measures 0.43905 um2 of Metal1 that differs, where the mirrored router gives 0.
+The fault router_no_mirror of signoff/rasinel.toml takes the pairs as free nets in a copy of the router, builds that copy in build/fault_tool and draws rasinel_cml2cmos_1 again. INP and INN then route one after the other on their own, and the command measures 0.48525 um2 of Metal1 that differs in a copy built so, where the mirrored router gives 0.
 
 Axis
 ----
