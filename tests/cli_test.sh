@@ -147,16 +147,16 @@ check "a stick without pair nets fails" 'refused "buffer.stick:1: no mirror axis
 "$tool" symmetry "$cases/symmetry_pair.stick" > "$work/s.out" 2> "$work/s.err"
 status=$?
 check "symmetry without --geometry is refused" 'refused "usage: "'
-"$tool" symmetry "$cases/symmetry_pair.stick" --geometry "$cases/symmetry_mirrored.txt" \
-    --netlist "$cases/symmetry_pair_netlist.spice" > "$work/s.out" 2> "$work/s.err"
+with_netlist() {
+    "$tool" symmetry "$cases/symmetry_pair.stick" --geometry "$cases/symmetry_mirrored.txt" "$@" > "$work/s.out" 2> "$work/s.err"
+}
+with_netlist --netlist "$cases/symmetry_pair_netlist.spice"
 status=$?
 check "the pair nets found in the cell's netlist give the figure" 'measured "INN INP" 0'
-"$tool" symmetry "$cases/symmetry_pair.stick" --geometry "$cases/symmetry_mirrored.txt" \
-    --netlist "$cases/differential_pair.spice" > "$work/s.out" 2> "$work/s.err"
+with_netlist --netlist "$cases/differential_pair.spice"
 status=$?
 check "a netlist of another cell fails naming it" 'refused "differential_pair.spice:0: no subcircuit rasinel_case_symmetry_pair"'
-"$tool" symmetry "$cases/symmetry_pair.stick" --geometry "$cases/symmetry_mirrored.txt" \
-    --netlst "$cases/symmetry_pair_netlist.spice" > "$work/s.out" 2> "$work/s.err"
+with_netlist --netlst "$cases/symmetry_pair_netlist.spice"
 status=$?
 check "a misspelt netlist option is refused" 'refused "usage: "'
 
