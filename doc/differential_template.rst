@@ -134,7 +134,7 @@ The test cell rasinel_case_differential_pair (tests/cases/differential_pair.stic
         --lef build/cases/lef/rasinel_case_differential_pair.lef
     signoff run tests/cases/template_cases.toml --only drc,lvs,lef
 
-The tail devices' gates meet only through the track, so LVS fails if a stack is broken. The unit tests check the reader's template and bias errors, the track and every stack against the values above, the routes' spacing from the stacks, and the LEF.
+The tail devices' gates meet only through the track, so LVS fails if a stack is broken. The same configuration holds two test cells of mirrored pair routing with their hand-written schematics: rasinel_case_mirror_pair (tests/cases/mirror_pair.stick), a pair on a tail of two bias devices with diode loads, whose inputs and outputs are pairs and whose tail is a self net, and rasinel_case_mirror_load (tests/cases/mirror_load.stick), a five-transistor mirror-load stage whose diode node is free. The unit tests check the reader's template and bias errors, the track and every stack against the values above, the routes' spacing from the stacks, and the LEF.
 
 Cells without a bias net
 ------------------------
