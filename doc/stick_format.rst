@@ -83,7 +83,7 @@ The placer repeats the comparison on the placed geometry, where a diffusion brea
 
 A pair net must also lie on one side of the axis. Its mirror image lies on the other side, so a route of one net across the axis would meet its partner's on the axis itself. Nets that join both sides, such as the tail and the diode node of a mirror-load stage or the outputs of cross-coupled devices, are declared self where their terminals mirror onto themselves and free otherwise.
 
-The router takes the pair nets first, then the self nets, then the free nets, each class in the order of the ``order`` line. A pair is routed as one search, in which every step claims a grid node for the first net of the pair and the mirrored node for its partner, and is taken only where both are legal. The two nets therefore stay whole mirror images through rip-up, minimum-area growth and slot fill, and the partner's shapes are drawn as the mirror image of the first net's. A self net claims every node together with its mirror image, and its first path joins a terminal to the terminal's mirror image. A free net is routed on its own and may cross the axis. A free net keeps one free routing track from the routes of pair nets, so that it does not couple into one net of a pair alone. Nodes on a net's own straps and gate contacts are exempt, because the devices place them, and so is a node of a free net whose mirror image the same net holds.
+The router takes the pair nets first, then the self nets, then the free nets, each class in the order of the ``order`` line. A pair is routed as one search, in which every step claims a grid node for the first net of the pair and the mirrored node for its partner, and is taken only where both are legal. The two nets therefore stay whole mirror images through rip-up, minimum-area growth and slot fill, and the partner's shapes are drawn as the mirror image of the first net's. A self net claims every node together with its mirror image, and its first path joins a terminal to the terminal's mirror image. A free net is routed on its own and may cross the axis. A free net keeps one free routing track from the routes of pair nets, so that it does not load one net of a pair alone. Nodes on a net's own straps and gate contacts are exempt, because the devices place them, and so is a node of a free net whose mirror image a free or self net holds, because the partner then meets the same load.
 
 The routed shapes of pair nets are checked against the axis by ``rasinel symmetry --geometry``, described in doc/symmetry_check.rst.
 
