@@ -246,8 +246,8 @@ std::vector<Run> place_band(const Stick& stick, const Tech& tech, Placement& p, 
 void check_mirrored(const Stick& stick, const Placement& p, const Tech& tech) {
     std::map<int, std::vector<Rect>> metal;
     for (const Shape& s : p.fixed_metal1) metal[s.net].push_back(s.rect);
-    auto mirrored = [&](std::vector<Rect> rects) {
-        for (Rect& r : rects) r = {p.axis2 - r.x1, r.y0, p.axis2 - r.x0, r.y1};
+    auto mirror_all = [&](std::vector<Rect> rects) {
+        for (Rect& r : rects) r = mirrored(r, p.axis2);
         std::sort(rects.begin(), rects.end());
         return rects;
     };
@@ -278,7 +278,7 @@ void check_mirrored(const Stick& stick, const Placement& p, const Tech& tech) {
             if (left && right) throw PlaceError(where + "pair net " + name + " has terminals on both sides of the axis; declare it free");
         }
 
-        bool same = mirrored(metal[id]) == sorted(metal[other]);
+        bool same = mirror_all(metal[id]) == sorted(metal[other]);
         for (const PlacedDevice& d : p.devices) {
             if (d.gate_net != id && d.left_net != id && d.right_net != id) continue;
             auto found = at.find({d.pmos, p.axis2 - pitch * (d.slot + 1)});
@@ -348,9 +348,8 @@ Placement place(const Stick& stick, const Tech& tech) {
     if (stick.axis) twice = std::lround(*stick.axis * 2);
     auto mirror_column = [&](int c) { return twice ? static_cast<int>(*twice - c) : -1; };
     auto mirror_net = [&](int net) {
-        auto found = stick.nets.find(p.net_names[net]);
-        if (found == stick.nets.end() || found->second.symmetry != SymmetryClass::pair) return net;
-        return p.net(found->second.partner);
+        auto found = p.partners.find(net);
+        return found == p.partners.end() ? net : found->second;
     };
     auto row_device = [&](int c, int r) -> const Device* {
         const auto& entry = r == 1 ? stick.columns[c].pmos : stick.columns[c].nmos;

@@ -875,8 +875,6 @@ private:
         return {x0, y0, x1, y1};
     }
 
-    Rect mirrored(const Rect& r) const { return {p_.axis2 - r.x1, r.y0, p_.axis2 - r.x0, r.y1}; }
-
     void draw() {
         std::map<std::pair<int, int>, std::vector<Rect>> drawn;  // net and layer
         for (const auto& [net, route] : result_.nets)
@@ -920,8 +918,8 @@ private:
             for (int layer = 0; layer < layers; ++layer) {
                 std::vector<Rect>& rects = drawn[{follower, layer}];
                 rects.clear();
-                for (const Rect& r : drawn[{first, layer}]) rects.push_back(mirrored(r));
-                for (const Rect& r : filled[{first, layer}]) filled[{follower, layer}].push_back(mirrored(r));
+                for (const Rect& r : drawn[{first, layer}]) rects.push_back(rasinel::mirrored(r, p_.axis2));
+                for (const Rect& r : filled[{first, layer}]) filled[{follower, layer}].push_back(rasinel::mirrored(r, p_.axis2));
             }
         }
 

@@ -106,11 +106,11 @@ Coord doubled_axis(const Stick& stick, const Tech& tech) {
 }
 
 Coord mirrored_difference(const std::vector<Rect>& net, const std::vector<Rect>& partner, Coord axis2) {
-    std::vector<Rect> mirrored;
-    for (const Rect& r : net) mirrored.push_back({axis2 - r.x1, r.y0, axis2 - r.x0, r.y1});
-    std::vector<Rect> both = mirrored;
+    std::vector<Rect> flipped;
+    for (const Rect& r : net) flipped.push_back(mirrored(r, axis2));
+    std::vector<Rect> both = flipped;
     both.insert(both.end(), partner.begin(), partner.end());
-    return 2 * union_area(both) - union_area(mirrored) - union_area(partner);
+    return 2 * union_area(both) - union_area(flipped) - union_area(partner);
 }
 
 std::vector<PairDifference> pair_differences(const Stick& stick, const RouteShapes& shapes, Coord axis2,

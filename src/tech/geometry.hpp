@@ -51,6 +51,9 @@ inline Rect centred(Coord x, Coord y, Coord width, Coord height) {
     return {x - width / 2, y - height / 2, x - width / 2 + width, y - height / 2 + height};
 }
 
+// a rectangle mirrored about the vertical axis at x = axis2 / 2
+inline Rect mirrored(const Rect& r, Coord axis2) { return {axis2 - r.x1, r.y0, axis2 - r.x0, r.y1}; }
+
 // euclidean distance squared between two rectangles, 0 when they touch or overlap
 inline Coord distance_squared(const Rect& a, const Rect& b) {
     Coord dx = std::max<Coord>({0, a.x0 - b.x1, b.x0 - a.x1});
