@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <array>
 #include <cctype>
 #include <cmath>
 #include <cstdio>
@@ -834,16 +835,21 @@ Deck flop_pulses(const Bench& bench, const Settled& settled, const std::map<std:
         PointEvents events;
         for (const char* name : {"clock_high", "clock_low", "clear_low"}) events.searches.push_back({key(name), least, reach, 0.15e-9, false});
 
+        // a pulse on one pin whose second edge moves with the search: its start, first edge and window end
+        auto pulse = [=](Waves& waves, Slots& slots, const std::string& line, int level, int m) {
+            double start = slots.sequence().now;
+            double first = start + 0.1e-9 + edge / 2;
+            waves.edge(line, fixed(first), slew, level);
+            waves.edge(line, moving(first, m, 1), slew, 1 - level);
+            return std::array<double, 3>{start, first, first + reach + edge / 2 + after};
+        };
+
         // CLK high
         events.events.push_back([=, &pin](Waves& waves, Slots& slots, int m) {
             slots.clean_capture(0);
             slots.sequence().set(pin.data, 1);
             slots.sequence().now += wait;
-            double start = slots.sequence().now;
-            double rising = start + 0.1e-9 + edge / 2;
-            waves.edge(pin.clock, fixed(rising), slew, 1);
-            waves.edge(pin.clock, moving(rising, m, 1), slew, 0);
-            double end = rising + reach + edge / 2 + after;
+            auto [start, rising, end] = pulse(waves, slots, pin.clock, 1, m);
             slots.captures(m, 1, fixed(rising), start, end, rise);
             slots.sequence().now = end + 0.1e-9;
         });
@@ -855,11 +861,7 @@ Deck flop_pulses(const Bench& bench, const Settled& settled, const std::map<std:
             slots.sequence().now += 0.6e-9;
             slots.sequence().set(pin.data, 1);
             slots.sequence().now += wait;
-            double start = slots.sequence().now;
-            double falling = start + 0.1e-9 + edge / 2;
-            waves.edge(pin.clock, fixed(falling), slew, 0);
-            waves.edge(pin.clock, moving(falling, m, 1), slew, 1);
-            double end = falling + reach + edge / 2 + after;
+            auto [start, falling, end] = pulse(waves, slots, pin.clock, 0, m);
             slots.captures(m, 1, moving(falling, m, 1), start, end, rise);
             waves.edge(pin.clock, fixed(end + 0.1e-9 + edge / 2), slew, 0);
             slots.sequence().now = end + edge + 0.2e-9;
@@ -869,11 +871,7 @@ Deck flop_pulses(const Bench& bench, const Settled& settled, const std::map<std:
         events.events.push_back([=, &pin](Waves& waves, Slots& slots, int m) {
             slots.clean_capture(1);
             slots.sequence().now += wait;
-            double start = slots.sequence().now;
-            double clear = start + 0.1e-9 + edge / 2;
-            waves.edge(pin.clear, fixed(clear), slew, 0);
-            waves.edge(pin.clear, moving(clear, m, 1), slew, 1);
-            double end = clear + reach + edge / 2 + after;
+            double end = pulse(waves, slots, pin.clear, 0, m)[2];
             slots.ends(m, 0, end);
             slots.sequence().now = end + 0.1e-9;
         });
