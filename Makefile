@@ -38,10 +38,12 @@ datasheet: liberty
 	python3 scripts/datasheet.py build/char build/reference rasinel_sccerrb_1 sg13g2_dfrbp_1 \
 	  > doc/cells/rasinel_sccerrb_1_datasheet.rst
 
-# a case that does not route leaves no layout, and signoff's drc reports it
+# the tool keeps an older layout when a run fails, so a case's outputs are removed first; a case that does not
+# route then leaves no layout, and signoff's drc reports it
 cases: tool
 	@for case in $(CASES); do \
 	  cell=$$(awk '$$1 == "cell" { print $$2 }' tests/cases/$$case.stick); \
+	  rm -f build/cases/gds/$$cell.gds build/cases/lef/$$cell.lef build/cases/route/$$cell.txt; \
 	  $(TOOL) layout tests/cases/$$case.stick --gds build/cases/gds/$$cell.gds --lef build/cases/lef/$$cell.lef \
 	    --report build/cases/route/$$cell.txt || echo "case $$case: no layout"; \
 	done

@@ -1,15 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who saw only the requirements and the plan.
+The plan was reviewed before any design work by review passes that had no part in it and that saw only the requirements and the plan.
 They worked concrete cases through it by hand, with a few short schematic-level ngspice runs on the kit's models, and the plan was changed for each fault they could show (R1 to R12).
 A second set of cases (S1 to S3) came from reading the plan and the specification, with nothing simulated, and was judged by reasoning because none of the parts concerned exists yet.
 Cases B1 and B2 were found while the first cell was built and signed off.
-After the first cell could not be routed in a block, the plan was changed, and one reviewer who had no part in the change got the requirements, the whole plan and the change (R13 to R16).
+After the first cell could not be routed in a block, the plan was changed, and one review pass that had no part in the change got the requirements, the whole plan and the change (R13 to R16).
 Cases B3 to B7 were found while the cell was made routable in a block.
-Cases C1 to C12 were found while rasinel_sccerrb_1 was characterised, C9 to C12 by a reviewer who had no part in the change that starts the searches from the committed Liberty.
+Cases C1 to C12 were found while rasinel_sccerrb_1 was characterised, C9 to C12 by a review pass that had no part in the change that starts the searches from the committed Liberty.
 Cases B8 to B10 were found while the routed block was built, B11 while the differential template was built, and B12 while rasinel_cmlbias was drawn.
-Cases B13 to B17 were found while rasinel_cml2cmos_1 was drawn with mirrored pair routing.
+Cases B13 to B17 were found while rasinel_cml2cmos_1 was drawn with mirrored pair routing, and B18 to B21 by running the layout tool on wrong sticks and options.
 
 A test that exists is named as covering its case.
 A test that a later step adds is given with its milestone: 1 for the rest of the first release (rasinel_cml2cmos_1, rasinel_cmlbias, the characterisation of rasinel_sccerrb_1, the routed block and the planted faults), 2 for the remaining cells, 3 for the demonstrator.
@@ -223,14 +223,14 @@ Severity is high where the plan as written gives a wrong product or a false pass
        Milestone 1: the routed block.
    * - B3
      - With an access region on every signal pin, a pin needs a 0.8 um Metal1 bar on a track that no other net comes near.
-       The four-site buffer of tests/cases (inverter_pair.stick) has room on one track for 1.56 um and cannot hold two bars.
-       The 17-column case with 35 signal pins (columns_17.stick) cannot hold them at all.
+       The four-site buffer of tests/cases (inverter_pair.stick) stops at the rip-up limit with its two bars.
+       The free tracks of the 17-column case with 35 signal pins (columns_17.stick) hold 28 bars.
      - medium
      - No change to the rule, because a row cell that a block cannot reach is of no use.
-       The router stops on such a cell and writes no layout.
+       The router stops on such a cell and writes no layout, and it refuses the 17-column case before routing (B21).
        The Via1 landing of R8 is now tested on columns_17_straps.stick, the same columns with internal nets, and the writer tests use a five-site buffer.
        columns_17.stick stays in signoff/cases.toml as a listed miss.
-     - The command-line test that the four-site buffer leaves no layout, the router unit test that refuses it, and the drc row of rasinel_case_columns_17 in signoff/pending.
+     - The command-line test that the four-site buffer leaves no layout, the router unit test that stops it at the rip-up limit, and the drc row of rasinel_case_columns_17 in signoff/pending.
    * - B4
      - Every gate has its contact pad in the band between the NMOS and PMOS rows, 0.03 um from the strap columns on either side.
        A net that joins a PMOS and an NMOS strap therefore crosses the band on Metal1 only at a diffusion break, and elsewhere on a vertical Metal2 jumper that closes about two block tracks.
@@ -421,3 +421,33 @@ Severity is high where the plan as written gives a wrong product or a false pass
      - medium
      - ``rasinel symmetry --geometry`` takes ``--netlist`` and fails unless each pair net is a net of the cell's subcircuit in the extracted netlist.
      - Unit tests of the netlist check (names in any case, a net only in another subcircuit or a comment, a missing subcircuit, an unreadable file); the bench in signoff run.
+   * - B18
+     - The layout tool removed every output before reading the stick and wrote each through a fixed name ending in ``.partial``.
+       A character device or a symlink given as an output was replaced by a file, a stick named like the temporary name was overwritten, and a stale ``.partial`` symlink to the stick led the GDS into the stick.
+     - high
+     - An output that exists and is no regular file is refused before the stick is read, and a hard link of the stick is refused as the stick.
+       Each output is written to a new file of a unique name made with O_EXCL in the target's folder and renamed into place when all are complete.
+       Nothing is removed before the run has succeeded, and the temporary files are removed on an error and on SIGINT, SIGTERM, SIGHUP and SIGXFSZ.
+       ``make cases`` removes a case's outputs itself before the run, since a failed run now keeps an older layout.
+     - Command-line tests with a device node made by mknod, a FIFO, symlinks, a hard link, a stick named buf.partial, a stale x.gds.partial link and a write over the file size limit.
+   * - B19
+     - The reader took a repeated cell, ports, pin or supply line, the last one winning, a port listed twice, ports without the supplies and one net as both supplies.
+       The LEF of such a stick had PIN A twice, an input turned output, or no power pins.
+     - high
+     - Each of these fails at the line of the second occurrence, naming the first.
+       The axis takes a finite number within the column limit, names are at most 255 characters, and a byte order mark, a folder or another special file is refused by name.
+       Every error names the line of the entry at fault, including a pin that is no port and an unknown net in ``order``.
+     - Reader unit tests and command-line tests, one case each, that check the line, the message, an empty output folder and the stick's checksum.
+   * - B20
+     - A GDS string longer than 65,530 bytes wrapped the record length, and KLayout refused the file.
+     - medium
+     - The reader refuses names over 255 characters, and the writer refuses any record over 65,530 bytes.
+     - A writer unit test at 65,530 and one byte over; the command-line tests of names of 255 and 256 characters and of 70,000.
+   * - B21
+     - A one-column inverter ran to the rip-up limit and the message pointed at ``--ripups``, although its pin bars leave no way across for the output net.
+       The 17-column case with 35 pins took the same path.
+     - medium
+     - Before routing, the router counts the bars that fit side by side on the tracks that can hold them and checks that each pin has a track on which its bar leaves a way across for every net that must cross it.
+       Both are necessary conditions, so a stick they pass may still stop at the rip-up limit.
+       The message gives the pin count, the columns, the cell's width and what the bars need.
+     - Router unit tests: the inverter in one column refused and in two routed, and 17 columns with 29 pins refused and 28 passed to the router.

@@ -5,14 +5,14 @@ A stick file describes one cell for the layout generator ``rasinel``. It lists t
 
     rasinel layout cells/NAME/NAME.stick --gds build/gds/NAME.gds --lef build/lef/NAME.lef --report build/route/NAME.txt
 
-Each output is written to a file beside its target and renamed into place only when every output is complete, so a failed run leaves none of them, not even an older one. An output path that names the stick, a folder or another output is refused before anything is written, and ``--ripups`` takes a whole number.
+Each output is written to a new file of a unique name beside its target and renamed into place only when every output is complete. A failed run writes nothing and removes nothing, so an older output stays as it was, and the temporary files are removed on an error and on SIGINT, SIGTERM, SIGHUP and SIGXFSZ. An output path that names the stick, another output, a folder, a symlink, a device, a FIFO or a socket is refused before the stick is read. ``--ripups`` takes a whole number.
 
 Device and net names are those of the hand-written schematic, so that LVS checks the stick against it.
 
 Syntax
 ------
 
-The file is read line by line. A ``#`` starts a comment, blank lines are ignored, and words are separated by white space. Names of the cell, its ports, nets and devices are ASCII letters, digits and underscores, and start with a letter, because they reach GDS, LEF and SPICE. Lengths are in micrometres and must lie on the kit's 5 nm manufacturing grid. A stick holds at most 200 columns and 200 resistor bars. The last line is ``end``, so that a truncated file is recognised.
+The file is read line by line. A ``#`` starts a comment, blank lines are ignored, and words are separated by white space. Names of the cell, its ports, nets and devices are ASCII letters, digits and underscores, start with a letter and are at most 255 characters long, because they reach GDS, LEF and SPICE. A file that starts with a UTF-8 byte order mark is refused. The ``cell``, ``ports``, ``supply``, ``template``, ``bias`` and ``axis`` lines are given at most once, and a port has at most one ``pin`` line. Lengths are in micrometres and must lie on the kit's 5 nm manufacturing grid. A stick holds at most 200 columns and 200 resistor bars. The last line is ``end``, so that a truncated file is recognised.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The file is read line by line. A ``#`` starts a comment, blank lines are ignored
      - The cell name, written to GDS and LEF.
    * - ``ports``
      - ``ports NAME ...``
-     - The ports in schematic order, supplies included.
+     - The ports in schematic order, each once, both supplies included.
    * - ``template``
      - ``template NAME``
      - The cell's template, ``row`` (the default) or ``differential`` (doc/differential_template.rst).
@@ -145,4 +145,6 @@ A string starts at the plus end of its first unit, and the units run up and down
 Errors
 ------
 
-The reader stops at the first error with the file and line, and no layout is written. It rejects an unknown keyword, an unknown net, device or partner, a name that is not letters, digits and underscores after a letter, a missing or repeated device field, a value that is not a finite number or lies off the manufacturing grid, a device in the wrong row or in two columns, a device in no column, a column past the 200th, a port without a pin line, a pin that no device or resistor uses, an unknown template, a template or bias line given twice, a bias line in a row cell, a bias net that is not a port or is a supply, a pin line for the bias net, a bias net on a PMOS gate, a PMOS in the column of a bias gate, a pair or self net that is not a mirror image, and a file without ``end``. In a resistor entry it also rejects a type other than ``rppd``, a width below Rppd.a or a length below Rppd.e (both 0.50 um), a count that is not a whole number of at least 1, more than 200 bars in the cell, both ends on one net, and a name that a device already has. The placer rejects, at the device's line, a gate length other than the minimum and a width outside the row's limits, and at the resistor's line a unit longer than the band and a string between the supplies with an even count. It rejects at the net's line a pair or self net that is not a mirror image in the placed columns and a pair net with terminals on both sides of the axis, and at the axis line an axis outside the columns. The router stops, naming the cell and the net, when one net has been ripped up more often than its limit (200 by default, ``--ripups N``), and when a signal pin has no room for its access region.
+The reader stops at the first error with the file and the line of the entry at fault, and no layout is written. It rejects a folder or another file that is not a regular file, a byte order mark, an unknown keyword, an unknown net, device or partner, a name that is not letters, digits and underscores after a letter or is longer than 255 characters, a missing or repeated device field, a value that is not a finite number or lies off the manufacturing grid, an axis outside the column limit, a device in the wrong row or in two columns, a device in no column, a column past the 200th, a line given twice that is taken once, a port listed twice, ports without both supplies, one net as both supplies, a port without a pin line, a pin that is not a port, a pin that no device or resistor uses, an unknown template, a bias line in a row cell, a bias net that is not a port or is a supply, a pin line for the bias net, a bias net on a PMOS gate, a PMOS in the column of a bias gate, a pair or self net that is not a mirror image, and a file without ``end``. In a resistor entry it also rejects a type other than ``rppd``, a width below Rppd.a or a length below Rppd.e (both 0.50 um), a count that is not a whole number of at least 1, more than 200 bars in the cell, both ends on one net, and a name that a device already has. The placer rejects, at the device's line, a gate length other than the minimum and a width outside the row's limits, and at the resistor's line a unit longer than the band and a string between the supplies with an even count. It rejects at the net's line a pair or self net that is not a mirror image in the placed columns and a pair net with terminals on both sides of the axis, and at the axis line an axis outside the columns.
+
+The router refuses two kinds of cell before it routes, naming the cell, its pin count, its columns and its width. In the first, the tracks that can hold access regions hold fewer bars side by side at the Metal1 spacing than the cell has signal pins. In the second, on every track that a pin's bar can take, the bar leaves no node on either layer for another net that must cross the track. The message then gives the routing columns and the cell width that a bar and one crossing need at least. Both are necessary conditions only. The router also stops, naming the cell and the net, when one net has been ripped up more often than its limit (200 by default, ``--ripups N``), and when a signal pin has no room for its access region. The GDS writer refuses a record over 65,530 bytes.

@@ -12,7 +12,11 @@
 #include <system_error>
 #include <vector>
 
+#include <csignal>
+#include <fcntl.h>
 #include <sched.h>
+#include <sys/stat.h>
+#include <unistd.h>
 
 #include "char/char.hpp"
 #include "place/place.hpp"
@@ -48,51 +52,106 @@ int whole_number(const std::string& option, const std::string& text) {
     return value;
 }
 
-// an output may not be the stick, a folder or another output
+// what an existing path is, for a message that refuses to replace it
+std::string kind_of(const fs::file_status& status) {
+    switch (status.type()) {
+    case fs::file_type::directory: return "a folder";
+    case fs::file_type::symlink: return "a symlink";
+    case fs::file_type::character: return "a character device";
+    case fs::file_type::block: return "a block device";
+    case fs::file_type::fifo: return "a FIFO";
+    case fs::file_type::socket: return "a socket";
+    default: return "not a regular file";
+    }
+}
+
+// An output replaces a regular file only. A symlink is refused even when it points to one, because renaming
+// over it would replace the link and not its target.
+void check_target(const std::string& label, const std::string& path) {
+    if (path.empty() || path.back() == '/') throw OptionError(label + " names a folder: " + path);
+    std::error_code error;
+    fs::file_status status = fs::symlink_status(path, error);
+    if (error && error != std::errc::no_such_file_or_directory)
+        throw OptionError(label + " cannot be inspected: " + path + ": " + error.message());
+    if (fs::exists(status) && !fs::is_regular_file(status))
+        throw OptionError(label + " names " + kind_of(status) + ", which is not replaced: " + path);
+}
+
+// an output may not be the stick, a special file or another output
 void check_outputs(const std::string& stick, const std::map<std::string, std::string>& outputs) {
     std::map<fs::path, std::string> seen;
     fs::path input = fs::weakly_canonical(stick);
     for (const auto& [option, path] : outputs) {
+        check_target("--" + option, path);
         fs::path target = fs::weakly_canonical(path);
-        if (path.empty() || path.back() == '/' || fs::is_directory(target))
-            throw OptionError("--" + option + " names a folder: " + path);
-        if (target == input) throw OptionError("--" + option + " names the input stick: " + path);
+        std::error_code error;
+        if (target == input || fs::equivalent(path, stick, error))
+            throw OptionError("--" + option + " names the input stick: " + path);
         if (seen.count(target)) throw OptionError("--" + option + " and --" + seen[target] + " name the same file: " + path);
         seen[target] = option;
     }
 }
 
-// every output goes to a file beside its target and is renamed into place once all are complete
+// The temporary files of a write in progress, which a signal handler removes. The list is reserved before
+// it is filled, so the handler never reads a string that is being moved.
+std::vector<std::string> temporary_files;
+volatile std::sig_atomic_t temporary_count = 0;
+
+extern "C" void remove_temporary_files(int signal_number) {
+    for (std::sig_atomic_t k = 0; k < temporary_count; ++k) ::unlink(temporary_files[k].c_str());
+    std::signal(signal_number, SIG_DFL);
+    std::raise(signal_number);
+}
+
+// Every output goes to a new file of a unique name beside its target, made with O_EXCL so that it can be no
+// input and no existing file, and is renamed into place once all are complete.
 void write_all(const std::vector<std::pair<std::string, std::string>>& files) {
-    std::vector<fs::path> partials;
+    for (const auto& [path, bytes] : files) check_target("output", path);
+
+    temporary_files.clear();
+    temporary_files.reserve(files.size());
+    temporary_count = 0;
     auto discard = [&] {
-        std::error_code ignored;
-        for (const fs::path& partial : partials) fs::remove(partial, ignored);
+        for (std::sig_atomic_t k = 0; k < temporary_count; ++k) ::unlink(temporary_files[k].c_str());
+        temporary_count = 0;
     };
+    for (int signal_number : {SIGINT, SIGTERM, SIGHUP, SIGXFSZ}) std::signal(signal_number, remove_temporary_files);
+
+    mode_t mask = ::umask(0);
+    ::umask(mask);
     try {
         for (const auto& [path, bytes] : files) {
             fs::path target(path);
             if (target.has_parent_path()) fs::create_directories(target.parent_path());
-            fs::path partial = target;
-            partial += ".partial";
-            partials.push_back(partial);
-            std::ofstream out(partial, std::ios::binary);
-            out.write(bytes.data(), static_cast<std::streamsize>(bytes.size()));
-            out.close();
-            if (!out) throw std::runtime_error("cannot write " + path);
+            fs::path folder = target.has_parent_path() ? target.parent_path() : fs::path(".");
+            std::string pattern = (folder / ("." + target.filename().string() + ".XXXXXX")).string();
+            std::vector<char> name(pattern.begin(), pattern.end());
+            name.push_back('\0');
+            int descriptor = ::mkstemp(name.data());
+            if (descriptor < 0) throw std::runtime_error("cannot write " + path);
+            temporary_files.emplace_back(name.data());
+            temporary_count = static_cast<std::sig_atomic_t>(temporary_files.size());
+            bool written = ::fchmod(descriptor, 0666 & ~mask) == 0;
+            for (std::size_t done = 0; written && done < bytes.size();) {
+                ssize_t count = ::write(descriptor, bytes.data() + done, bytes.size() - done);
+                if (count <= 0) written = false;
+                else done += static_cast<std::size_t>(count);
+            }
+            if (::close(descriptor) != 0) written = false;
+            if (!written) throw std::runtime_error("cannot write " + path);
         }
     } catch (...) {
         discard();
         throw;
     }
     for (std::size_t i = 0; i < files.size(); ++i) {
-        std::error_code error;
-        fs::rename(partials[i], files[i].first, error);
-        if (!error) continue;
+        if (::rename(temporary_files[i].c_str(), files[i].first.c_str()) == 0) continue;
         discard();
-        for (std::size_t k = 0; k < i; ++k) fs::remove(files[k].first, error);
+        std::error_code ignored;
+        for (std::size_t k = 0; k < i; ++k) fs::remove(files[k].first, ignored);
         throw std::runtime_error("cannot write " + files[i].first);
     }
+    temporary_count = 0;
 }
 
 int layout(const std::vector<std::string>& args) {
@@ -115,9 +174,6 @@ int layout(const std::vector<std::string>& args) {
     for (const char* key : {"gds", "lef", "report", "shapes"})
         if (options.count(key)) outputs[key] = options[key];
     check_outputs(stick_path, outputs);
-
-    // a failed run leaves no layout behind, not even an old one
-    for (const auto& [key, path] : outputs) fs::remove(path);
 
     const char* pdk_root = std::getenv("PDK_ROOT");
     if (!pdk_root || !*pdk_root) throw TechError("PDK_ROOT is not set");
@@ -268,6 +324,12 @@ int characterise_command(const std::vector<std::string>& args) {
 
     const char* pdk_root = std::getenv("PDK_ROOT");
     if (!pdk_root || !*pdk_root) throw std::runtime_error("PDK_ROOT is not set");
+
+    for (const auto* corner : chosen_corners) {
+        for (const auto* cell : chosen_cells)
+            check_target("a datasheet", (fs::path(work) / corner->name / (cell->name + ".datasheet")).string());
+        check_target("a Liberty file", (fs::path(out) / (description.library + "_" + corner->name + ".lib")).string());
+    }
 
     std::vector<ch::CellResults> prepared;
     for (const auto* cell : chosen_cells) {

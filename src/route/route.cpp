@@ -53,6 +53,7 @@ public:
         build_conflicts();
         build_fixed();
         build_candidates();
+        check_access_room();
     }
 
     // Negotiated routing: every net takes its cheapest tree, sharing grid nodes with other nets at a
@@ -293,6 +294,104 @@ private:
                 }
             }
             if (list.empty()) throw RouteError(p_.cell + ": pin " + p_.net_names[net] + " has no room for its access region");
+        }
+    }
+
+    // Two checks that no number of rip-ups can pass, made before routing: the pins' bars must fit side by side
+    // on the tracks that can hold them, and each pin needs a track on which its bar leaves a way across for every
+    // net whose terminals lie on both sides of that track.
+    void check_access_room() {
+        if (p_.pins.empty()) return;
+        auto count = [](std::size_t number, const std::string& noun) {
+            return std::to_string(number) + " " + noun + (number == 1 ? "" : "s");
+        };
+        std::string where = p_.cell + ": " + count(p_.pins.size(), "pin") + " in " + count(p_.slots, "column") + ", " +
+                            microns(p_.width) + " um wide";
+        auto near_bar = [&](const Candidate& bar, int m) {
+            for (int n = bar.first; n < bar.first + 3; ++n)
+                if (n == m || std::find(conflicts_[n].begin(), conflicts_[n].end(), m) != conflicts_[n].end()) return true;
+            return false;
+        };
+        auto apart = [&](const Candidate& a, const Candidate& b) {
+            return !near_bar(a, b.first) && !near_bar(a, b.first + 1) && !near_bar(a, b.first + 2);
+        };
+
+        // bars of one track side by side, the leftmost first
+        std::map<int, std::vector<const Candidate*>> by_track;
+        for (const auto& [net, list] : candidates_)
+            for (const Candidate& candidate : list) by_track[row_of(candidate.first)].push_back(&candidate);
+        std::size_t room = 0;
+        for (auto& [track, list] : by_track) {
+            std::sort(list.begin(), list.end(), [](const Candidate* a, const Candidate* b) { return a->first < b->first; });
+            const Candidate* last = nullptr;
+            for (const Candidate* candidate : list)
+                if (!last || apart(*last, *candidate)) {
+                    last = candidate;
+                    ++room;
+                }
+        }
+        const Candidate& any = candidates_.begin()->second.front();
+        Coord bar = any.region.metal.x1 - any.region.metal.x0;
+        if (room < p_.pins.size())
+            throw RouteError(where + ": the tracks free for access regions hold " + std::to_string(room) + " bars of " +
+                             microns(bar) + " um at the Metal1 spacing, and each pin needs one");
+
+        // a net crosses every track between its lowest group's top and its highest group's bottom
+        std::map<int, std::set<int>> crossings;
+        for (const auto& [net, groups] : p_.terminals) {
+            if (groups.size() < 2) continue;
+            int lowest_top = ny_, highest_bottom = -1;
+            for (const auto& group : groups) {
+                std::vector<int> nodes = terminal_nodes(net, group);
+                if (nodes.empty()) continue;
+                int bottom = ny_, top = -1;
+                for (int n : nodes) {
+                    bottom = std::min(bottom, row_of(n));
+                    top = std::max(top, row_of(n));
+                }
+                lowest_top = std::min(lowest_top, top);
+                highest_bottom = std::max(highest_bottom, bottom);
+            }
+            for (int j = lowest_top + 1; j < highest_bottom; ++j) crossings[j].insert(net);
+        }
+
+        for (int pin : p_.pins) {
+            int blocked = -1;
+            for (const Candidate& candidate : candidates_.at(pin)) {
+                int track = row_of(candidate.first);
+                std::set<int> across = crossings[track];
+                across.erase(pin);
+                auto open = [&](int n) {
+                    return std::any_of(across.begin(), across.end(), [&](int net) { return fixed_allows(net, n); });
+                };
+                std::size_t ways = 0;
+                for (int i = 0; i < nx_; ++i) {
+                    int m1 = node(0, i, track), m2 = node(1, i, track);
+                    if (!near_bar(candidate, m1) && open(m1)) ++ways;
+                    if (std::find(candidate.reserve.begin(), candidate.reserve.end(), m2) == candidate.reserve.end() && open(m2))
+                        ++ways;
+                }
+                if (ways >= across.size()) {
+                    blocked = -1;
+                    break;
+                }
+                if (blocked < 0) blocked = *across.begin();
+            }
+            if (blocked < 0) continue;
+
+            // the bar, the columns within spacing of its end, and one for the crossing
+            int track = row_of(candidates_.at(pin).front().first);
+            Candidate left{node(0, 0, track), {}, {}};
+            int needed = 1;
+            for (int i = 0; i < nx_; ++i) needed += near_bar(left, node(0, i, track));
+            Coord half = nx_ > 1 ? p_.xs[1] - p_.xs[0] : 0;
+            Coord width = 2 * p_.xs.front() + (needed - 1) * half;
+            width = (width + p_.row.site - 1) / p_.row.site * p_.row.site;
+            throw RouteError(where + ": on every track that the access region of pin " + p_.net_names[pin] +
+                             " can take, its bar leaves no way across for net " + p_.net_names[blocked] +
+                             "; a bar and a crossing need at least " + count(needed, "routing column") +
+                             ", which a cell at least " + microns(width) + " um wide has, and this cell has " +
+                             std::to_string(nx_));
         }
     }
 

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <charconv>
 #include <cmath>
+#include <filesystem>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -29,6 +30,9 @@ public:
 
     // names reach GDS, LEF and SPICE, so they keep to ASCII letters, digits and underscores
     const std::string& name(const std::string& text, const std::string& what) const {
+        if (text.size() > name_limit)
+            fail(what + " name of " + std::to_string(text.size()) + " characters is over the limit of " +
+                 std::to_string(name_limit));
         auto letter = [](unsigned char c) { return (c >= 'a' && c <= 'z') || (c >= 'A' && c <= 'Z'); };
         auto digit = [](unsigned char c) { return c >= '0' && c <= '9'; };
         bool good = !text.empty() && letter(static_cast<unsigned char>(text[0]));
@@ -100,6 +104,25 @@ public:
         for (const std::string& key : keys)
             if (!found.count(key)) fail(kind + " " + owner + " has no " + key);
         return found;
+    }
+
+    // a declaration that the cell takes once; the line of its first occurrence is kept in first
+    void once(const std::string& key, int& first) const {
+        if (first) fail(key + " given twice, first at line " + std::to_string(first));
+        first = line_;
+    }
+
+    double number(const std::string& key, const std::string& text) const {
+        double value = 0;
+        std::size_t used = 0;
+        try {
+            value = std::stod(text, &used);
+        } catch (const std::exception&) {
+            fail("value of " + key + " is not a number: " + printable(text));
+        }
+        if (used != text.size()) fail("value of " + key + " is not a number: " + printable(text));
+        if (!std::isfinite(value)) fail(key + " = " + text + " is not a finite number");
+        return value;
     }
 
     void unique(const Stick& stick, const std::string& name) const {
@@ -188,7 +211,10 @@ public:
         std::istringstream lines(text);
         std::string line;
         bool ended = false;
-        std::map<std::string, int> column_lines;
+        if (text.rfind("\xef\xbb\xbf", 0) == 0) {
+            line_ = 1;
+            fail("the file starts with a UTF-8 byte order mark; a stick is plain ASCII");
+        }
 
         while (std::getline(lines, line)) {
             ++line_;
@@ -201,19 +227,27 @@ public:
 
             if (key == "cell") {
                 if (words.size() != 2) fail("cell needs one name");
+                once("cell", cell_line_);
                 stick.cell = name(words[1], "cell");
             } else if (key == "ports") {
                 if (words.size() < 2) fail("ports needs at least one name");
-                for (auto it = words.begin() + 1; it != words.end(); ++it) name(*it, "port");
+                once("ports", ports_line_);
+                for (auto it = words.begin() + 1; it != words.end(); ++it) {
+                    name(*it, "port");
+                    if (std::find(words.begin() + 1, it, *it) != it) fail("port " + *it + " listed twice");
+                }
                 stick.ports.assign(words.begin() + 1, words.end());
-                ports_line_ = line_;
             } else if (key == "supply") {
                 if (words.size() != 3) fail("supply needs the power and the ground net");
+                once("supply", supply_line_);
                 stick.power = name(words[1], "net");
                 stick.ground = name(words[2], "net");
+                if (stick.power == stick.ground) fail("supply names " + stick.power + " as both power and ground");
             } else if (key == "pin") {
                 if (words.size() != 4) fail("pin needs a net, a side and a direction");
                 name(words[1], "pin");
+                if (pin_lines_.count(words[1]))
+                    fail("pin " + words[1] + " given twice, first at line " + std::to_string(pin_lines_.at(words[1])));
                 if (!std::set<std::string>{"left", "right"}.count(words[2])) fail("pin side must be left or right");
                 if (!std::set<std::string>{"input", "output"}.count(words[3])) fail("pin direction must be input or output");
                 stick.pin_sides[words[1]] = words[2];
@@ -222,7 +256,10 @@ public:
             } else if (key == "net") {
                 net(stick, words);
             } else if (key == "order") {
-                for (auto it = words.begin() + 1; it != words.end(); ++it) name(*it, "net");
+                for (auto it = words.begin() + 1; it != words.end(); ++it) {
+                    name(*it, "net");
+                    order_lines_.push_back({*it, line_});
+                }
                 stick.order.insert(stick.order.end(), words.begin() + 1, words.end());
             } else if (key == "device") {
                 device(stick, words);
@@ -232,50 +269,53 @@ public:
                 column(stick, words);
             } else if (key == "axis") {
                 if (words.size() != 2) fail("axis needs one value");
-                double value = 0;
-                try {
-                    value = std::stod(words[1]);
-                } catch (const std::exception&) {
-                    fail("axis is not a number");
-                }
+                once("axis", axis_line_);
+                double value = number("axis", words[1]);
+                if (value < 0 || value > double(column_limit))
+                    fail("axis = " + words[1] + " lies outside the column limit of " + std::to_string(column_limit));
                 if (std::fabs(value * 2 - std::round(value * 2)) > 1e-9)
                     fail("axis must lie on a column or half-way between two");
                 stick.axis = value;
-                stick.axis_line = line_;
+                stick.axis_line = axis_line_;
             } else if (key == "template") {
                 if (words.size() != 2) fail("template needs one name");
-                if (template_line_) fail("template given twice");
+                once("template", template_line_);
                 if (words[1] == "row") stick.cell_template = CellTemplate::row;
                 else if (words[1] == "differential") stick.cell_template = CellTemplate::differential;
                 else fail("unknown template " + printable(words[1]) + "; the templates are row and differential");
-                template_line_ = line_;
             } else if (key == "bias") {
                 if (words.size() < 2 || words.size() > 3) fail("bias needs a net and may give its direction");
-                if (bias_line_) fail("bias given twice");
+                once("bias", bias_line_);
                 stick.bias = name(words[1], "bias net");
                 if (words.size() == 3) {
                     if (!std::set<std::string>{"input", "output"}.count(words[2])) fail("bias direction must be input or output");
                     stick.bias_direction = words[2];
                 }
-                bias_line_ = line_;
             } else if (key == "end") {
                 ended = true;
             } else {
-                fail("unknown keyword " + key);
+                fail("unknown keyword " + printable(key));
             }
         }
         if (!ended) {
             ++line_;
             fail("missing end (truncated file?)");
         }
+        end_line_ = line_;
         check(stick);
         return stick;
     }
 
     void check(Stick& stick) {
-        line_ = 1;
-        if (stick.cell.empty()) fail("no cell name");
-        if (stick.ports.empty()) fail("no ports");
+        line_ = end_line_;
+        if (stick.cell.empty()) fail("no cell line before end");
+        if (stick.ports.empty()) fail("no ports line before end");
+
+        // both supplies are ports, so that the abstract has its power pins
+        line_ = ports_line_;
+        for (const std::string* supply : {&stick.power, &stick.ground})
+            if (std::find(stick.ports.begin(), stick.ports.end(), *supply) == stick.ports.end())
+                fail("the ports leave out the supply " + *supply);
 
         auto known = [&](const std::string& net) {
             return stick.nets.count(net) || stick.is_supply(net) ||
@@ -314,6 +354,7 @@ public:
         }
 
         for (const auto& [name, side] : stick.pin_sides) {
+            line_ = pin_lines_.at(name);
             if (std::find(stick.ports.begin(), stick.ports.end(), name) == stick.ports.end())
                 fail("pin " + name + " is not a port");
         }
@@ -325,7 +366,8 @@ public:
         }
 
 
-        for (const std::string& name : stick.order) {
+        for (const auto& [name, line] : order_lines_) {
+            line_ = line;
             if (!known(name)) fail("unknown net " + name + " in order");
         }
 
@@ -425,10 +467,15 @@ private:
     Coord resistor_width_;
     Coord resistor_length_;
     int line_ = 0;
-    int ports_line_ = 1;
+    int end_line_ = 0;
+    int cell_line_ = 0;
+    int ports_line_ = 0;
+    int supply_line_ = 0;
+    int axis_line_ = 0;
     int template_line_ = 0;
     int bias_line_ = 0;
     std::map<std::string, int> pin_lines_;
+    std::vector<std::pair<std::string, int>> order_lines_;
 };
 
 }  // namespace
@@ -439,6 +486,12 @@ Stick parse_stick(const std::string& text, const std::string& file, const Tech& 
 }
 
 Stick read_stick(const std::string& path, const Tech& tech) {
+    // a folder opens as an empty stream and a FIFO blocks, so both are refused before they are opened
+    std::error_code error;
+    auto status = std::filesystem::status(path, error);
+    if (std::filesystem::is_directory(status)) throw StickError(path, 0, "is a folder, not a stick");
+    if (std::filesystem::exists(status) && !std::filesystem::is_regular_file(status))
+        throw StickError(path, 0, "is not a regular file");
     std::ifstream in(path);
     if (!in) throw StickError(path, 0, "cannot read the file");
     std::stringstream text;

@@ -10,6 +10,7 @@
 #include <set>
 #include <sstream>
 #include <stdexcept>
+#include <stdexcept>
 #include <utility>
 
 namespace rasinel {
@@ -98,7 +99,10 @@ namespace {
 
 class Stream {
 public:
+    // a record's length field has 16 bits and the length is even, so a payload holds at most 65,530 bytes
     void record(int type, int data, const std::string& payload = {}) {
+        if (payload.size() > 65530)
+            throw std::length_error("a GDS record of " + std::to_string(payload.size()) + " bytes is over the limit of 65530");
         std::size_t length = 4 + payload.size();
         bytes_.push_back(static_cast<char>((length >> 8) & 0xff));
         bytes_.push_back(static_cast<char>(length & 0xff));

@@ -1,5 +1,5 @@
-"""Writes the generated test sticks: columns_17.stick, columns_17_straps.stick, congested.stick,
-two_flip_flops.stick and the faulty inverters of the reader tests."""
+"""Writes the generated test sticks: columns_17.stick, columns_17_straps.stick, columns_17_pins_28.stick,
+columns_17_pins_29.stick, congested.stick, two_flip_flops.stick and the faulty inverters of the reader tests."""
 
 import os
 
@@ -35,6 +35,15 @@ stick("columns_17_straps", 17, [], [], gates + straps,
       [line for k in range(17) for line in (
           f"device MP{k} pmos gate=G{k} source=S{k} drain=S{k + 1} w=0.74 l=0.13",
           f"device MN{k} nmos gate=G{k} source=S{k} drain=S{k + 1} w=0.50 l=0.13")])
+
+# the same columns with the gates and the first straps as pins: 28 bars fit on the free tracks, 29 do not
+for count in (28, 29):
+    pinned = straps[:count - 17]
+    stick(f"columns_17_pins_{count}", 17, gates + pinned,
+          [f"pin {g} left input" for g in gates] + [f"pin {s} right output" for s in pinned], straps[count - 17:],
+          [line for k in range(17) for line in (
+              f"device MP{k} pmos gate=G{k} source=S{k} drain=S{k + 1} w=0.74 l=0.13",
+              f"device MN{k} nmos gate=G{k} source=S{k} drain=S{k + 1} w=0.50 l=0.13")])
 
 # every NMOS drain joins the PMOS drain at the mirrored column
 gates = [f"G{k}" for k in range(8)]
@@ -123,8 +132,29 @@ faults = {
     "unused_pin_net": ("ports A Y VDD VSS", "ports A B Y VDD VSS\npin B left input\nnet B free"),
     "cell_name_bytes": ("cell rasinel_case_cell_name_bytes", "cell rasinel_case_\xff\xfe"),
     "net_name_bytes": ("gate=A source=VSS", "gate=A source=N\xc3\x28"),
+    "ports_without_supplies": ("ports A Y VDD VSS", "ports A Y"),
+    "port_twice": ("ports A Y VDD VSS", "ports A A Y VDD VSS"),
+    "ports_twice": ("pin A left input", "ports A Y VDD VSS\npin A left input"),
+    "pin_twice": ("pin Y right output", "pin Y right output\npin A right output"),
+    "pin_not_port": ("pin Y right output", "pin Y right output\npin B left input"),
+    "supply_same": ("ports A Y VDD VSS", "ports A Y VDD VSS\nsupply VDD VDD"),
+    "supply_twice": ("ports A Y VDD VSS", "ports A Y VDD VSS\nsupply VDD VSS\nsupply VDD VSS"),
+    "cell_twice": ("ports A Y VDD VSS", "cell rasinel_case_other\nports A Y VDD VSS"),
+    "axis_nan": ("column MP1 MN1", "axis nan\ncolumn MP1 MN1"),
+    "axis_trailing": ("column MP1 MN1", "axis 1abc\ncolumn MP1 MN1"),
+    "axis_twice": ("column MP1 MN1", "axis 0\naxis 0\ncolumn MP1 MN1"),
+    "order_unknown_net": ("column MP1 MN1", "order Y YY\ncolumn MP1 MN1"),
+    "cell_name_255": ("cell rasinel_case_cell_name_255", "cell rasinel_case_" + "x" * (255 - 13)),
+    "cell_name_256": ("cell rasinel_case_cell_name_256", "cell rasinel_case_" + "x" * (256 - 13)),
+    "inverter_one_column": ("", ""),
+    "inverter_two_columns": ("column MP1 MN1", "column MP1 MN1\ncolumn - -"),
+    "byte_order_mark": ("", ""),
 }
 for name, (old, new) in faults.items():
     text = "# made by python3 tests/cases/make_sticks.py\n" + INVERTER.format(name=name).replace(old, new, 1)
+    if name.startswith("cell_name_2"):
+        text = text.replace("column MP1 MN1", "column MP1 MN1\ncolumn - -")
+    if name == "byte_order_mark":
+        text = "\xef\xbb\xbf" + text
     with open(os.path.join(here, f"{name}.stick"), "wb") as out:
         out.write(text.encode("latin-1"))

@@ -198,8 +198,40 @@ TEST_CASE("every pin of the flip-flop has an access region clear of other nets' 
         if (s.layer == "Metal2.drawing") CHECK(metal2_allowed(s.rect, s.net, r.routing.access));
 }
 
-TEST_CASE("a cell too narrow for its pins' access regions is refused") {
-    CHECK_THROWS_AS(routed(case_path("inverter_pair.stick")), RouteError);
+namespace {
+
+std::string route_failure(const std::string& name, const RouteOptions& options = {}) {
+    try {
+        routed(case_path(name), options);
+    } catch (const RouteError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+bool holds(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+}  // namespace
+
+TEST_CASE("a four-site buffer stops at the rip-up limit") {
+    CHECK(holds(route_failure("inverter_pair.stick"), "rasinel_test_buf: net "));
+}
+
+TEST_CASE("a one-column inverter is refused before routing, two columns route") {
+    std::string message = route_failure("inverter_one_column.stick");
+    CHECK(holds(message, "rasinel_case_inverter_one_column: 2 pins in 1 column, 1.44 um wide: on every track that the access "
+                         "region of pin A can take, its bar leaves no way across for net Y"));
+    CHECK(holds(message, "a bar and a crossing need at least 5 routing columns, which a cell at least 1.92 um wide has, "
+                         "and this cell has 4"));
+    CHECK(route_failure("inverter_two_columns.stick").empty());
+}
+
+TEST_CASE("28 bars fit on the free tracks of 17 columns, 29 do not") {
+    CHECK(holds(route_failure("columns_17_pins_29.stick"),
+                "29 pins in 17 columns, 9.6 um wide: the tracks free for access regions hold 28 bars of 0.8 um"));
+    RouteOptions none;
+    none.ripup_limit = 0;
+    CHECK(holds(route_failure("columns_17_pins_28.stick", none), "is unrouted after 0 rip-ups"));
 }
 
 TEST_CASE("routes keep their spacing from the bias stacks, and the pins' access regions stay clear of them") {

@@ -224,8 +224,8 @@ TEST_CASE("template and bias errors name their file and line") {
     };
     fails(tail("template row\nports NBIAS Y VDD VSS\nbias NBIAS\n"),
           "4: bias net NBIAS in a row cell; a bias line needs template differential");
-    fails(tail("template differential\ntemplate row\nports NBIAS Y VDD VSS\nbias NBIAS\n"), "3: template given twice");
-    fails(tail("template differential\nports NBIAS Y VDD VSS\nbias NBIAS\nbias NBIAS\n"), "5: bias given twice");
+    fails(tail("template differential\ntemplate row\nports NBIAS Y VDD VSS\nbias NBIAS\n"), "3: template given twice, first at line 2");
+    fails(tail("template differential\nports NBIAS Y VDD VSS\nbias NBIAS\nbias NBIAS\n"), "5: bias given twice, first at line 4");
     fails(tail("template differential\nports NBIAS Y VDD VSS\nbias NBIAS sideways\n"), "4: bias direction must be input or output");
     fails(tail("template differential\nports NBIAS Y VDD VSS\npin NBIAS left input\nbias VSS\n"), "5: bias net VSS is a supply");
     fails(tail("template differential\nports NBIAS Y VDD VSS\nbias NBIAS\npin NBIAS left input\n"),
@@ -236,4 +236,56 @@ TEST_CASE("template and bias errors name their file and line") {
     fails(tail("template differential\nports NBIAS Y VDD VSS\nbias NBIAS\n",
                "device MP pmos gate=Y source=VDD drain=Y w=0.74 l=0.13\n", "column MP MT\n"),
           "8: column of bias device MT holds PMOS MP, whose gate contact leaves no room for the bias stack");
+}
+
+TEST_CASE("a declaration given twice fails at its second line, naming the first") {
+    CHECK(starts_with(failure("cell_twice.stick"), case_path("cell_twice.stick") + ":3: cell given twice, first at line 2"));
+    CHECK(starts_with(failure("ports_twice.stick"), case_path("ports_twice.stick") + ":4: ports given twice, first at line 3"));
+    CHECK(starts_with(failure("port_twice.stick"), case_path("port_twice.stick") + ":3: port A listed twice"));
+    CHECK(starts_with(failure("pin_twice.stick"), case_path("pin_twice.stick") + ":6: pin A given twice, first at line 4"));
+    CHECK(starts_with(failure("supply_twice.stick"), case_path("supply_twice.stick") + ":5: supply given twice, first at line 4"));
+    CHECK(starts_with(failure("axis_twice.stick"), case_path("axis_twice.stick") + ":9: axis given twice, first at line 8"));
+}
+
+TEST_CASE("both supplies are ports, and they are two nets") {
+    CHECK(starts_with(failure("ports_without_supplies.stick"),
+                      case_path("ports_without_supplies.stick") + ":3: the ports leave out the supply VDD"));
+    CHECK(starts_with(failure("supply_same.stick"), case_path("supply_same.stick") + ":4: supply names VDD as both power and ground"));
+    std::string text = inverter("c", "VSS");
+    text.replace(text.find("ports A Y VDD VSS"), 17, "ports A Y VDD");
+    CHECK_THROWS_WITH(parse_stick(text, "g.stick", kit_tech()), "g.stick:2: the ports leave out the supply VSS");
+}
+
+TEST_CASE("the axis is a finite number within the column limit") {
+    CHECK(starts_with(failure("axis_nan.stick"), case_path("axis_nan.stick") + ":8: axis = nan is not a finite number"));
+    CHECK(starts_with(failure("axis_trailing.stick"), case_path("axis_trailing.stick") + ":8: value of axis is not a number: 1abc"));
+    auto axis = [](const std::string& value) {
+        std::string text = inverter("c", "VSS");
+        return text.replace(text.find("column"), 0, "axis " + value + "\n");
+    };
+    CHECK_NOTHROW(parse_stick(axis("0"), "a.stick", kit_tech()));
+    CHECK_THROWS_WITH(parse_stick(axis("inf"), "a.stick", kit_tech()), "a.stick:7: axis = inf is not a finite number");
+    CHECK_THROWS_WITH(parse_stick(axis("1e300"), "a.stick", kit_tech()), "a.stick:7: axis = 1e300 lies outside the column limit of 200");
+    CHECK_THROWS_WITH(parse_stick(axis("-0.5"), "a.stick", kit_tech()), "a.stick:7: axis = -0.5 lies outside the column limit of 200");
+}
+
+TEST_CASE("an entry that names something unknown fails at its own line") {
+    CHECK(starts_with(failure("pin_not_port.stick"), case_path("pin_not_port.stick") + ":6: pin B is not a port"));
+    CHECK(starts_with(failure("order_unknown_net.stick"), case_path("order_unknown_net.stick") + ":8: unknown net YY in order"));
+}
+
+TEST_CASE("a byte order mark and a folder are refused by name") {
+    CHECK(starts_with(failure("byte_order_mark.stick"),
+                      case_path("byte_order_mark.stick") + ":1: the file starts with a UTF-8 byte order mark"));
+    CHECK_THROWS_WITH(read_stick(CASES_DIR, kit_tech()), (std::string(CASES_DIR) + ":0: is a folder, not a stick").c_str());
+}
+
+TEST_CASE("a name at the length limit reads, one character more fails") {
+    Stick stick = read_stick(case_path("cell_name_255.stick"), kit_tech());
+    CHECK(stick.cell.size() == name_limit);
+    CHECK(starts_with(failure("cell_name_256.stick"),
+                      case_path("cell_name_256.stick") + ":2: cell name of 256 characters is over the limit of 255"));
+    std::string net(name_limit + 1, 'N');
+    CHECK_THROWS_WITH(parse_stick(inverter("c", net), "n.stick", kit_tech()),
+                      "n.stick:6: net name of 256 characters is over the limit of 255");
 }

@@ -142,3 +142,15 @@ TEST_CASE("a differential cell's LEF is a block with its bias pin on Metal3 and 
     std::size_t pins = std::count_if(cell.shapes.begin(), cell.shapes.end(), [](const Shape& s) { return s.layer == "Metal3.pin"; });
     CHECK(pins == 1);
 }
+
+TEST_CASE("a GDS string of 65,530 bytes is written, one byte more is refused") {
+    Stick stick = read_stick(case_path("buffer.stick"), kit_tech());
+    Placement placement = place(stick, kit_tech());
+    Routing routing = route(placement, kit_tech());
+    CellLayout cell = assemble(stick, placement, routing);
+    cell.name = std::string(65530, 'c');
+    std::string gds = gds_stream(cell, kit_tech());
+    CHECK(gds.find(std::string("\xff\xfe\x06\x06", 4) + cell.name) != std::string::npos);
+    cell.name += 'c';
+    CHECK_THROWS_WITH(gds_stream(cell, kit_tech()), "a GDS record of 65532 bytes is over the limit of 65530");
+}
