@@ -102,10 +102,11 @@ long=$work/long.stick
     printf 'device MP1 pmos gate=A source=VDD drain=Y w=0.74 l=0.13\ndevice MN1 nmos gate=A source=VSS drain=Y w=0.50 l=0.13\n'
     printf 'column MP1 MN1\ncolumn - -\nend\n'
 } > "$long"
+long_before=$(md5sum < "$long")
 "$tool" layout "$long" --gds "$work/long.gds" 2> "$work/long.err"
 status=$?
 check "a cell name of 70,000 characters fails at its line" \
-    '[ $status -ne 0 ] && grep -q "long.stick:1: cell name of 70000 characters is over the limit of 255" "$work/long.err" && [ ! -e "$work/long.gds" ]'
+    '[ $status -ne 0 ] && grep -q "long.stick:1: cell name of 70000 characters is over the limit of 255" "$work/long.err" && [ ! -e "$work/long.gds" ] && [ "$(md5sum < "$long")" = "$long_before" ]'
 
 # the access regions of a one-column inverter, refused before routing with the width they need
 "$tool" layout "$cases/inverter_one_column.stick" --gds "$work/a.gds" 2> "$work/a.err"
