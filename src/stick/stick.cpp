@@ -60,16 +60,21 @@ public:
         return out;
     }
 
-    Coord length_value(const std::string& key, const std::string& text) const {
-        double microns = 0;
+    double number(const std::string& key, const std::string& text) const {
+        double value = 0;
         std::size_t used = 0;
         try {
-            microns = std::stod(text, &used);
+            value = std::stod(text, &used);
         } catch (const std::exception&) {
-            fail("value of " + key + " is not a number: " + text);
+            fail("value of " + key + " is not a number: " + printable(text));
         }
-        if (used != text.size()) fail("value of " + key + " is not a number: " + text);
-        if (!std::isfinite(microns)) fail(key + " = " + text + " is not a finite number");
+        if (used != text.size()) fail("value of " + key + " is not a number: " + printable(text));
+        if (!std::isfinite(value)) fail(key + " = " + text + " is not a finite number");
+        return value;
+    }
+
+    Coord length_value(const std::string& key, const std::string& text) const {
+        double microns = number(key, text);
         if (std::fabs(microns) > 1000.0) fail(key + " = " + text + " um is out of range");
         double nanometres = microns * 1000.0;
         Coord rounded = static_cast<Coord>(std::llround(nanometres));
@@ -110,19 +115,6 @@ public:
     void once(const std::string& key, int& first) const {
         if (first) fail(key + " given twice, first at line " + std::to_string(first));
         first = line_;
-    }
-
-    double number(const std::string& key, const std::string& text) const {
-        double value = 0;
-        std::size_t used = 0;
-        try {
-            value = std::stod(text, &used);
-        } catch (const std::exception&) {
-            fail("value of " + key + " is not a number: " + printable(text));
-        }
-        if (used != text.size()) fail("value of " + key + " is not a number: " + printable(text));
-        if (!std::isfinite(value)) fail(key + " = " + text + " is not a finite number");
-        return value;
     }
 
     void unique(const Stick& stick, const std::string& name) const {
