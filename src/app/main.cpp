@@ -104,10 +104,9 @@ extern "C" void remove_temporary_files(int signal_number) {
 }
 
 // Every output goes to a new file of a unique name beside its target, made with O_EXCL so that it can be no
-// input and no existing file, and is renamed into place once all are complete.
+// input and no existing file, and is renamed into place once all are complete. The callers check the targets
+// before they start.
 void write_all(const std::vector<std::pair<std::string, std::string>>& files) {
-    for (const auto& [path, bytes] : files) check_target("output", path);
-
     temporary_files.clear();
     temporary_files.reserve(files.size());
     temporary_count = 0;

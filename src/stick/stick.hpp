@@ -85,7 +85,7 @@ public:
 // columns and resistor bars in one stick; a larger cell is refused before it is placed
 constexpr std::size_t column_limit = 200;
 constexpr int bar_limit = 200;
-// the longest cell, port, net or device name; a GDS string holds at most 65,530 bytes
+// the longest cell, port, net or device name, far inside a GDS string's 65,530 bytes
 constexpr std::size_t name_limit = 255;
 
 // the white-space separated words of one line of a stick or route report

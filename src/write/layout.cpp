@@ -10,7 +10,6 @@
 #include <set>
 #include <sstream>
 #include <stdexcept>
-#include <stdexcept>
 #include <utility>
 
 namespace rasinel {
