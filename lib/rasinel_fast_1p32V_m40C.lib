@@ -71,54 +71,54 @@ library (rasinel_fast_1p32V_m40C) {
     index_1 ("0.02, 0.35, 1.5");
   }
   cell (rasinel_sccerrb_1) {
-    area : 48.9888;
-    cell_leakage_power : 751.106;
+    area : 50.8032;
+    cell_leakage_power : 776.162;
     leakage_power () {
-      value : 988.408;
+      value : 986.389;
       when : "!CLK&!D&!RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 1010.48;
+      value : 1008.46;
       when : "!CLK&!D&RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 747.573;
+      value : 745.554;
       when : "!CLK&!D&RESET_B&Q&!Q_N";
     }
     leakage_power () {
-      value : 749.809;
+      value : 747.79;
       when : "!CLK&D&!RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 771.883;
+      value : 769.864;
       when : "!CLK&D&RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 741.862;
+      value : 739.843;
       when : "!CLK&D&RESET_B&Q&!Q_N";
     }
     leakage_power () {
-      value : 740.696;
+      value : 792.832;
       when : "CLK&!D&!RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 762.775;
+      value : 814.906;
       when : "CLK&!D&RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 620.238;
+      value : 672.368;
       when : "CLK&!D&RESET_B&Q&!Q_N";
     }
     leakage_power () {
-      value : 622.374;
+      value : 674.509;
       when : "CLK&D&!RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 644.452;
+      value : 696.583;
       when : "CLK&D&RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 612.718;
+      value : 664.848;
       when : "CLK&D&RESET_B&Q&!Q_N";
     }
     ff (IQ, IQN) {
@@ -130,32 +130,32 @@ library (rasinel_fast_1p32V_m40C) {
       direction : input;
       clock : true;
       max_transition : 1.5;
-      capacitance : 0.00459465;
-      rise_capacitance : 0.00473356;
-      fall_capacitance : 0.00445574;
+      capacitance : 0.00532289;
+      rise_capacitance : 0.00527738;
+      fall_capacitance : 0.00536841;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_template) {
           values ( \
-            "0.115, 0.585333, 2.502" \
+            "0.117, 0.585333, 2.502" \
           );
         }
         fall_constraint (pulse_template) {
           values ( \
-            "0.0371667, 0.585333, 2.502" \
+            "0.0353333, 0.585333, 2.502" \
           );
         }
       }
       internal_power () {
         rise_power (clock_input_energy_template) {
           values ( \
-            "0.00838564, 0.00856568, 0.0089376, 0.0102748, 0.0132476" \
+            "0.00821691, 0.00843261, 0.0089937, 0.0105168, 0.0134785" \
           );
         }
         fall_power (clock_input_energy_template) {
           values ( \
-            "0.0162407, 0.0157519, 0.0165108, 0.0187203, 0.0221464" \
+            "0.0171763, 0.016702, 0.0174371, 0.0195976, 0.0230036" \
           );
         }
       }
@@ -163,24 +163,24 @@ library (rasinel_fast_1p32V_m40C) {
     pin (D) {
       direction : input;
       max_transition : 2.5;
-      capacitance : 0.00361071;
-      rise_capacitance : 0.00349028;
-      fall_capacitance : 0.00373113;
+      capacitance : 0.00341919;
+      rise_capacitance : 0.00334578;
+      fall_capacitance : 0.00349261;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.025, -0.112, -0.294", \
-            "0.283, 0.109, -0.053", \
-            "1.735, 1.222, 1.015" \
+            "-0.03, -0.109, -0.283", \
+            "0.226, 0.105, -0.047", \
+            "1.457, 1.181, 1.01" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.013, -0.075, -0.223", \
-            "0.123, 0.026, -0.146", \
-            "0.564, 0.207, 0.036" \
+            "0.002, -0.09, -0.28", \
+            "0.102, 0.007, -0.201", \
+            "0.316, 0.178, -0.03" \
           );
         }
       }
@@ -189,42 +189,42 @@ library (rasinel_fast_1p32V_m40C) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.115, 0.216, 0.502", \
-            "0.225, 0.21, 0.51", \
-            "1.001, 0.39, 0.795" \
+            "0.109, 0.21, 0.494", \
+            "0.15, 0.208, 0.486", \
+            "0.553, 0.361, 0.629" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.132, 0.218, 0.43", \
-            "0.427, 0.433, 0.614", \
-            "1.953, 1.554, 1.68" \
+            "0.13, 0.218, 0.425", \
+            "0.385, 0.426, 0.612", \
+            "1.674, 1.514, 1.677" \
           );
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.00432746");
+          values ("0.00386023");
         }
         fall_power (scalar) {
-          values ("0.0059114");
+          values ("0.00504305");
         }
       }
     }
     pin (RESET_B) {
       direction : input;
       max_transition : 2.5;
-      capacitance : 0.00249728;
-      rise_capacitance : 0.00246951;
-      fall_capacitance : 0.00252506;
+      capacitance : 0.00246726;
+      rise_capacitance : 0.00246874;
+      fall_capacitance : 0.00246579;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.018, -0.141, -0.347", \
-            "0.088, -0.036, -0.243", \
-            "0.355, 0.187, -0.028" \
+            "-0.048, -0.141, -0.343", \
+            "0.058, -0.036, -0.238", \
+            "0.289, 0.185, -0.024" \
           );
         }
       }
@@ -233,9 +233,9 @@ library (rasinel_fast_1p32V_m40C) {
         timing_type : removal_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.07, 0.21, 0.469", \
-            "-0.035, 0.106, 0.365", \
-            "-0.241, -0.095, 0.161" \
+            "0.1, 0.23, 0.488", \
+            "-0.003, 0.127, 0.385", \
+            "-0.199, -0.072, 0.182" \
           );
         }
       }
@@ -244,16 +244,16 @@ library (rasinel_fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         fall_constraint (pulse_template) {
           values ( \
-            "0.0583333, 0.585333, 2.502" \
+            "0.0564167, 0.585333, 2.502" \
           );
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.00248959");
+          values ("0.00257044");
         }
         fall_power (scalar) {
-          values ("0.00552245");
+          values ("0.00538848");
         }
       }
     }
@@ -267,38 +267,38 @@ library (rasinel_fast_1p32V_m40C) {
         timing_type : rising_edge;
         cell_rise (clock_delay_template) {
           values ( \
-            "0.23182, 0.250814, 0.286454, 0.408747, 0.758367", \
-            "0.236271, 0.254707, 0.290518, 0.41324, 0.762706", \
-            "0.286388, 0.305088, 0.340956, 0.463964, 0.813639", \
-            "0.37074, 0.389381, 0.425167, 0.548102, 0.897875", \
-            "0.487333, 0.506008, 0.541686, 0.664471, 1.01412" \
+            "0.204659, 0.223068, 0.258896, 0.381923, 0.731788", \
+            "0.22438, 0.242913, 0.278814, 0.401975, 0.75168", \
+            "0.280029, 0.298576, 0.334476, 0.457645, 0.807379", \
+            "0.363893, 0.382398, 0.418176, 0.541229, 0.891025", \
+            "0.479794, 0.49827, 0.534002, 0.656864, 1.00678" \
           );
         }
         rise_transition (clock_delay_template) {
           values ( \
-            "0.022177, 0.039304, 0.085569, 0.263058, 0.778475", \
-            "0.016813, 0.035721, 0.084692, 0.262867, 0.777867", \
-            "0.015314, 0.034875, 0.084275, 0.263168, 0.778408", \
-            "0.015892, 0.035081, 0.084478, 0.262802, 0.776573", \
-            "0.016859, 0.035596, 0.084319, 0.262946, 0.777224" \
+            "0.015179, 0.034701, 0.084482, 0.263082, 0.778036", \
+            "0.014765, 0.034553, 0.084388, 0.263025, 0.778483", \
+            "0.014894, 0.03461, 0.084282, 0.263311, 0.778452", \
+            "0.015404, 0.034804, 0.084238, 0.262892, 0.77836", \
+            "0.016254, 0.035171, 0.084333, 0.263043, 0.776755" \
           );
         }
         cell_fall (clock_delay_template) {
           values ( \
-            "0.20587, 0.23081, 0.26759, 0.37197, 0.66435", \
-            "0.20908, 0.23279, 0.26845, 0.3728, 0.66546", \
-            "0.28183, 0.30333, 0.33778, 0.44195, 0.73477", \
-            "0.40787, 0.42913, 0.46373, 0.56774, 0.86045", \
-            "0.5952, 0.61523, 0.65004, 0.75347, 1.04558" \
+            "0.17585, 0.19761, 0.23196, 0.33603, 0.62859", \
+            "0.19765, 0.2185, 0.25229, 0.35625, 0.64884", \
+            "0.2759, 0.29597, 0.3293, 0.4331, 0.72592", \
+            "0.3998, 0.41927, 0.45248, 0.55618, 0.84907", \
+            "0.57188, 0.59107, 0.62444, 0.72804, 1.02045" \
           );
         }
         fall_transition (clock_delay_template) {
           values ( \
-            "0.03296, 0.04843, 0.07942, 0.21231, 0.61859", \
-            "0.02358, 0.0408, 0.07544, 0.21164, 0.61911", \
-            "0.02001, 0.03742, 0.0735, 0.21119, 0.61895", \
-            "0.02222, 0.03934, 0.07455, 0.21103, 0.61935", \
-            "0.03212, 0.047, 0.07858, 0.21206, 0.61726" \
+            "0.01991, 0.037, 0.07306, 0.21128, 0.61954", \
+            "0.01843, 0.03546, 0.07196, 0.21087, 0.61967", \
+            "0.01833, 0.03499, 0.07148, 0.21102, 0.61946", \
+            "0.01906, 0.0357, 0.07201, 0.21053, 0.61875", \
+            "0.02132, 0.03792, 0.07343, 0.21127, 0.61765" \
           );
         }
       }
@@ -308,20 +308,20 @@ library (rasinel_fast_1p32V_m40C) {
         timing_type : clear;
         cell_fall (delay_template) {
           values ( \
-            "0.144543, 0.165623, 0.199403, 0.303243, 0.596243", \
-            "0.169317, 0.190387, 0.224157, 0.328017, 0.620997", \
-            "0.202223, 0.223293, 0.257103, 0.361023, 0.653773", \
-            "0.231997, 0.252987, 0.286757, 0.390647, 0.683617", \
-            "0.235637, 0.256397, 0.290117, 0.393927, 0.686907" \
+            "0.140083, 0.160863, 0.194373, 0.298173, 0.591123", \
+            "0.164967, 0.185737, 0.219257, 0.323037, 0.615987", \
+            "0.197983, 0.218753, 0.252293, 0.356113, 0.649043", \
+            "0.227637, 0.248307, 0.281827, 0.385657, 0.678687", \
+            "0.230517, 0.250967, 0.284437, 0.388187, 0.681047" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.01749, 0.03458, 0.07145, 0.21076, 0.61866", \
-            "0.01744, 0.0346, 0.07144, 0.21082, 0.61827", \
-            "0.01754, 0.03463, 0.0714, 0.21054, 0.61958", \
-            "0.01765, 0.03472, 0.07153, 0.2109, 0.61841", \
-            "0.01806, 0.03502, 0.07168, 0.21091, 0.6181" \
+            "0.01715, 0.03411, 0.07105, 0.21087, 0.61816", \
+            "0.01716, 0.03411, 0.07107, 0.21085, 0.61819", \
+            "0.0172, 0.03414, 0.0711, 0.21081, 0.61935", \
+            "0.01732, 0.03425, 0.07117, 0.21094, 0.61854", \
+            "0.01782, 0.03454, 0.07127, 0.21086, 0.61928" \
           );
         }
       }
@@ -329,20 +329,20 @@ library (rasinel_fast_1p32V_m40C) {
         related_pin : "CLK";
         rise_power (clock_energy_template) {
           values ( \
-            "0.0205111, 0.0204109, 0.0205135, 0.0205497, 0.0204796", \
-            "0.0209307, 0.0210584, 0.0212071, 0.0212125, 0.0211702", \
-            "0.0232133, 0.0233377, 0.023461, 0.0234772, 0.023418", \
-            "0.0261274, 0.0261819, 0.0262906, 0.0263276, 0.0262019", \
-            "0.0306331, 0.030625, 0.0306946, 0.0306963, 0.0304985" \
+            "0.020828, 0.0209839, 0.0211298, 0.021139, 0.0210636", \
+            "0.0213722, 0.0215387, 0.0216719, 0.0216777, 0.0216207", \
+            "0.0228684, 0.0230007, 0.0231238, 0.0231362, 0.0230807", \
+            "0.0256607, 0.025737, 0.0258433, 0.0258633, 0.025819", \
+            "0.0301975, 0.0301929, 0.0302988, 0.0303014, 0.0301393" \
           );
         }
         fall_power (clock_energy_template) {
           values ( \
-            "0.0167432, 0.016439, 0.0164964, 0.0165796, 0.0167081", \
-            "0.0165093, 0.0165001, 0.016656, 0.016769, 0.0168927", \
-            "0.0193227, 0.0192216, 0.0193107, 0.0194216, 0.0195582", \
-            "0.0248943, 0.0245504, 0.0245098, 0.0245268, 0.0246879", \
-            "0.0332213, 0.0323463, 0.0320774, 0.0319501, 0.0320139" \
+            "0.0159257, 0.0160304, 0.0161697, 0.0165801, 0.0163939", \
+            "0.0162811, 0.0163618, 0.0165152, 0.0166447, 0.0167727", \
+            "0.019156, 0.0190836, 0.0191658, 0.0192841, 0.0194221", \
+            "0.0246097, 0.0243227, 0.0242804, 0.0243092, 0.0244661", \
+            "0.0324477, 0.0319168, 0.0317238, 0.0316375, 0.031707" \
           );
         }
       }
@@ -353,11 +353,11 @@ library (rasinel_fast_1p32V_m40C) {
         }
         fall_power (energy_template) {
           values ( \
-            "0.0132237, 0.0134455, 0.0136001, 0.0136918, 0.0137836", \
-            "0.0130647, 0.0132597, 0.0134198, 0.0135161, 0.0136082", \
-            "0.0135909, 0.0137581, 0.0139189, 0.0140213, 0.0141422", \
-            "0.0156571, 0.0157666, 0.015915, 0.0160294, 0.0161396", \
-            "0.0211947, 0.0211959, 0.021305, 0.0214262, 0.0215189" \
+            "0.0131501, 0.0133466, 0.0135051, 0.0135982, 0.0136887", \
+            "0.0129362, 0.0131736, 0.0133317, 0.0134257, 0.0135219", \
+            "0.0135113, 0.0136745, 0.0138442, 0.0139444, 0.0140643", \
+            "0.0155935, 0.0157111, 0.0158627, 0.0159728, 0.0160831", \
+            "0.0211514, 0.0211627, 0.0212716, 0.0213877, 0.0214873" \
           );
         }
       }
@@ -372,38 +372,38 @@ library (rasinel_fast_1p32V_m40C) {
         timing_type : rising_edge;
         cell_rise (clock_delay_template) {
           values ( \
-            "0.10682, 0.15684, 0.25399, 0.42569, 0.88905", \
-            "0.13003, 0.17214, 0.24698, 0.41778, 0.88155", \
-            "0.20353, 0.24754, 0.31002, 0.47924, 0.94293", \
-            "0.31885, 0.36858, 0.43734, 0.60732, 1.07092", \
-            "0.48107, 0.53818, 0.63004, 0.80091, 1.2635" \
+            "0.10553, 0.14593, 0.20885, 0.37718, 0.84095", \
+            "0.12873, 0.16885, 0.22574, 0.3925, 0.85648", \
+            "0.20213, 0.24547, 0.30024, 0.46528, 0.92919", \
+            "0.31714, 0.36606, 0.42348, 0.58933, 1.05277", \
+            "0.47892, 0.53307, 0.59791, 0.76561, 1.22877" \
           );
         }
         rise_transition (clock_delay_template) {
           values ( \
-            "0.03109, 0.09908, 0.16839, 0.35367, 1.02565", \
-            "0.03132, 0.07321, 0.1443, 0.35279, 1.02591", \
-            "0.03771, 0.06794, 0.13101, 0.35186, 1.02594", \
-            "0.0478, 0.07888, 0.13978, 0.35267, 1.02596", \
-            "0.05881, 0.10609, 0.16796, 0.35453, 1.02577" \
+            "0.03062, 0.06438, 0.13015, 0.35112, 1.02591", \
+            "0.0309, 0.06092, 0.12278, 0.35017, 1.02604", \
+            "0.03718, 0.06443, 0.11993, 0.34923, 1.02592", \
+            "0.0471, 0.07288, 0.12479, 0.34987, 1.02589", \
+            "0.05821, 0.08422, 0.13615, 0.35185, 1.02577" \
           );
         }
         cell_fall (clock_delay_template) {
           values ( \
-            "0.182215, 0.242712, 0.314536, 0.501101, 1.0274", \
-            "0.197326, 0.240997, 0.304775, 0.489319, 1.01579", \
-            "0.252522, 0.290566, 0.348556, 0.530316, 1.05708", \
-            "0.335825, 0.375859, 0.434985, 0.617507, 1.14399", \
-            "0.450647, 0.493725, 0.555226, 0.738986, 1.26523" \
+            "0.171414, 0.209727, 0.268004, 0.450298, 0.976982", \
+            "0.192709, 0.22949, 0.286354, 0.467641, 0.994446", \
+            "0.248632, 0.285759, 0.342375, 0.523477, 1.05029", \
+            "0.331543, 0.370239, 0.427856, 0.609848, 1.13667", \
+            "0.445971, 0.487328, 0.546646, 0.729726, 1.25609" \
           );
         }
         fall_transition (clock_delay_template) {
           values ( \
-            "0.036258, 0.091372, 0.143416, 0.381322, 1.11808", \
-            "0.027805, 0.069011, 0.13201, 0.37914, 1.11789", \
-            "0.026279, 0.059908, 0.123634, 0.376353, 1.11709", \
-            "0.028691, 0.062695, 0.125583, 0.376903, 1.11767", \
-            "0.032027, 0.067483, 0.129381, 0.378159, 1.11799" \
+            "0.025328, 0.060324, 0.124218, 0.376815, 1.11788", \
+            "0.024737, 0.058007, 0.122006, 0.375857, 1.11698", \
+            "0.025725, 0.058208, 0.121744, 0.375803, 1.11717", \
+            "0.028039, 0.060508, 0.12345, 0.376789, 1.11736", \
+            "0.031132, 0.064454, 0.126391, 0.377651, 1.11707" \
           );
         }
       }
@@ -413,20 +413,20 @@ library (rasinel_fast_1p32V_m40C) {
         timing_type : preset;
         cell_rise (delay_template) {
           values ( \
-            "0.0808133, 0.114053, 0.165343, 0.328483, 0.791943", \
-            "0.105637, 0.138877, 0.190177, 0.353317, 0.816867", \
-            "0.138483, 0.172013, 0.223333, 0.386513, 0.850183", \
-            "0.166777, 0.201977, 0.253647, 0.416787, 0.880007", \
-            "0.164267, 0.204507, 0.257497, 0.420737, 0.884267" \
+            "0.0798633, 0.112813, 0.163753, 0.326743, 0.790263", \
+            "0.104797, 0.137737, 0.188707, 0.351707, 0.815207", \
+            "0.137693, 0.170923, 0.221913, 0.384923, 0.848423", \
+            "0.165787, 0.200677, 0.251987, 0.414997, 0.878197", \
+            "0.162607, 0.202447, 0.255027, 0.418117, 0.881687" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.02099, 0.05197, 0.11411, 0.34683, 1.02461", \
-            "0.02106, 0.05201, 0.1141, 0.34683, 1.02459", \
-            "0.02181, 0.05235, 0.11408, 0.34669, 1.02474", \
-            "0.02465, 0.05407, 0.11448, 0.34675, 1.02441", \
-            "0.03131, 0.05951, 0.11619, 0.34689, 1.02451" \
+            "0.02061, 0.05161, 0.11361, 0.34675, 1.02462", \
+            "0.02069, 0.05165, 0.11361, 0.34676, 1.02461", \
+            "0.02144, 0.05197, 0.11363, 0.34667, 1.02459", \
+            "0.02427, 0.05365, 0.11399, 0.34668, 1.02441", \
+            "0.03076, 0.05897, 0.11562, 0.34677, 1.02443" \
           );
         }
       }
@@ -434,20 +434,20 @@ library (rasinel_fast_1p32V_m40C) {
         related_pin : "CLK";
         rise_power (clock_energy_template) {
           values ( \
-            "0.0167432, 0.016439, 0.0164964, 0.0165796, 0.0167081", \
-            "0.0165093, 0.0165001, 0.016656, 0.016769, 0.0168927", \
-            "0.0193227, 0.0192216, 0.0193107, 0.0194216, 0.0195582", \
-            "0.0248943, 0.0245504, 0.0245098, 0.0245268, 0.0246879", \
-            "0.0332213, 0.0323463, 0.0320774, 0.0319501, 0.0320139" \
+            "0.0159257, 0.0160304, 0.0161697, 0.0165801, 0.0163939", \
+            "0.0162811, 0.0163618, 0.0165152, 0.0166447, 0.0167727", \
+            "0.019156, 0.0190836, 0.0191658, 0.0192841, 0.0194221", \
+            "0.0246097, 0.0243227, 0.0242804, 0.0243092, 0.0244661", \
+            "0.0324477, 0.0319168, 0.0317238, 0.0316375, 0.031707" \
           );
         }
         fall_power (clock_energy_template) {
           values ( \
-            "0.0205111, 0.0204109, 0.0205135, 0.0205497, 0.0204796", \
-            "0.0209307, 0.0210584, 0.0212071, 0.0212125, 0.0211702", \
-            "0.0232133, 0.0233377, 0.023461, 0.0234772, 0.023418", \
-            "0.0261274, 0.0261819, 0.0262906, 0.0263276, 0.0262019", \
-            "0.0306331, 0.030625, 0.0306946, 0.0306963, 0.0304985" \
+            "0.020828, 0.0209839, 0.0211298, 0.021139, 0.0210636", \
+            "0.0213722, 0.0215387, 0.0216719, 0.0216777, 0.0216207", \
+            "0.0228684, 0.0230007, 0.0231238, 0.0231362, 0.0230807", \
+            "0.0256607, 0.025737, 0.0258433, 0.0258633, 0.025819", \
+            "0.0301975, 0.0301929, 0.0302988, 0.0303014, 0.0301393" \
           );
         }
       }
@@ -455,11 +455,11 @@ library (rasinel_fast_1p32V_m40C) {
         related_pin : "RESET_B";
         rise_power (energy_template) {
           values ( \
-            "0.0132237, 0.0134455, 0.0136001, 0.0136918, 0.0137836", \
-            "0.0130647, 0.0132597, 0.0134198, 0.0135161, 0.0136082", \
-            "0.0135909, 0.0137581, 0.0139189, 0.0140213, 0.0141422", \
-            "0.0156571, 0.0157666, 0.015915, 0.0160294, 0.0161396", \
-            "0.0211947, 0.0211959, 0.021305, 0.0214262, 0.0215189" \
+            "0.0131501, 0.0133466, 0.0135051, 0.0135982, 0.0136887", \
+            "0.0129362, 0.0131736, 0.0133317, 0.0134257, 0.0135219", \
+            "0.0135113, 0.0136745, 0.0138442, 0.0139444, 0.0140643", \
+            "0.0155935, 0.0157111, 0.0158627, 0.0159728, 0.0160831", \
+            "0.0211514, 0.0211627, 0.0212716, 0.0213877, 0.0214873" \
           );
         }
         fall_power (scalar) {

@@ -71,54 +71,54 @@ library (rasinel_slow_1p08V_125C) {
     index_1 ("0.02, 0.35, 1.5");
   }
   cell (rasinel_sccerrb_1) {
-    area : 48.9888;
-    cell_leakage_power : 2145.82;
+    area : 50.8032;
+    cell_leakage_power : 2125.44;
     leakage_power () {
-      value : 1345.86;
+      value : 1303.26;
       when : "!CLK&!D&!RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 1958.72;
+      value : 1916.12;
       when : "!CLK&!D&RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 1563.48;
+      value : 1520.87;
       when : "!CLK&!D&RESET_B&Q&!Q_N";
     }
     leakage_power () {
-      value : 1570.01;
+      value : 1527.4;
       when : "!CLK&D&!RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 2182.88;
+      value : 2140.27;
       when : "!CLK&D&RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 1612.5;
+      value : 1569.89;
       when : "!CLK&D&RESET_B&Q&!Q_N";
     }
     leakage_power () {
-      value : 2223.41;
+      value : 2225.24;
       when : "CLK&!D&!RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 2836.27;
+      value : 2838.1;
       when : "CLK&!D&RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 2446.9;
+      value : 2448.73;
       when : "CLK&!D&RESET_B&Q&!Q_N";
     }
     leakage_power () {
-      value : 2451.73;
+      value : 2453.57;
       when : "CLK&D&!RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 3064.61;
+      value : 3066.44;
       when : "CLK&D&RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 2493.54;
+      value : 2495.37;
       when : "CLK&D&RESET_B&Q&!Q_N";
     }
     ff (IQ, IQN) {
@@ -130,32 +130,32 @@ library (rasinel_slow_1p08V_125C) {
       direction : input;
       clock : true;
       max_transition : 1.5;
-      capacitance : 0.00438138;
-      rise_capacitance : 0.00433833;
-      fall_capacitance : 0.00442442;
+      capacitance : 0.00486615;
+      rise_capacitance : 0.00488274;
+      fall_capacitance : 0.00484956;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_template) {
           values ( \
-            "0.271, 0.585333, 2.502" \
+            "0.277, 0.585333, 2.502" \
           );
         }
         fall_constraint (pulse_template) {
           values ( \
-            "0.0765833, 0.585333, 2.502" \
+            "0.072, 0.585333, 2.502" \
           );
         }
       }
       internal_power () {
         rise_power (clock_input_energy_template) {
           values ( \
-            "0.00574887, 0.00585008, 0.0057392, 0.00567297, 0.00583505" \
+            "0.00561495, 0.00575014, 0.00565704, 0.00574556, 0.00599095" \
           );
         }
         fall_power (clock_input_energy_template) {
           values ( \
-            "0.0105406, 0.0101682, 0.010007, 0.0100751, 0.0103478" \
+            "0.0111071, 0.0106825, 0.0105626, 0.010612, 0.0108697" \
           );
         }
       }
@@ -163,24 +163,24 @@ library (rasinel_slow_1p08V_125C) {
     pin (D) {
       direction : input;
       max_transition : 2.5;
-      capacitance : 0.00350677;
-      rise_capacitance : 0.0034237;
-      fall_capacitance : 0.00358983;
+      capacitance : 0.00326781;
+      rise_capacitance : 0.00319102;
+      fall_capacitance : 0.00334461;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.065, -0.197, -0.531", \
-            "0.146, 0.006, -0.329", \
-            "1.616, 1.291, 0.819" \
+            "-0.074, -0.204, -0.519", \
+            "0.133, -0.001, -0.316", \
+            "1.426, 1.168, 0.792" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.025, -0.107, -0.437", \
-            "0.21, 0.08, -0.27", \
-            "0.575, 0.424, 0.067" \
+            "0.003, -0.135, -0.496", \
+            "0.177, 0.044, -0.33", \
+            "0.509, 0.367, -0.012" \
           );
         }
       }
@@ -189,42 +189,42 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.275, 0.403, 0.825", \
-            "0.25, 0.345, 0.753", \
-            "0.872, 0.596, 0.797" \
+            "0.265, 0.39, 0.808", \
+            "0.238, 0.346, 0.749", \
+            "0.64, 0.553, 0.782" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.31, 0.431, 0.79", \
-            "0.531, 0.623, 0.945", \
-            "1.975, 1.906, 2.036" \
+            "0.306, 0.432, 0.785", \
+            "0.507, 0.61, 0.937", \
+            "1.811, 1.8, 2.015" \
           );
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.00266667");
+          values ("0.00236026");
         }
         fall_power (scalar) {
-          values ("0.00389842");
+          values ("0.00326383");
         }
       }
     }
     pin (RESET_B) {
       direction : input;
       max_transition : 2.5;
-      capacitance : 0.00231712;
-      rise_capacitance : 0.00232263;
-      fall_capacitance : 0.00231162;
+      capacitance : 0.00231664;
+      rise_capacitance : 0.00232174;
+      fall_capacitance : 0.00231154;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.085, -0.251, -0.638", \
-            "0.102, -0.062, -0.455", \
-            "0.514, 0.335, -0.065" \
+            "-0.123, -0.265, -0.631", \
+            "0.061, -0.079, -0.448", \
+            "0.457, 0.314, -0.063" \
           );
         }
       }
@@ -233,9 +233,9 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : removal_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.22, 0.396, 0.827", \
-            "0.036, 0.211, 0.645", \
-            "-0.334, -0.162, 0.274" \
+            "0.28, 0.446, 0.877", \
+            "0.095, 0.259, 0.689", \
+            "-0.265, -0.104, 0.323" \
           );
         }
       }
@@ -244,16 +244,16 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : min_pulse_width;
         fall_constraint (pulse_template) {
           values ( \
-            "0.139, 0.585333, 2.502" \
+            "0.135, 0.585333, 2.502" \
           );
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.00174551");
+          values ("0.00180272");
         }
         fall_power (scalar) {
-          values ("0.00345285");
+          values ("0.00341092");
         }
       }
     }
@@ -267,38 +267,38 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : rising_edge;
         cell_rise (clock_delay_template) {
           values ( \
-            "0.528868, 0.572353, 0.659521, 0.962139, 1.82559", \
-            "0.553575, 0.597078, 0.684287, 0.987044, 1.85073", \
-            "0.617677, 0.661645, 0.749392, 1.0528, 1.91677", \
-            "0.75601, 0.800125, 0.888134, 1.19171, 2.05562", \
-            "0.955754, 0.999684, 1.08754, 1.3911, 2.25451" \
+            "0.485467, 0.529129, 0.617226, 0.921153, 1.78522", \
+            "0.51566, 0.559402, 0.647522, 0.951446, 1.81557", \
+            "0.598308, 0.642106, 0.73035, 1.03439, 1.89843", \
+            "0.739969, 0.783724, 0.871867, 1.17587, 2.03994", \
+            "0.938714, 0.982337, 1.07028, 1.37419, 2.23748" \
           );
         }
         rise_transition (clock_delay_template) {
           values ( \
-            "0.042906, 0.086182, 0.204619, 0.635651, 1.87227", \
-            "0.041266, 0.085366, 0.204237, 0.635662, 1.87306", \
-            "0.036161, 0.083309, 0.203357, 0.635211, 1.87573", \
-            "0.035296, 0.082768, 0.203525, 0.635163, 1.87612", \
-            "0.03599, 0.083043, 0.203261, 0.634718, 1.87539" \
+            "0.034346, 0.082417, 0.203201, 0.635375, 1.87558", \
+            "0.034208, 0.08227, 0.20346, 0.635359, 1.87636", \
+            "0.033868, 0.082159, 0.203625, 0.635713, 1.87586", \
+            "0.034189, 0.082153, 0.203647, 0.635732, 1.87669", \
+            "0.034845, 0.082495, 0.203348, 0.635644, 1.87594" \
           );
         }
         cell_fall (clock_delay_template) {
           values ( \
-            "0.45991, 0.52209, 0.60948, 0.86888, 1.60195", \
-            "0.48376, 0.54462, 0.63146, 0.89094, 1.6242", \
-            "0.55808, 0.6133, 0.69787, 0.95755, 1.6912", \
-            "0.73529, 0.78795, 0.87149, 1.13103, 1.86492", \
-            "0.99963, 1.05402, 1.13838, 1.39781, 2.13157" \
+            "0.41652, 0.46872, 0.55161, 0.8109, 1.54483", \
+            "0.44687, 0.49868, 0.58141, 0.84075, 1.57446", \
+            "0.5405, 0.59092, 0.67296, 0.93232, 1.66565", \
+            "0.72114, 0.77096, 0.85267, 1.1118, 1.84552", \
+            "0.98094, 1.03062, 1.11243, 1.37161, 2.10543" \
           );
         }
         fall_transition (clock_delay_template) {
           values ( \
-            "0.06369, 0.10238, 0.18265, 0.51149, 1.49764", \
-            "0.06031, 0.09949, 0.18123, 0.51098, 1.49636", \
-            "0.04909, 0.08977, 0.17622, 0.51065, 1.49672", \
-            "0.0463, 0.08694, 0.17447, 0.51022, 1.49748", \
-            "0.05084, 0.09108, 0.17683, 0.51036, 1.49711" \
+            "0.04512, 0.08535, 0.17327, 0.51012, 1.4966", \
+            "0.04463, 0.0848, 0.17291, 0.51023, 1.49761", \
+            "0.04325, 0.08297, 0.1715, 0.50974, 1.49805", \
+            "0.04342, 0.0827, 0.17114, 0.50978, 1.49756", \
+            "0.04477, 0.08398, 0.17194, 0.51006, 1.49668" \
           );
         }
       }
@@ -308,20 +308,20 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : clear;
         cell_fall (delay_template) {
           values ( \
-            "0.356123, 0.406903, 0.489403, 0.748853, 1.48274", \
-            "0.391937, 0.442707, 0.525217, 0.784607, 1.51843", \
-            "0.473953, 0.524703, 0.607203, 0.866643, 1.6003", \
-            "0.583357, 0.634117, 0.716727, 0.976167, 1.71006", \
-            "0.697927, 0.748597, 0.831167, 1.09071, 1.82431" \
+            "0.344793, 0.394773, 0.476753, 0.735903, 1.46992", \
+            "0.380647, 0.430627, 0.512597, 0.771807, 1.50578", \
+            "0.463043, 0.512953, 0.594923, 0.854233, 1.58814", \
+            "0.572687, 0.622657, 0.704697, 0.964107, 1.69756", \
+            "0.686967, 0.736877, 0.818857, 1.07828, 1.81201" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.04251, 0.08268, 0.17149, 0.50965, 1.49694", \
-            "0.04254, 0.0826, 0.17149, 0.50997, 1.49754", \
-            "0.04253, 0.08263, 0.17147, 0.50999, 1.49722", \
-            "0.04266, 0.08276, 0.17177, 0.51005, 1.49765", \
-            "0.04295, 0.0829, 0.17179, 0.51012, 1.49608" \
+            "0.0417, 0.08146, 0.17078, 0.50971, 1.49669", \
+            "0.04171, 0.08153, 0.17082, 0.50984, 1.49652", \
+            "0.04174, 0.08149, 0.17081, 0.50966, 1.49711", \
+            "0.04185, 0.08164, 0.17101, 0.50947, 1.49802", \
+            "0.04211, 0.08171, 0.17099, 0.50994, 1.4963" \
           );
         }
       }
@@ -329,20 +329,20 @@ library (rasinel_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (clock_energy_template) {
           values ( \
-            "0.0134674, 0.0136075, 0.0137176, 0.0136014, 0.00403628", \
-            "0.013522, 0.0136737, 0.0137766, 0.013665, 0.00440691", \
-            "0.0140975, 0.0142625, 0.0143479, 0.0142875, 0.00610068", \
-            "0.0150297, 0.0151834, 0.015272, 0.0152543, 0.00858917", \
-            "0.0161105, 0.0162478, 0.0163443, 0.0163459, 0.011709" \
+            "0.0137573, 0.0139238, 0.0142051, 0.0139072, 0.00482586", \
+            "0.0137935, 0.0139608, 0.0140884, 0.0139459, 0.00514418", \
+            "0.0141515, 0.0143177, 0.0144167, 0.014349, 0.00635694", \
+            "0.0147369, 0.0148955, 0.0149868, 0.0149661, 0.00842548", \
+            "0.0157754, 0.0159195, 0.0160166, 0.0160192, 0.0114915" \
           );
         }
         fall_power (clock_energy_template) {
           values ( \
-            "0.0102583, 0.0105897, 0.0105636, 0.00985865, -0.0234582", \
-            "0.0102657, 0.0104671, 0.010569, 0.00995908, -0.0225688", \
-            "0.0106559, 0.0108276, 0.0109626, 0.0106012, -0.0192364", \
-            "0.0119752, 0.0121145, 0.0122344, 0.0120974, -0.0149702", \
-            "0.014075, 0.0141649, 0.0142646, 0.0143004, -0.00877621" \
+            "0.0103163, 0.0103225, 0.0104611, 0.00993184, -0.0210727", \
+            "0.0101435, 0.0103392, 0.0104682, 0.00999991, -0.0205201", \
+            "0.0105729, 0.0107664, 0.0108827, 0.0105755, -0.0182819", \
+            "0.0118447, 0.0119893, 0.0121039, 0.0119883, -0.0144143", \
+            "0.0139116, 0.0140146, 0.0141077, 0.0141519, -0.0081017" \
           );
         }
       }
@@ -353,11 +353,11 @@ library (rasinel_slow_1p08V_125C) {
         }
         fall_power (energy_template) {
           values ( \
-            "0.00864067, 0.00881432, 0.00892203, 0.00840444, -0.0200051", \
-            "0.00848047, 0.00865868, 0.00876515, 0.00840404, -0.0198653", \
-            "0.00842499, 0.00859911, 0.0087081, 0.00847023, -0.0181774", \
-            "0.0085263, 0.00868813, 0.008799, 0.00881737, -0.0114465", \
-            "0.00900527, 0.00914865, 0.00925928, 0.00936156, 0.000854393" \
+            "0.00854345, 0.00872018, 0.0088248, 0.00844871, -0.019967", \
+            "0.00838712, 0.00856636, 0.00867053, 0.00832334, -0.0198374", \
+            "0.00833656, 0.00851174, 0.00861797, 0.0083843, -0.0181525", \
+            "0.00844626, 0.00860918, 0.0087176, 0.0087463, -0.0114407", \
+            "0.00893924, 0.00908343, 0.00919188, 0.00929192, 0.000813665" \
           );
         }
       }
@@ -372,38 +372,38 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : rising_edge;
         cell_rise (clock_delay_template) {
           values ( \
-            "0.25417, 0.3569, 0.55458, 0.97205, 2.1149", \
-            "0.28493, 0.38498, 0.57337, 0.99034, 2.1331", \
-            "0.37889, 0.47335, 0.62622, 1.04025, 2.18368", \
-            "0.55232, 0.65229, 0.79415, 1.20631, 2.34983", \
-            "0.79874, 0.90968, 1.06683, 1.4815, 2.62474" \
+            "0.25069, 0.34287, 0.48285, 0.89225, 2.03551", \
+            "0.28149, 0.37363, 0.51149, 0.92026, 2.06392", \
+            "0.37557, 0.46798, 0.59829, 1.004, 2.14814", \
+            "0.54884, 0.647, 0.77622, 1.17978, 2.32449", \
+            "0.79468, 0.90333, 1.03773, 1.44363, 2.5881" \
           );
         }
         rise_transition (clock_delay_template) {
           values ( \
-            "0.07197, 0.1876, 0.3632, 0.84955, 2.47528", \
-            "0.07222, 0.17807, 0.35311, 0.84909, 2.47502", \
-            "0.07309, 0.14926, 0.31366, 0.84696, 2.47527", \
-            "0.08432, 0.14865, 0.30101, 0.84577, 2.47488", \
-            "0.1008, 0.16685, 0.32, 0.84748, 2.47525" \
+            "0.07087, 0.14118, 0.29653, 0.84409, 2.47529", \
+            "0.07106, 0.14006, 0.29384, 0.84374, 2.47525", \
+            "0.07193, 0.13761, 0.28344, 0.84178, 2.4753", \
+            "0.08325, 0.14311, 0.281, 0.8403, 2.47544", \
+            "0.09929, 0.15508, 0.28923, 0.84205, 2.47533" \
           );
         }
         cell_fall (clock_delay_template) {
           values ( \
-            "0.425785, 0.54607, 0.709457, 1.18094, 2.53147", \
-            "0.454197, 0.568961, 0.729162, 1.19972, 2.55033", \
-            "0.531655, 0.628749, 0.776504, 1.24221, 2.59301", \
-            "0.673606, 0.767713, 0.911948, 1.37545, 2.72653", \
-            "0.871912, 0.968674, 1.11411, 1.57855, 2.92991" \
+            "0.40759, 0.499752, 0.642159, 1.10533, 2.45633", \
+            "0.438243, 0.529988, 0.672068, 1.13494, 2.48613", \
+            "0.522471, 0.612961, 0.75384, 1.21565, 2.56675", \
+            "0.663786, 0.75511, 0.896321, 1.35854, 2.70987", \
+            "0.861252, 0.954725, 1.09705, 1.56042, 2.91161" \
           );
         }
         fall_transition (clock_delay_template) {
           values ( \
-            "0.074356, 0.18396, 0.330268, 0.942933, 2.77756", \
-            "0.071571, 0.176315, 0.325609, 0.941781, 2.77791", \
-            "0.062038, 0.150797, 0.307658, 0.936447, 2.7766", \
-            "0.06255, 0.145589, 0.301948, 0.933434, 2.77706", \
-            "0.065955, 0.148871, 0.303951, 0.935172, 2.77811" \
+            "0.059856, 0.142661, 0.299919, 0.934138, 2.77666", \
+            "0.05967, 0.142069, 0.299412, 0.933509, 2.7776", \
+            "0.059503, 0.140039, 0.297656, 0.932093, 2.77664", \
+            "0.060962, 0.141016, 0.298242, 0.932629, 2.77838", \
+            "0.064142, 0.143867, 0.299727, 0.933749, 2.77788" \
           );
         }
       }
@@ -413,20 +413,20 @@ library (rasinel_slow_1p08V_125C) {
         timing_type : preset;
         cell_rise (delay_template) {
           values ( \
-            "0.196673, 0.276373, 0.400783, 0.802693, 1.94451", \
-            "0.232447, 0.312187, 0.436617, 0.838477, 1.97999", \
-            "0.314413, 0.394303, 0.518823, 0.920753, 2.06342", \
-            "0.423527, 0.504437, 0.629017, 1.03083, 2.17335", \
-            "0.534467, 0.619727, 0.744947, 1.14689, 2.28922" \
+            "0.194153, 0.273163, 0.396753, 0.798123, 1.94022", \
+            "0.229987, 0.309037, 0.432647, 0.834077, 1.97633", \
+            "0.312253, 0.391453, 0.515153, 0.916773, 2.05899", \
+            "0.421527, 0.501727, 0.625497, 1.02694, 2.17017", \
+            "0.532057, 0.616497, 0.740877, 1.1425, 2.28493" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.05139, 0.12384, 0.27426, 0.837, 2.47201", \
-            "0.0514, 0.12386, 0.27427, 0.83693, 2.47184", \
-            "0.05175, 0.12411, 0.27429, 0.83699, 2.47219", \
-            "0.05373, 0.12512, 0.2741, 0.8368, 2.4719", \
-            "0.06054, 0.12893, 0.27485, 0.83677, 2.47158" \
+            "0.05049, 0.12299, 0.27316, 0.83681, 2.47221", \
+            "0.0505, 0.12307, 0.27311, 0.83684, 2.47221", \
+            "0.05084, 0.1233, 0.27319, 0.83687, 2.47222", \
+            "0.05277, 0.12425, 0.2731, 0.83665, 2.47239", \
+            "0.05945, 0.12798, 0.27377, 0.8366, 2.47139" \
           );
         }
       }
@@ -434,20 +434,20 @@ library (rasinel_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (clock_energy_template) {
           values ( \
-            "0.0102583, 0.0105897, 0.0105636, 0.00985865, -0.0234582", \
-            "0.0102657, 0.0104671, 0.010569, 0.00995908, -0.0225688", \
-            "0.0106559, 0.0108276, 0.0109626, 0.0106012, -0.0192364", \
-            "0.0119752, 0.0121145, 0.0122344, 0.0120974, -0.0149702", \
-            "0.014075, 0.0141649, 0.0142646, 0.0143004, -0.00877621" \
+            "0.0103163, 0.0103225, 0.0104611, 0.00993184, -0.0210727", \
+            "0.0101435, 0.0103392, 0.0104682, 0.00999991, -0.0205201", \
+            "0.0105729, 0.0107664, 0.0108827, 0.0105755, -0.0182819", \
+            "0.0118447, 0.0119893, 0.0121039, 0.0119883, -0.0144143", \
+            "0.0139116, 0.0140146, 0.0141077, 0.0141519, -0.0081017" \
           );
         }
         fall_power (clock_energy_template) {
           values ( \
-            "0.0134674, 0.0136075, 0.0137176, 0.0136014, 0.00403628", \
-            "0.013522, 0.0136737, 0.0137766, 0.013665, 0.00440691", \
-            "0.0140975, 0.0142625, 0.0143479, 0.0142875, 0.00610068", \
-            "0.0150297, 0.0151834, 0.015272, 0.0152543, 0.00858917", \
-            "0.0161105, 0.0162478, 0.0163443, 0.0163459, 0.011709" \
+            "0.0137573, 0.0139238, 0.0142051, 0.0139072, 0.00482586", \
+            "0.0137935, 0.0139608, 0.0140884, 0.0139459, 0.00514418", \
+            "0.0141515, 0.0143177, 0.0144167, 0.014349, 0.00635694", \
+            "0.0147369, 0.0148955, 0.0149868, 0.0149661, 0.00842548", \
+            "0.0157754, 0.0159195, 0.0160166, 0.0160192, 0.0114915" \
           );
         }
       }
@@ -455,11 +455,11 @@ library (rasinel_slow_1p08V_125C) {
         related_pin : "RESET_B";
         rise_power (energy_template) {
           values ( \
-            "0.00864067, 0.00881432, 0.00892203, 0.00840444, -0.0200051", \
-            "0.00848047, 0.00865868, 0.00876515, 0.00840404, -0.0198653", \
-            "0.00842499, 0.00859911, 0.0087081, 0.00847023, -0.0181774", \
-            "0.0085263, 0.00868813, 0.008799, 0.00881737, -0.0114465", \
-            "0.00900527, 0.00914865, 0.00925928, 0.00936156, 0.000854393" \
+            "0.00854345, 0.00872018, 0.0088248, 0.00844871, -0.019967", \
+            "0.00838712, 0.00856636, 0.00867053, 0.00832334, -0.0198374", \
+            "0.00833656, 0.00851174, 0.00861797, 0.0083843, -0.0181525", \
+            "0.00844626, 0.00860918, 0.0087176, 0.0087463, -0.0114407", \
+            "0.00893924, 0.00908343, 0.00919188, 0.00929192, 0.000813665" \
           );
         }
         fall_power (scalar) {

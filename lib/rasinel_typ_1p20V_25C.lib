@@ -71,54 +71,54 @@ library (rasinel_typ_1p20V_25C) {
     index_1 ("0.02, 0.35, 1.5");
   }
   cell (rasinel_sccerrb_1) {
-    area : 48.9888;
-    cell_leakage_power : 411.749;
+    area : 50.8032;
+    cell_leakage_power : 413.692;
     leakage_power () {
-      value : 366.765;
+      value : 359.92;
       when : "!CLK&!D&!RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 452.856;
+      value : 446.012;
       when : "!CLK&!D&RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 366.041;
+      value : 359.196;
       when : "!CLK&!D&RESET_B&Q&!Q_N";
     }
     leakage_power () {
-      value : 346.826;
+      value : 339.982;
       when : "!CLK&D&!RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 432.918;
+      value : 426.074;
       when : "!CLK&D&RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 365.355;
+      value : 358.511;
       when : "!CLK&D&RESET_B&Q&!Q_N";
     }
     leakage_power () {
-      value : 398.05;
+      value : 408.779;
       when : "CLK&!D&!RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 484.144;
+      value : 494.873;
       when : "CLK&!D&RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 421.4;
+      value : 432.13;
       when : "CLK&!D&RESET_B&Q&!Q_N";
     }
     leakage_power () {
-      value : 401.944;
+      value : 412.673;
       when : "CLK&D&!RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 488.037;
+      value : 498.767;
       when : "CLK&D&RESET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 416.652;
+      value : 427.382;
       when : "CLK&D&RESET_B&Q&!Q_N";
     }
     ff (IQ, IQN) {
@@ -130,32 +130,32 @@ library (rasinel_typ_1p20V_25C) {
       direction : input;
       clock : true;
       max_transition : 1.5;
-      capacitance : 0.0045715;
-      rise_capacitance : 0.00462699;
-      fall_capacitance : 0.00451602;
+      capacitance : 0.00509938;
+      rise_capacitance : 0.00514524;
+      fall_capacitance : 0.00505353;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_template) {
           values ( \
-            "0.165, 0.585333, 2.502" \
+            "0.169, 0.585333, 2.502" \
           );
         }
         fall_constraint (pulse_template) {
           values ( \
-            "0.0509167, 0.585333, 2.502" \
+            "0.0481667, 0.585333, 2.502" \
           );
         }
       }
       internal_power () {
         rise_power (clock_input_energy_template) {
           values ( \
-            "0.0070064, 0.0070627, 0.00694569, 0.00717283, 0.00781969" \
+            "0.00680362, 0.00694523, 0.00692183, 0.00736595, 0.00804693" \
           );
         }
         fall_power (clock_input_energy_template) {
           values ( \
-            "0.0132277, 0.0127082, 0.0126844, 0.013152, 0.014152" \
+            "0.0139442, 0.0134145, 0.0134141, 0.0138284, 0.0148301" \
           );
         }
       }
@@ -163,24 +163,24 @@ library (rasinel_typ_1p20V_25C) {
     pin (D) {
       direction : input;
       max_transition : 2.5;
-      capacitance : 0.0035565;
-      rise_capacitance : 0.00346698;
-      fall_capacitance : 0.00364602;
+      capacitance : 0.00331696;
+      rise_capacitance : 0.00322867;
+      fall_capacitance : 0.00340524;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.04, -0.154, -0.403", \
-            "0.203, 0.048, -0.189", \
-            "1.616, 1.207, 0.882" \
+            "-0.045, -0.152, -0.393", \
+            "0.175, 0.047, -0.179", \
+            "1.421, 1.138, 0.866" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.017, -0.101, -0.311", \
-            "0.163, 0.044, -0.198", \
-            "0.434, 0.281, 0.038" \
+            "0.003, -0.115, -0.365", \
+            "0.139, 0.023, -0.25", \
+            "0.383, 0.249, -0.031" \
           );
         }
       }
@@ -189,42 +189,42 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.163, 0.28, 0.625", \
-            "0.198, 0.25, 0.593", \
-            "0.79, 0.416, 0.719" \
+            "0.157, 0.272, 0.617", \
+            "0.171, 0.252, 0.584", \
+            "0.555, 0.409, 0.661" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.19, 0.298, 0.574", \
-            "0.444, 0.498, 0.745", \
-            "1.885, 1.658, 1.796" \
+            "0.188, 0.299, 0.571", \
+            "0.417, 0.49, 0.741", \
+            "1.69, 1.6, 1.777" \
           );
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.00333877");
+          values ("0.00299471");
         }
         fall_power (scalar) {
-          values ("0.00481459");
+          values ("0.00403418");
         }
       }
     }
     pin (RESET_B) {
       direction : input;
       max_transition : 2.5;
-      capacitance : 0.00238693;
-      rise_capacitance : 0.00239054;
-      fall_capacitance : 0.00238332;
+      capacitance : 0.00238667;
+      rise_capacitance : 0.0023902;
+      fall_capacitance : 0.00238313;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.052, -0.191, -0.477", \
-            "0.092, -0.049, -0.337", \
-            "0.393, 0.233, -0.063" \
+            "-0.074, -0.193, -0.472", \
+            "0.07, -0.051, -0.331", \
+            "0.353, 0.229, -0.059" \
           );
         }
       }
@@ -233,9 +233,9 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : removal_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.128, 0.29, 0.605", \
-            "-0.012, 0.151, 0.465", \
-            "-0.269, -0.107, 0.203" \
+            "0.167, 0.321, 0.633", \
+            "0.026, 0.178, 0.493", \
+            "-0.222, -0.073, 0.235" \
           );
         }
       }
@@ -244,16 +244,16 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (pulse_template) {
           values ( \
-            "0.0866667, 0.585333, 2.502" \
+            "0.0848333, 0.585333, 2.502" \
           );
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.00211772");
+          values ("0.00217386");
         }
         fall_power (scalar) {
-          values ("0.00432039");
+          values ("0.00426604");
         }
       }
     }
@@ -267,38 +267,38 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : rising_edge;
         cell_rise (clock_delay_template) {
           values ( \
-            "0.326919, 0.354503, 0.410271, 0.603312, 1.15423", \
-            "0.344269, 0.372008, 0.427806, 0.621149, 1.1725", \
-            "0.407038, 0.435273, 0.491431, 0.685148, 1.23631", \
-            "0.519394, 0.547512, 0.603629, 0.797332, 1.34849", \
-            "0.676029, 0.704016, 0.75998, 0.953634, 1.50466" \
+            "0.299975, 0.327865, 0.384063, 0.577945, 1.12938", \
+            "0.325682, 0.353657, 0.409923, 0.603866, 1.15522", \
+            "0.397355, 0.425336, 0.481658, 0.67565, 1.22702", \
+            "0.509402, 0.537333, 0.593494, 0.787447, 1.3385", \
+            "0.665065, 0.692882, 0.748904, 0.942731, 1.49388" \
           );
         }
         rise_transition (clock_delay_template) {
           values ( \
-            "0.027346, 0.055553, 0.132125, 0.410841, 1.21142", \
-            "0.024955, 0.054205, 0.131704, 0.410061, 1.21412", \
-            "0.022513, 0.053316, 0.131059, 0.410605, 1.21383", \
-            "0.022829, 0.053398, 0.131009, 0.410571, 1.21372", \
-            "0.023586, 0.053596, 0.131445, 0.410613, 1.21352" \
+            "0.022009, 0.052973, 0.131409, 0.410803, 1.21408", \
+            "0.021815, 0.052893, 0.131207, 0.410831, 1.21413", \
+            "0.021742, 0.052861, 0.131281, 0.410763, 1.21419", \
+            "0.022177, 0.052998, 0.13104, 0.410592, 1.21088", \
+            "0.022799, 0.053269, 0.131106, 0.41059, 1.21391" \
           );
         }
         cell_fall (clock_delay_template) {
           values ( \
-            "0.27867, 0.31681, 0.37073, 0.52692, 0.96518", \
-            "0.29644, 0.33269, 0.38567, 0.54181, 0.98034", \
-            "0.3775, 0.41027, 0.46163, 0.61765, 1.05646", \
-            "0.52996, 0.56243, 0.61379, 0.76973, 1.2082", \
-            "0.75551, 0.79121, 0.84432, 1.00018, 1.43817" \
+            "0.25381, 0.2862, 0.33707, 0.49283, 0.93168", \
+            "0.2804, 0.3122, 0.36275, 0.51848, 0.95715", \
+            "0.36941, 0.40048, 0.45054, 0.60613, 1.04499", \
+            "0.521, 0.5516, 0.60154, 0.75703, 1.19596", \
+            "0.73219, 0.76326, 0.81374, 0.9693, 1.4076" \
           );
         }
         fall_transition (clock_delay_template) {
           values ( \
-            "0.03862, 0.06297, 0.1118, 0.30887, 0.90261", \
-            "0.03393, 0.05889, 0.10972, 0.30874, 0.90341", \
-            "0.02843, 0.05363, 0.10668, 0.30834, 0.90324", \
-            "0.0296, 0.05464, 0.1071, 0.30842, 0.90354", \
-            "0.04029, 0.06396, 0.11229, 0.30901, 0.90257" \
+            "0.02792, 0.05277, 0.10585, 0.30789, 0.9033", \
+            "0.02721, 0.0519, 0.10531, 0.30804, 0.90357", \
+            "0.02685, 0.05109, 0.10445, 0.30779, 0.90339", \
+            "0.02762, 0.05167, 0.1048, 0.30772, 0.90327", \
+            "0.02988, 0.05416, 0.10653, 0.30823, 0.90219" \
           );
         }
       }
@@ -308,20 +308,20 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : clear;
         cell_fall (delay_template) {
           values ( \
-            "0.220583, 0.252363, 0.302983, 0.458683, 0.897273", \
-            "0.252547, 0.284307, 0.334937, 0.490667, 0.929357", \
-            "0.309153, 0.340903, 0.391493, 0.547243, 0.985783", \
-            "0.373997, 0.405737, 0.456367, 0.612197, 1.05094", \
-            "0.428477, 0.460067, 0.510637, 0.666427, 1.10526" \
+            "0.213663, 0.244943, 0.295153, 0.450753, 0.889493", \
+            "0.245707, 0.276987, 0.327187, 0.482737, 0.921637", \
+            "0.302523, 0.333753, 0.383983, 0.539543, 0.978143", \
+            "0.367427, 0.398667, 0.448927, 0.604587, 1.0436", \
+            "0.421307, 0.452407, 0.502597, 0.658097, 1.09724" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.02628, 0.05112, 0.10469, 0.30768, 0.90358", \
-            "0.02631, 0.05111, 0.1048, 0.30764, 0.90359", \
-            "0.02628, 0.05111, 0.10475, 0.30789, 0.90339", \
-            "0.02642, 0.05122, 0.10483, 0.30792, 0.90373", \
-            "0.02677, 0.05141, 0.10487, 0.30797, 0.90319" \
+            "0.02576, 0.05033, 0.10421, 0.3077, 0.90355", \
+            "0.02578, 0.05032, 0.1042, 0.30752, 0.90341", \
+            "0.0258, 0.05035, 0.10409, 0.30763, 0.90335", \
+            "0.02592, 0.05045, 0.10419, 0.30772, 0.9028", \
+            "0.02627, 0.05065, 0.1043, 0.3075, 0.90257" \
           );
         }
       }
@@ -329,20 +329,20 @@ library (rasinel_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (clock_energy_template) {
           values ( \
-            "0.0165839, 0.0167512, 0.0169046, 0.0171222, 0.0164536", \
-            "0.0168574, 0.0170414, 0.017179, 0.0172355, 0.016769", \
-            "0.0180703, 0.018261, 0.018381, 0.0184158, 0.0180489", \
-            "0.0194644, 0.0196253, 0.0197418, 0.0197618, 0.019524", \
-            "0.0215773, 0.0217073, 0.0218204, 0.0218952, 0.0217024" \
+            "0.0170227, 0.017225, 0.0173409, 0.0173627, 0.0169363", \
+            "0.0171957, 0.0173972, 0.0175125, 0.0175362, 0.0171281", \
+            "0.0179026, 0.0180951, 0.0182116, 0.0182391, 0.0178986", \
+            "0.0190491, 0.0192194, 0.0193393, 0.0193649, 0.0191106", \
+            "0.0211866, 0.0213315, 0.021438, 0.0215124, 0.0213353" \
           );
         }
         fall_power (clock_energy_template) {
           values ( \
-            "0.0126131, 0.0127877, 0.0129493, 0.013063, 0.00975719", \
-            "0.0126911, 0.0128777, 0.0130868, 0.0131674, 0.0100808", \
-            "0.013844, 0.0140063, 0.0141585, 0.0142924, 0.0117024", \
-            "0.0164404, 0.016511, 0.0166252, 0.016748, 0.0147522", \
-            "0.0204276, 0.0203581, 0.0204185, 0.0204911, 0.0192445" \
+            "0.0124734, 0.0126873, 0.0128475, 0.0129679, 0.00989315", \
+            "0.0125723, 0.0127937, 0.0129482, 0.0131216, 0.0101365", \
+            "0.013741, 0.0139103, 0.0140567, 0.0141902, 0.0116649", \
+            "0.0162598, 0.0163414, 0.0164566, 0.0165737, 0.0146308", \
+            "0.0201568, 0.0201459, 0.0202066, 0.0202891, 0.0191533" \
           );
         }
       }
@@ -353,11 +353,11 @@ library (rasinel_typ_1p20V_25C) {
         }
         fall_power (energy_template) {
           values ( \
-            "0.0107802, 0.0109954, 0.0111277, 0.0112157, 0.00836364", \
-            "0.0105694, 0.010786, 0.0109196, 0.0110106, 0.00825256", \
-            "0.0106, 0.0108043, 0.0109433, 0.0110317, 0.00876112", \
-            "0.0110704, 0.0112545, 0.0113938, 0.0114743, 0.0103126", \
-            "0.0126018, 0.012744, 0.0128753, 0.0129659, 0.0129518" \
+            "0.0106703, 0.0108747, 0.0110157, 0.0110982, 0.00826298", \
+            "0.0104623, 0.0106494, 0.0108124, 0.0108995, 0.00815521", \
+            "0.0105013, 0.0107088, 0.0108428, 0.0109302, 0.0086642", \
+            "0.0109858, 0.0111718, 0.0113096, 0.0113889, 0.0102478", \
+            "0.0125342, 0.0126807, 0.0128065, 0.0128973, 0.0128604" \
           );
         }
       }
@@ -372,38 +372,38 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : rising_edge;
         cell_rise (clock_delay_template) {
           values ( \
-            "0.15322, 0.21731, 0.34028, 0.60658, 1.3373", \
-            "0.18024, 0.24087, 0.35011, 0.61556, 1.34655", \
-            "0.26707, 0.32768, 0.41733, 0.68051, 1.41164", \
-            "0.40875, 0.47702, 0.57016, 0.83382, 1.56483", \
-            "0.60886, 0.68718, 0.8121, 1.07845, 1.80902" \
+            "0.15126, 0.20926, 0.29811, 0.55969, 1.29079", \
+            "0.1783, 0.23632, 0.32186, 0.5825, 1.31375", \
+            "0.26519, 0.32484, 0.40674, 0.66504, 1.39642", \
+            "0.40655, 0.4737, 0.55782, 0.8165, 1.54788", \
+            "0.60612, 0.68082, 0.77436, 1.03628, 1.76735" \
           );
         }
         rise_transition (clock_delay_template) {
           values ( \
-            "0.04381, 0.11731, 0.22917, 0.54869, 1.60132", \
-            "0.04411, 0.1039, 0.21438, 0.54811, 1.60153", \
-            "0.04823, 0.09222, 0.19244, 0.54663, 1.60139", \
-            "0.05962, 0.10167, 0.19716, 0.54705, 1.60141", \
-            "0.07256, 0.133, 0.23401, 0.54914, 1.60141" \
+            "0.04323, 0.08976, 0.19035, 0.54565, 1.60146", \
+            "0.04345, 0.08815, 0.18611, 0.54509, 1.60145", \
+            "0.04756, 0.08889, 0.18061, 0.54366, 1.60137", \
+            "0.05878, 0.09756, 0.18399, 0.54395, 1.60133", \
+            "0.07137, 0.1097, 0.19761, 0.54622, 1.60131" \
           );
         }
         cell_fall (clock_delay_template) {
           values ( \
-            "0.261416, 0.335821, 0.436432, 0.716337, 1.51422", \
-            "0.284591, 0.35073, 0.445639, 0.723689, 1.52176", \
-            "0.354919, 0.412528, 0.499909, 0.773979, 1.57224", \
-            "0.466931, 0.52588, 0.613272, 0.887432, 1.68575", \
-            "0.621976, 0.683373, 0.772393, 1.04777, 1.84608" \
+            "0.250602, 0.307358, 0.393406, 0.667146, 1.46507", \
+            "0.277119, 0.333175, 0.418583, 0.691731, 1.4899", \
+            "0.349519, 0.405306, 0.490134, 0.762733, 1.56079", \
+            "0.46075, 0.517843, 0.603391, 0.876819, 1.67529", \
+            "0.615139, 0.67433, 0.761027, 1.03552, 1.83348" \
           );
         }
         fall_transition (clock_delay_template) {
           values ( \
-            "0.045767, 0.113978, 0.201356, 0.561935, 1.65478", \
-            "0.041608, 0.101948, 0.193452, 0.560235, 1.65409", \
-            "0.037806, 0.089, 0.182171, 0.555408, 1.6539", \
-            "0.04013, 0.090227, 0.182243, 0.555382, 1.65398", \
-            "0.043327, 0.093676, 0.185161, 0.556463, 1.6541" \
+            "0.036912, 0.087376, 0.180614, 0.555365, 1.65336", \
+            "0.036689, 0.08631, 0.179522, 0.554917, 1.65357", \
+            "0.037083, 0.085641, 0.178691, 0.554347, 1.65314", \
+            "0.03906, 0.087356, 0.179708, 0.55548, 1.65456", \
+            "0.042003, 0.090191, 0.181923, 0.555913, 1.65322" \
           );
         }
       }
@@ -413,20 +413,20 @@ library (rasinel_typ_1p20V_25C) {
         timing_type : preset;
         cell_rise (delay_template) {
           values ( \
-            "0.122403, 0.172333, 0.251353, 0.508293, 1.23922", \
-            "0.154407, 0.204327, 0.283377, 0.540297, 1.27134", \
-            "0.210893, 0.261053, 0.340113, 0.597013, 1.32789", \
-            "0.275127, 0.326637, 0.405867, 0.662767, 1.39367", \
-            "0.324317, 0.380937, 0.461077, 0.717967, 1.44872" \
+            "0.120923, 0.170443, 0.248983, 0.505633, 1.23677", \
+            "0.153017, 0.202547, 0.281097, 0.537847, 1.26873", \
+            "0.209663, 0.259393, 0.338003, 0.594693, 1.3255", \
+            "0.273847, 0.324927, 0.403687, 0.660347, 1.39137", \
+            "0.322437, 0.378517, 0.458147, 0.714967, 1.44579" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.03162, 0.07835, 0.17626, 0.54137, 1.59968", \
-            "0.03165, 0.07835, 0.17636, 0.5414, 1.59965", \
-            "0.03227, 0.07861, 0.17634, 0.54134, 1.59974", \
-            "0.03473, 0.07982, 0.1765, 0.54112, 1.59958", \
-            "0.04191, 0.08453, 0.17758, 0.54123, 1.59938" \
+            "0.03107, 0.07785, 0.17573, 0.54119, 1.59957", \
+            "0.0311, 0.07787, 0.17576, 0.54122, 1.5995", \
+            "0.03173, 0.07812, 0.17576, 0.54121, 1.59963", \
+            "0.03414, 0.07932, 0.17587, 0.54107, 1.59964", \
+            "0.04119, 0.08384, 0.17689, 0.54112, 1.5994" \
           );
         }
       }
@@ -434,20 +434,20 @@ library (rasinel_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (clock_energy_template) {
           values ( \
-            "0.0126131, 0.0127877, 0.0129493, 0.013063, 0.00975719", \
-            "0.0126911, 0.0128777, 0.0130868, 0.0131674, 0.0100808", \
-            "0.013844, 0.0140063, 0.0141585, 0.0142924, 0.0117024", \
-            "0.0164404, 0.016511, 0.0166252, 0.016748, 0.0147522", \
-            "0.0204276, 0.0203581, 0.0204185, 0.0204911, 0.0192445" \
+            "0.0124734, 0.0126873, 0.0128475, 0.0129679, 0.00989315", \
+            "0.0125723, 0.0127937, 0.0129482, 0.0131216, 0.0101365", \
+            "0.013741, 0.0139103, 0.0140567, 0.0141902, 0.0116649", \
+            "0.0162598, 0.0163414, 0.0164566, 0.0165737, 0.0146308", \
+            "0.0201568, 0.0201459, 0.0202066, 0.0202891, 0.0191533" \
           );
         }
         fall_power (clock_energy_template) {
           values ( \
-            "0.0165839, 0.0167512, 0.0169046, 0.0171222, 0.0164536", \
-            "0.0168574, 0.0170414, 0.017179, 0.0172355, 0.016769", \
-            "0.0180703, 0.018261, 0.018381, 0.0184158, 0.0180489", \
-            "0.0194644, 0.0196253, 0.0197418, 0.0197618, 0.019524", \
-            "0.0215773, 0.0217073, 0.0218204, 0.0218952, 0.0217024" \
+            "0.0170227, 0.017225, 0.0173409, 0.0173627, 0.0169363", \
+            "0.0171957, 0.0173972, 0.0175125, 0.0175362, 0.0171281", \
+            "0.0179026, 0.0180951, 0.0182116, 0.0182391, 0.0178986", \
+            "0.0190491, 0.0192194, 0.0193393, 0.0193649, 0.0191106", \
+            "0.0211866, 0.0213315, 0.021438, 0.0215124, 0.0213353" \
           );
         }
       }
@@ -455,11 +455,11 @@ library (rasinel_typ_1p20V_25C) {
         related_pin : "RESET_B";
         rise_power (energy_template) {
           values ( \
-            "0.0107802, 0.0109954, 0.0111277, 0.0112157, 0.00836364", \
-            "0.0105694, 0.010786, 0.0109196, 0.0110106, 0.00825256", \
-            "0.0106, 0.0108043, 0.0109433, 0.0110317, 0.00876112", \
-            "0.0110704, 0.0112545, 0.0113938, 0.0114743, 0.0103126", \
-            "0.0126018, 0.012744, 0.0128753, 0.0129659, 0.0129518" \
+            "0.0106703, 0.0108747, 0.0110157, 0.0110982, 0.00826298", \
+            "0.0104623, 0.0106494, 0.0108124, 0.0108995, 0.00815521", \
+            "0.0105013, 0.0107088, 0.0108428, 0.0109302, 0.0086642", \
+            "0.0109858, 0.0111718, 0.0113096, 0.0113889, 0.0102478", \
+            "0.0125342, 0.0126807, 0.0128065, 0.0128973, 0.0128604" \
           );
         }
         fall_power (scalar) {

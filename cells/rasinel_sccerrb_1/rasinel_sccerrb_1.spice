@@ -5,7 +5,8 @@ XMN2 n5 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMP1 CLKB1 CLK VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XMN3 CLKB2 CLKB1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XMP2 CLKB2 CLKB1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-XMN4 CLKBD CLKB2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+XMN4 CLKBD CLKB2 n6 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+XMN18 n6 CLKB2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 XMP3 CLKBD CLKB2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XMN5 DB D VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMP4 DB D VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1

@@ -18,12 +18,12 @@ module rasinel_sccerrb_1 (Q, Q_N, CLK, D, RESET_B);
 
 	// specify block made by python3 scripts/specify_from_liberty.py lib/rasinel_typ_1p20V_25C.lib cells/rasinel_sccerrb_1/rasinel_sccerrb_1.v
 	specify
-		(posedge CLK => (Q +: D)) = (0.4914, 0.4616);
-		(negedge RESET_B => (Q +: 1'b0)) = (0.3915, 0.3915);
-		(posedge CLK => (Q_N -: D)) = (0.4173, 0.4999);
-		(negedge RESET_B => (Q_N -: 1'b0)) = (0.3401, 0.3401);
-		$setuphold(posedge CLK, D, 0.0480, 0.4980);
-		$recrem(posedge RESET_B, posedge CLK, -0.0490, 0.1510);
+		(posedge CLK => (Q +: D)) = (0.4817, 0.4505);
+		(negedge RESET_B => (Q +: 1'b0)) = (0.3840, 0.3840);
+		(posedge CLK => (Q_N -: D)) = (0.4067, 0.4901);
+		(negedge RESET_B => (Q_N -: 1'b0)) = (0.3380, 0.3380);
+		$setuphold(posedge CLK, D, 0.0470, 0.4900);
+		$recrem(posedge RESET_B, posedge CLK, -0.0510, 0.1780);
 		$width(posedge CLK, 0.5853);
 		$width(negedge CLK, 0.5853);
 	endspecify

@@ -13,51 +13,51 @@ CLK to Q at a clock slew of 0.1 ns into 30 fF; setup and hold at slews of 20 ps.
      - sg13g2_dfrbp_1
      - Unit
    * - Area
-     - 48.9888
+     - 50.8032
      - 52.6176
      - um2
    * - CLK to Q rising
-     - 427.806
+     - 409.923
      - 271.832
      - ps
    * - CLK to Q falling
-     - 385.67
+     - 362.75
      - 259.53
      - ps
    * - Setup, D rising
-     - -40
+     - -45
      - 166
      - ps
    * - Setup, D falling
-     - 17
+     - 3
      - 149
      - ps
    * - Hold, D rising
-     - 163
+     - 157
      - -15
      - ps
    * - Hold, D falling
-     - 190
+     - 188
      - -31
      - ps
    * - D to Q (setup plus CLK to Q, worse edge)
-     - 402.67
+     - 365.75
      - 437.832
      - ps
    * - CLK pin capacitance
-     - 4.5715
+     - 5.09938
      - 3.47994
      - fF
    * - Energy per cycle, data activity 0
-     - 24.7618
+     - 25.9793
      - 24.1971
      - fJ
    * - Energy per cycle, data activity 0.5
-     - 44.8585
+     - 45.2411
      - 42.055
      - fJ
    * - Energy per cycle, data activity 1
-     - 63.474
+     - 64.5017
      - 58.9306
      - fJ
 
@@ -74,51 +74,51 @@ CLK to Q at a clock slew of 0.1 ns into 30 fF; setup and hold at slews of 20 ps.
      - sg13g2_dfrbp_1
      - Unit
    * - Area
-     - 48.9888
+     - 50.8032
      - 52.6176
      - um2
    * - CLK to Q rising
-     - 684.287
+     - 647.522
      - 410.362
      - ps
    * - CLK to Q falling
-     - 631.46
+     - 581.41
      - 400.72
      - ps
    * - Setup, D rising
-     - -65
+     - -74
      - 283
      - ps
    * - Setup, D falling
-     - 25
+     - 3
      - 246
      - ps
    * - Hold, D rising
-     - 275
+     - 265
      - -14
      - ps
    * - Hold, D falling
-     - 310
+     - 306
      - -41
      - ps
    * - D to Q (setup plus CLK to Q, worse edge)
-     - 656.46
+     - 584.41
      - 693.362
      - ps
    * - CLK pin capacitance
-     - 4.38138
+     - 4.86615
      - 3.33977
      - fF
    * - Energy per cycle, data activity 0
-     - 20.0732
+     - 21.2114
      - 19.5049
      - fJ
    * - Energy per cycle, data activity 0.5
-     - 35.8471
+     - 36.6608
      - 33.7318
      - fJ
    * - Energy per cycle, data activity 1
-     - 45.3135
+     - 51.3543
      - 47.5077
      - fJ
 
@@ -135,51 +135,51 @@ CLK to Q at a clock slew of 0.1 ns into 30 fF; setup and hold at slews of 20 ps.
      - sg13g2_dfrbp_1
      - Unit
    * - Area
-     - 48.9888
+     - 50.8032
      - 52.6176
      - um2
    * - CLK to Q rising
-     - 290.518
+     - 278.814
      - 184.09
      - ps
    * - CLK to Q falling
-     - 268.45
+     - 252.29
      - 179.8
      - ps
    * - Setup, D rising
-     - -25
+     - -30
      - 108
      - ps
    * - Setup, D falling
-     - 13
+     - 2
      - 89
      - ps
    * - Hold, D rising
-     - 115
+     - 109
      - -19
      - ps
    * - Hold, D falling
-     - 132
+     - 130
      - -21
      - ps
    * - D to Q (setup plus CLK to Q, worse edge)
-     - 281.45
+     - 254.29
      - 292.09
      - ps
    * - CLK pin capacitance
-     - 4.59465
+     - 5.32289
      - 3.5787
      - fF
    * - Energy per cycle, data activity 0
-     - 30.4983
+     - 31.9596
      - 29.7445
      - fJ
    * - Energy per cycle, data activity 0.5
-     - 55.3741
+     - 56.1534
      - 51.4908
      - fJ
    * - Energy per cycle, data activity 1
-     - 78.8486
+     - 79.6458
      - 72.5775
      - fJ
 
