@@ -88,7 +88,7 @@ Where the flip-flop passes at the start and fails 1 ps below it, the value is ke
 Otherwise the bracket widens and halves as in any search.
 The search runs alone because in a shared transient its outcome at a gap moves with the gaps of the other events, by several picoseconds where the push-out of CLK-Q is flat (design review C7).
 A result found in shared transients is therefore not reproduced by a later run, while the outcome of a transient with one event is the same in every run.
-An unchanged cell keeps every result, and its three corners take 156 transients each.
+An unchanged cell keeps every result, in 155 or 156 transients a corner.
 Where the outcome is not monotonic in the gap, a search that walks alone can stop at another boundary from another start: setup with D falling at typ (2.5 ns data, 1.5 ns clock) passes at 36 ps, fails at 37 ps and passes at 38 ps.
 
 A cell without committed results is characterised from the neighbours' results (``make liberty STARTS=``), because a search that walks alone from far away takes more transients than the shared searches.

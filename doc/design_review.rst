@@ -10,6 +10,7 @@ Cases B3 to B7 were found while the cell was made routable in a block.
 Cases C1 to C12 were found while rasinel_sccerrb_1 was characterised, C9 to C12 by a review pass that had no part in the change that starts the searches from the committed Liberty.
 Cases B8 to B10 were found while the routed block was built, B11 while the differential template was built, and B12 while rasinel_cmlbias was drawn.
 Cases B13 to B17 were found while rasinel_cml2cmos_1 was drawn with mirrored pair routing, and B18 to B21 by running the layout tool on wrong sticks and options.
+Case B22 came from a bench of the first capture after a held D over mismatch.
 
 A test that exists is named as covering its case.
 A test that a later step adds is given with its milestone: 1 for the rest of the first release (rasinel_cml2cmos_1, rasinel_cmlbias, the characterisation of rasinel_sccerrb_1, the routed block and the planted faults), 2 for the remaining cells, 3 for the demonstrator.
@@ -234,7 +235,7 @@ Severity is high where the plan as written gives a wrong product or a false pass
    * - B4
      - Every gate has its contact pad in the band between the NMOS and PMOS rows, 0.03 um from the strap columns on either side.
        A net that joins a PMOS and an NMOS strap therefore crosses the band on Metal1 only at a diffusion break, and elsewhere on a vertical Metal2 jumper that closes about two block tracks.
-       rasinel_sccerrb_1 keeps 6.7 um2 of Metal2 and 3 of 31 block tracks free at the worst offset, where sg13g2_dfrbp_1 has none and all tracks free.
+       rasinel_sccerrb_1 keeps 6.4 um2 of Metal2 and 3 of 32 block tracks free at the worst offset, where sg13g2_dfrbp_1 has none and all tracks free.
      - medium
      - Metal2 is priced at four times Metal1 vertically and sixteen times along the cell, so that jumpers are short and vertical, and the pins' access regions are kept clear of it.
        Freeing most tracks needs a template with staggered gate contacts, which is not built.
@@ -451,3 +452,8 @@ Severity is high where the plan as written gives a wrong product or a false pass
        Both are necessary conditions, so a stick they pass may still stop at the rip-up limit.
        The message gives the pin count, the columns, the cell's width and what the bars need.
      - Router unit tests: the inverter in one column refused and in two routed, and 17 columns with 29 pins refused and 28 passed to the router.
+   * - B22
+     - At fast, 14 of 30 mismatch samples missed the first capture after a held D: the window closed before S turned over.
+     - high
+     - CLKBD falls through stacked NMOS, a 17 % longer window.
+     - Row sccerrb_1_first_capture.

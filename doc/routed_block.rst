@@ -56,10 +56,10 @@ Figure                           Value
 ================================ ==========================
 Cells, fill and decap excluded   209
 rasinel_sccerrb_1                25
-Cell area                        3104 um2
+Cell area                        3128 um2
 Utilisation                      32 %
-Flow time on two pinned cores    186 s
+Flow time on two pinned cores    168 s
 signoff routed                   DRC clean, LVS matched
 ================================ ==========================
 
-The figures come from ``taskset -c 0,1 bash scripts/block.sh`` and ``signoff run signoff/rasinel.toml --only routed`` with the layout of design review B8 and B10.
+The figures come from ``taskset -c 0,1 bash scripts/block.sh`` and ``signoff run signoff/rasinel.toml --only routed`` with the layout of rasinel_sccerrb_1 that has the stacked NMOS pair in its third clock inverter (design review B22).

@@ -6,7 +6,7 @@ Rasinel is a small high-speed cell library for IHP SG13G2 at 1.2 V. It holds ene
 
 | Cell | Function | Area | Nearest kit cell |
 |---|---|---|---|
-| rasinel_sccerrb_1 | SCCER flip-flop, rising edge, active-low asynchronous reset | 12.96 x 3.78 um, 27 sites | sg13g2_dfrbp_1, 13.92 x 3.78 um, 29 sites |
+| rasinel_sccerrb_1 | SCCER flip-flop, rising edge, active-low asynchronous reset | 13.44 x 3.78 um, 28 sites | sg13g2_dfrbp_1, 13.92 x 3.78 um, 29 sites |
 | rasinel_cmlbias | replica bias of the CML cells' tails, drives NBIAS | 44.64 x 3.78 um, 93 sites, differential template | none |
 | rasinel_cml2cmos_1 | CML pair INP, INN to a CMOS output rated for 30 fF | 21.60 x 3.78 um, 45 sites, differential template | sg13g2_buf_2, 2.40 x 3.78 um |
 
