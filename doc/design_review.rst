@@ -456,4 +456,4 @@ Severity is high where the plan as written gives a wrong product or a false pass
      - At fast, 14 of 30 mismatch samples missed the first capture after a held D: the window closed before S turned over.
      - high
      - CLKBD falls through stacked NMOS, a 17 % longer window.
-     - Row sccerrb_1_first_capture.
+     - Row sccerrb_1_first_capture, and tests/first_capture_bench_test.sh.

@@ -42,7 +42,7 @@ step "pin access" make --no-print-directory pin-access JOBS="$jobs"
 step "routed block" make --no-print-directory block JOBS="$jobs"
 step "characterisation" make --no-print-directory liberty JOBS="$jobs"
 step "characteriser tests" bash tests/char_test.sh
-step "bench tests" bash -c "bash tests/cmlbias_bench_test.sh && bash tests/cml2cmos_bench_test.sh"
+step "bench tests" bash -c "bash tests/cmlbias_bench_test.sh && bash tests/cml2cmos_bench_test.sh && bash tests/first_capture_bench_test.sh"
 step "signoff" make --no-print-directory signoff JOBS="$jobs"
 
 echo "== signoff/pending"

@@ -222,7 +222,7 @@ of 0         1 fF on Q and Q_N            edge at 2 ns stores a 1, D falls at 2.
 of 0         5 fF on Q, Q_N open          as above, Q only
 ============ ============================ =========================================================
 
-The 5 fF load with Q_N open is how rasinel_block connects most of its registers. Row sccerrb_1_first_capture counts wrong captures over 30 mismatch samples at each corner on the extracted netlist and allows none. ``signoff run signoff/rasinel.toml`` finds none. Over 200 samples at each corner, from ``signoff sim signoff/rasinel.toml sccerrb_1_first_capture --samples 200``, none of the 2,400 captures is wrong.
+The 5 fF load with Q_N open is how rasinel_block connects most of its registers. Row sccerrb_1_first_capture counts wrong captures over 30 mismatch samples at each corner on the extracted netlist and allows none. ``signoff run signoff/rasinel.toml`` finds none. Over 200 samples at each corner, from ``signoff sim signoff/rasinel.toml sccerrb_1_first_capture --samples 200``, none of the 2,400 captures is wrong. tests/first_capture_bench_test.sh runs the bench on stand-ins whose outputs are late, weak or stuck, each just past a limit of the check and just inside it.
 
 Sine capture
 ------------

@@ -53,7 +53,7 @@ This installs the Debian packages that the tool builds with where they are missi
 
     make check
 
-This runs the tool's unit tests, rebuilds every layout, checks the cell area, builds the router regression cells of tests/cases and runs the kit's DRC on them with `signoff run signoff/cases.toml --only drc`, checks the test cells of the resistor band, the differential template and mirrored pair routing with DRC, LVS and the LEF check (tests/cases/template_cases.toml), places every row cell at each Metal2 track offset of an ORFS block and runs OpenROAD's pin access on it (scripts/pin_access.sh), places and routes the block of block/ with ORFS (scripts/block.sh), rebuilds the Liberty from the extracted netlists and tests the characteriser (tests/char_test.sh) and the benches of the CML cells on stand-ins (tests/cmlbias_bench_test.sh, tests/cml2cmos_bench_test.sh), and then runs the sign-off command over the whole library with `signoff run signoff/rasinel.toml`, which also runs the function bench of each cell on its extracted netlist at the three corners. It prints signoff/pending and each step's time, and fails when any step fails.
+This runs the tool's unit tests, rebuilds every layout, checks the cell area, builds the router regression cells of tests/cases and runs the kit's DRC on them with `signoff run signoff/cases.toml --only drc`, checks the test cells of the resistor band, the differential template and mirrored pair routing with DRC, LVS and the LEF check (tests/cases/template_cases.toml), places every row cell at each Metal2 track offset of an ORFS block and runs OpenROAD's pin access on it (scripts/pin_access.sh), places and routes the block of block/ with ORFS (scripts/block.sh), rebuilds the Liberty from the extracted netlists and tests the characteriser (tests/char_test.sh) and the benches of the CML cells and the first-capture bench of rasinel_sccerrb_1 on stand-ins (tests/cmlbias_bench_test.sh, tests/cml2cmos_bench_test.sh, tests/first_capture_bench_test.sh), and then runs the sign-off command over the whole library with `signoff run signoff/rasinel.toml`, which also runs the function bench of each cell on its extracted netlist at the three corners. It prints signoff/pending and each step's time, and fails when any step fails.
 
 ## Sign-off
 
