@@ -1,3 +1,4 @@
+* made by python3 tests/cases/make_first_capture_standins.py
 * outputs high at 91 % of VDD, just above the bench's 90 %
 .subckt rasinel_sccerrb_1 D CLK RESET_B Q Q_N VDD VSS
 bclockn clockn VSS v = v(VDD) - v(CLK)

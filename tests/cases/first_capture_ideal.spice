@@ -1,4 +1,5 @@
-* an edge-triggered master and slave with a reset, outputs at the rails 0.1 ns after the edge
+* made by python3 tests/cases/make_first_capture_standins.py
+* outputs at the rails 0.1 ns after the edge
 .subckt rasinel_sccerrb_1 D CLK RESET_B Q Q_N VDD VSS
 bclockn clockn VSS v = v(VDD) - v(CLK)
 bresetn resetn VSS v = v(VDD) - v(RESET_B)

@@ -1,3 +1,4 @@
+* made by python3 tests/cases/make_first_capture_standins.py
 * outputs 1.5 ns after the edge, just past the 1.4 ns at which the bench samples them
 .subckt rasinel_sccerrb_1 D CLK RESET_B Q Q_N VDD VSS
 bclockn clockn VSS v = v(VDD) - v(CLK)
