@@ -4,18 +4,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/tests/checks.sh"
 cd "$root"
 
-# the rate bench on a stand-in for rasinel_cml2cmos_1 at the typical corner: STANDIN [--at NAME=VALUE]
-run() {
-    local standin=$1
-    shift
-    signoff sim tests/cases/cml2cmos_standin.toml cml2cmos_1_rate --schematic --corner typ_1p20V_25C -j 1 \
-        --samples 0 -D standin="$standin" --out "$work/$standin" "$@" > "$work/out" 2>&1
-    status=$?
-    sed 's/^/    /' "$work/out"
-}
-
-# a figure that the last run printed
-figure() { sed -n "s/.*[:,] $1=\([^,]*\).*/\1/p" "$work/out" | head -n 1; }
+# the rate bench on a stand-in for rasinel_cml2cmos_1: STANDIN [--at NAME=VALUE]
+run() { simulate tests/cases/cml2cmos_standin.toml cml2cmos_1_rate "$1" --samples 0 "${@:2}"; }
 
 # within an absolute distance of a hand value: MEASURED HAND DISTANCE
 within() { python3 -c "import sys; m, h, d = map(float, sys.argv[1:]); sys.exit(abs(m - h) > d)" "$1" "$2" "$3"; }

@@ -4,18 +4,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/tests/checks.sh"
 cd "$root"
 
-# one bench on a stand-in for rasinel_cmlbias at the typical corner: STANDIN BENCH [--at NAME=VALUE]
-run() {
-    local standin=$1 bench=$2
-    shift 2
-    signoff sim tests/cases/cmlbias_standin.toml "$bench" --schematic --corner typ_1p20V_25C -j 1 \
-        -D standin="$standin" --out "$work/$standin" "$@" > "$work/out" 2>&1
-    status=$?
-    sed 's/^/    /' "$work/out"
-}
-
-# a figure that the last run printed
-figure() { sed -n "s/.*[:,] $1=\([^,]*\).*/\1/p" "$work/out" | head -n 1; }
+# one bench on a stand-in for rasinel_cmlbias: STANDIN BENCH [--at NAME=VALUE]
+run() { simulate tests/cases/cmlbias_standin.toml "$2" "$1" "${@:3}"; }
 
 # within a share of a hand value: MEASURED HAND SHARE
 near() { python3 -c "import sys; m, h, s = map(float, sys.argv[1:]); sys.exit(abs(m - h) > s * abs(h))" "$1" "$2" "$3"; }
