@@ -25,7 +25,7 @@ xzero D0 CLK0 RESET_B Q0 QN0 VDD VSS rasinel_sccerrb_1
 cq0 Q0 0 1f
 cqn0 QN0 0 1f
 
-* Q into 5 fF with Q_N open, as the routed block connects its registers
+* Q into 5 fF with Q_N open, as the routed block connects most of its registers
 xoneblock D1 CLK1 RESET_B QB1 QNB1 VDD VSS rasinel_sccerrb_1
 cqb1 QB1 0 5f
 xzeroblock D0 CLK0 RESET_B QB0 QNB0 VDD VSS rasinel_sccerrb_1
