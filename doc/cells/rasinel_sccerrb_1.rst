@@ -253,4 +253,4 @@ Limits of this version
 
 Capture depends on the window outlasting the evaluation, which row sccerrb_1_first_capture checks over mismatch at its slowest. The window cannot grow much further, because a sinusoidal clock leaves a quarter period of hold. At the typical corner the sine bench captures without error at 1.05 GHz and makes 8 errors at 1.1 GHz (``signoff sim signoff/rasinel.toml sccerrb_1_sine --corner typ_1p20V_25C --at freq=1.05e9,1.1e9``).
 
-The last clock inverter pulls CLKBD down through two stacked 0.42 um NMOS, so the window ends on a slow edge. The window length mattered more than the sharpness of its end. The CLKBD fall time has not been measured.
+The last clock inverter pulls CLKBD down through two stacked 0.42 um NMOS, because the window length mattered more than the sharpness of its end. The CLKBD fall time has not been measured.
