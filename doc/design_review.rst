@@ -10,7 +10,7 @@ Cases B3 to B7 were found while the cell was made routable in a block.
 Cases C1 to C12 were found while rasinel_sccerrb_1 was characterised, C9 to C12 by a review pass that had no part in the change that starts the searches from the committed Liberty.
 Cases B8 to B10 were found while the routed block was built, B11 while the differential template was built, and B12 while rasinel_cmlbias was drawn.
 Cases B13 to B17 were found while rasinel_cml2cmos_1 was drawn with mirrored pair routing, and B18 to B21 by running the layout tool on wrong sticks and options.
-Case B22 came from a bench of the first capture after a held D over mismatch.
+Case B22 came from a bench of the first capture after a held D over mismatch, and B23 from comparing the documents with the extracted cells.
 
 A test that exists is named as covering its case.
 A test that a later step adds is given with its milestone: 1 for the rest of the first release (rasinel_cml2cmos_1, rasinel_cmlbias, the characterisation of rasinel_sccerrb_1, the routed block and the planted faults), 2 for the remaining cells, 3 for the demonstrator.
@@ -457,3 +457,8 @@ Severity is high where the plan as written gives a wrong product or a false pass
      - high
      - CLKBD falls through stacked NMOS, a 17 % longer window.
      - Row sccerrb_1_first_capture, and tests/first_capture_bench_test.sh.
+   * - B23
+     - Four statements credited the drawn cells with schematic or partial figures beyond what their extracted netlists give.
+     - medium
+     - Each statement says where its figure holds and which rows the drawn cells miss.
+     - No test. Missed rows stay pending.

@@ -75,7 +75,7 @@ TRUE, COMP       free         the cross-coupled inverters join both
 DRIVE, DUMMY, Y  free         single-ended
 ================ ============ ====================================================
 
-The router places 41 columns, diffusion breaks included, and draws 15.96 um2 of Metal2. ``rasinel symmetry --geometry`` finds no difference between INP and its mirror image INN.
+The router places 41 columns, diffusion breaks included, and draws 15.96 um2 of Metal2. ``rasinel symmetry --geometry`` finds no difference between INP and its mirror image INN. Their extracted capacitances are not equal, so row cml2cmos_1_pair_capacitance is missed.
 
 The receiver's duty depends on the wiring of its stage outputs and of TRUE and COMP. In schematic runs of the rate bench at slow with a 0.2 V sine, with capacitors added to a copy of the schematic, 4.5 fF on OUTA alone moved the duty by +3.9 points, 4 fF on TRUE alone by -5.7 points and 1.5 fF on both TRUE and COMP by -2.4 points, while 2 fF on both OUTA and OUTB, 3.3 fF on TAILB and 2 fF on MIRB each moved it by less than 0.3 points. The order of the logic at the right end is chosen so that OUTA, which comes from stage A next to the axis, and OUTB, which comes from stage B at the outer right, run equal lengths to their inverters. The netlist of ``signoff extract`` gives OUTA and OUTB 5.07 fF and 5.08 fF of wiring capacitance, and TRUE and COMP 3.83 fF and 3.97 fF.
 
@@ -177,11 +177,12 @@ Mismatch
 ~~~~~~~~
 
 Over 30 mismatch samples at the typical corner with a 0.2 V sine at 1.5 GHz, the duty lies between 44.33 % and 51.41 %, with a mean of 48.68 % and a standard deviation of 1.50 points. Sample 22 is outside the 45 % to 55 % of row cml2cmos_1_duty_mismatch, so that row is missed at schematic level. The mean sits 1.3 points below 50 %, as the nominal 48.84 % does, and the spread takes the remaining margin. The samples come from the same command as the first table without ``--samples 0``.
+After extraction the row is missed as well, by a wider margin than at schematic level.
 
 Stretch
 ~~~~~~~
 
-At 2.5 GHz (row cml2cmos_1_high_2g5) the high level is 101.3 % to 102.7 % of VDD at typ and fast for every input. At slow it is 94.11 % with a 0.4 V square and 91.19 % with a 0.4 V sine, and with a 0.2 V input Y does not switch through half supply eight times, so the bench stops without a figure.
+At 2.5 GHz (row cml2cmos_1_high_2g5) the schematic gives a high level of 101.3 % to 102.7 % of VDD at typ and fast for every input. At slow it is 94.11 % with a 0.4 V square and 91.19 % with a 0.4 V sine, and with a 0.2 V input Y does not switch through half supply eight times, so the bench stops without a figure. After extraction the row is missed at typ with a 0.2 V input.
 
 Benches
 -------

@@ -244,7 +244,7 @@ Characterisation
 The Liberty views in lib/ come from ``make liberty`` (doc/characterisation.rst) on the extracted netlist, and signoff's logic, liberty and arcs checks pass on them at the three corners.
 CLK has a max_transition of 1.5 ns, the slowest clock edge of its tables. With a much slower clock edge a capture of 0 fails, because the window closes before CLK is high on the evaluation transistor (design review C1).
 The tables below set the cell beside sg13g2_dfrbp_1, whose extracted netlist went through the same benches (``make datasheet``).
-Hold is the larger of the searches with Q changing and with Q kept. Energy per cycle is the supplies' energy plus the energy that the CLK and D drivers deliver, with 1 fF on each output and a 2 ns cycle.
+Hold is the larger of the searches with Q changing and with Q kept. Energy per cycle is the supplies' energy plus the energy that the CLK and D drivers deliver, with 1 fF on each output and a 2 ns cycle. At the slow corner with data activity 1 the figure is slightly understated, because the last capture still draws current at the end of the window and that current is subtracted as leakage.
 
 .. include:: rasinel_sccerrb_1_datasheet.rst
 
